@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# Makefile: netlists, simulations and checks of the recording channel
+# ----------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS    := lna stage2 bias buffer
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+PYTHON   ?= python3
+SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
+
+.PHONY: all netlist sim plots check test signoff clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+# xschem runs inside xschem/ so that the sub-schematics' symbols there are found.
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+benches/electrode.inc: benches/electrode_fit.py
+	$(PYTHON) $< $@
+
+# ----------------------------------------------------------------------------
+# The channel at typical: table of figures and the frequency response
+# ----------------------------------------------------------------------------
+sim: netlist
+	signoff sim signoff/channel.toml ac noise thd function power startup --corner tt
+	$(MAKE) plots
+
+plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plot_response.py $(SIM_RUN)/spec/ac/tt/response.txt doc/response.png
+
+# ----------------------------------------------------------------------------
+# What CI runs
+# ----------------------------------------------------------------------------
+check: netlist test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

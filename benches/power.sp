@@ -1,0 +1,24 @@
+* power: supply power with the sampler clocked
+* Feeds the row power. Mean of vdd times the supply current over 1 ms, after
+* 1 ms of running; the sampler clocks come from their own sources.
+
+.include models.inc
+.param vdd=3.3 code=11
+.include fixture.inc
+
+Vdd vdd 0 {vdd}
+.include clock_run.inc
+
+Vsig bath vcm dc 0 sin(0 0.5m 1k)
+
+.options method=gear reltol=1e-4
+.save v(vdd) i(vdd)
+
+.control
+tran 20n 2m 0 100n
+let supply = -v(vdd) * i(vdd)
+meas tran p_w avg supply from=1m to=2m
+let p_uw = p_w * 1e6
+print p_uw
+.endc
+.end

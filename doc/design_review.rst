@@ -1,0 +1,77 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst: faults found in the channel's plan, and their cover
+.. --------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed once before any circuit was drawn, by reviewers who had
+only the specification and the plan. Each fault below was shown by a failing
+case worked with the kit's numbers, and the plan was changed before design
+started. No limit was eased. The table gives the failing case, its severity, the
+fix, and the row of ``signoff/channel.toml`` or the named run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A pseudo-resistor's conductance goes as exp(-Vt/(n UT)), so the lower
+       corner spreads over 100 times from ss_cold to ff_hot: 1-8 kHz at
+       ff_hot, millihertz at ss_cold.
+     - serious
+     - Each pseudo-resistor element's gate is held by a replica carrying a
+       pA-level copy of the block's bias current, so its conductance follows
+       I/(n UT). The first stage's corner is 100 Hz at tt and stage 2's stays
+       at most a tenth of it. The .ac sweeps start at 0.1 Hz.
+     - Rows lower_corner and lower_corner_band (ac bench) at every corner;
+       the crossing runs.
+   * - Pseudo-resistor distortion: one gate-biased MOS across the feedback
+       capacitor gives 2-3 % HD2; four symmetric elements across stage 2's
+       C4 give 1.2 % THD at tt.
+     - serious
+     - Stacks of at least 4 symmetric elements across C2 and at least 8
+       across C4, with stage 2's corner at most a tenth of the first stage's.
+     - Row thd (thd bench) at every corner.
+   * - At ss, 3.0 V, 0 C the buffer's NMOS input pair needs 0.9 V plus body
+       effect against a 1.0 V swing bottom, and under overload the pair and
+       its tail cut off.
+     - moderate
+     - The buffer's input stage accepts 0.85-2.15 V at ss_cold with body
+       effect, and stays in control at either rail.
+     - Rows thd and function at ss_cold; the 10 mV input step among the
+       crossing runs.
+   * - The buffer does not settle a 0.5 V step on 2 pF within the 2.5 us
+       track phase at ss_cold (GBW 0.41 MHz there), and a 1 kHz input never
+       steps the load, so no bench would see it.
+     - moderate
+     - Buffer GBW at least 0.8 MHz at ss_cold with at least 65 degrees of
+       margin. The benches' sampling load resets its capacitor to vcm in the
+       hold phase, so every track phase is a step.
+     - Rows function_tt, function and buffer_stability; the function bench's
+       settle_err_mv.
+   * - The first stage's pole: 120 uS into 0.8 pF at beta 1/110 is 217 kHz at
+       tt and about 147 kHz at ss_cold, under the 150 kHz row.
+     - moderate
+     - CL1 = C3 + C2 + wiring at most 0.6 pF (C3 at most 0.5 pF), input pair
+       gm at least 130 uS at ss_cold; the pole is measured in the channel.
+       Supply budget at most 40 uA (132 uW).
+     - Row lna_pole (ac bench, in the channel) at every corner; row
+       model_agreement.
+   * - The trim step is coarser at the fast corner (one LSB is 6.4 % of the
+       current at code 2), and the drift budget had no supply term.
+     - moderate
+     - The budget takes 2 % of quantisation; the core mirror and the ib_s2
+       output are cascoded; the after-trim budget is 8.5 % against 10 %.
+     - Row upper_corner (trim bench) at every process corner over
+       3.0/3.3/3.6 V and 0/27/70 C.
+   * - CI time had no per-run basis: 216 .ac runs for trim alone and about
+       22,000 clock edges of sampled transients.
+     - moderate
+     - Transients start from the operating point and fit over at most 3 ms;
+       each bench's CPU seconds at tt are measured and CI is budgeted from
+       them.
+     - The CPU table in the README; the CI log's time.

@@ -1,0 +1,43 @@
+.. --------------------------------------------------------------------------
+.. failures.rst: design failures met on the way, with cause and fix
+.. --------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each note gives what was seen, its cause, the fix, and the run that shows it.
+
+Buffer
+------
+
+1. **Output quiescent current off twice.** The class-AB output stage drew
+   2.4 uA against a 1.25 uA design, and a first correction raised it to 3.3 uA.
+   The quiescent current scales as W(MPO)/W(MB1), so a smaller replica MB1
+   raises it. Fix: MB1 12/1 and MB3 4/1, which give 1.23 uA (operating point
+   at tt, buffer alone with a 1 uA bias).
+2. **Floating class-AB source starved.** M13 carried 0.3 nA because the top
+   mirror's gate sat 0.23 V below pg with M5/M6 at 2/4 in strong inversion.
+   Fix: M5/M6 at 24/2, the output device's current density, so that the gate
+   tracks pg; M13/M14 now carry 0.07/0.15 uA.
+3. **Fold sinks in triode.** M9/M10 sat at 0.16 V (tt) and 0.135 V (ss_cold)
+   because the NMOS cascode bias from MB11 0.5/4 was only 0.79 V. Fix: MB11
+   0.5/16, which puts their drains at 0.36 V.
+4. **Clocked operating point lost.** With trk and hold both low at t = 0 the
+   sampling capacitor floated, gmin and source stepping failed and ngspice fell
+   back to a transient operating point. Fix: the sampler clocks start in hold
+   (benches/clock_run.inc).
+5. **Track-switch charge injection of about 1 mV on 2 pF**, signal-dependent,
+   so a 0.2 % gain error of the held sample. Fix: track and reset switches
+   halved to 0.5/0.45 and 1/0.4; injection is 0.6 mV or less and the ss_cold
+   settling time fell from 1.27 us to 0.83 us.
+
+Bias
+----
+
+1. **Core stayed at zero current after a supply ramp.** The operating point
+   found the running state, but a transient from 0 V left the core dead
+   (2 pA). The start-up pulled only pg down, while the cascode gate pc comes
+   from MN5, whose gate is n1: with the core off, pc sat near vdd and the
+   cascodes MP1c/MP2c stayed off, so no current reached n1. Fix: a second
+   start-up device MS4 pulls pc down with pg. The startup bench now shows the
+   core at 1.03 uA at tt after both the 10 us and the 1 ms ramp.

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py: trim search and upper corner of the simulated channel
+# ----------------------------------------------------------------------------
+"""The trim bench: the production search of trim.py run on the transistors.
+
+The search runs at 27 C and 3.3 V at the point's process corner; the chosen
+code and the nominal code 11 are then measured at the point's own supply and
+temperature. Prints fh_khz, fh_untrimmed_khz and code. Reads the sign-off
+environment: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TRIM_CONDITIONS = ".temp 27\n.param vdd=3.3\n"
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
+
+DECK = """* trim run, code {code}
+.include {header}
+{conditions}.include {netlist}
+.param code={code}
+.include {root}/benches/fixture.inc
+.include {root}/benches/clock_track.inc
+Vdd vdd 0 {{vdd}}
+Vsig bath vcm dc 0 ac 1
+.control
+ac dec 40 1k 1meg
+wrdata {data} vdb(out)
+.endc
+.end
+"""
+
+
+class Simulator:
+    """Runs one .ac of the channel at a code, in the bench's folder."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise trim.TrimError(f"{path} does not exist")
+
+    def response(self, code, at_trim_conditions):
+        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}"
+        deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
+        data.unlink(missing_ok=True)
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data,
+                                    conditions=TRIM_CONDITIONS if at_trim_conditions else ""))
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
+            raise trim.TrimError(f"ngspice failed at code {code}; see {log}")
+        if at_trim_conditions and "Doing analysis at TEMP = 27.0" not in done.stdout:
+            raise trim.TrimError(f"the trim run at code {code} did not run at 27 C; see {log}")
+        try:
+            rows = np.loadtxt(data, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise trim.TrimError(f"no sweep from code {code}: {error}") from None
+        return rows[:, 0], rows[:, 1]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        code, _ = trim.search(lambda one: simulator.response(one, True))
+        trimmed = trim.upper_corner(*simulator.response(code, False))
+        untrimmed = trim.upper_corner(*simulator.response(trim.NOMINAL_CODE, False))
+    except KeyError as error:
+        print(f"error: {error} is not set", file=sys.stderr)
+        return 1
+    except trim.TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"fh_khz = {trimmed / 1e3:.6g}")
+    print(f"fh_untrimmed_khz = {untrimmed / 1e3:.6g}")
+    print(f"code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
