@@ -8,8 +8,8 @@
 .include build/netlist/stage2_core.spice
 .param vdd=3.3
 
-* The pseudo-resistor stack runs on pA: the simulator's default gmin of
-* 1 pS on every junction would swamp it, so gmin is lowered.
+* Each pseudo-resistor element conducts about 7 pS: the simulator's default
+* gmin of 1 pS at every node would swamp the stack, so gmin is lowered.
 .options gmin=1e-15
 
 * supply and vcm

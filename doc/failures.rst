@@ -41,3 +41,32 @@ Bias
    cascodes MP1c/MP2c stayed off, so no current reached n1. Fix: a second
    start-up device MS4 pulls pc down with pg. The startup bench now shows the
    core at 1.03 uA at tt after both the 10 us and the 1 ms ramp.
+
+Stage 2
+-------
+
+1. **Output latched at a rail.** The first cut's input pair was wired with the
+   wrong polarity, so the feedback was positive. Fix: inn drives M1, on the
+   diode side of the load mirror.
+2. **Default gmin swamps the pseudo-resistor stack.** With ngspice's 1 pS gmin
+   at every node, the operating point failed or converged with the stack dead
+   (stage 2's lower corner off by 10^5), because each element conducts only a
+   few pS. It cannot be designed out. Fix: every run uses gmin = 1 fS (the
+   [spice] options of the sign-off configuration and the loop bench).
+3. **DC walk under a large signal.** With NMOS elements and pA follower chains,
+   the output mean crept up 0.2 V within 2 ms at 0.5 V peak, 1 kHz: the chains
+   could not slew the element gates, and body effect made each element rectify.
+   Fix: PMOS elements in their own n-well, driven by follower chains at 0.56 nA
+   and 1.2 nA; the conductance is still set by the replica's 2100:1 density
+   ratio. The mean now moves by 1.6 mV or less and THD is 0.009 % or less at
+   every corner (stage 2 alone, ideal bias current, 4 ms from the operating
+   point).
+4. **Operating point failed at the lowest trim current (0.55 uA)** with the pA
+   chains. Fixed by the nA chains of note 3: it converges at codes 0, 11 and 31
+   at every corner.
+5. **12 % gain peaking at 13 Hz.** With each element's well tied to its own
+   source node, 5 fF of well capacitance on each stack node turned the stack
+   into an RC line whose phase lag acts as a negative capacitance against C4.
+   Fix: the wells sit on q, a low-impedance copy driven by the follower. About
+   2 % of peaking remains between 25 and 125 Hz from 0.3 fF estimated on the
+   short stack nets; the layout must keep those nets under 0.5 fF.

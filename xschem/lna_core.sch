@@ -149,32 +149,35 @@ C {lab_pin.sym} 1300 530 0 1 {name=l101 lab=pm}
 C {lab_pin.sym} 1260 560 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 1300 590 0 1 {name=l103 lab=c5}
 C {lab_pin.sym} 1300 560 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 560 0 0 {name=M6C l=2u w=10u ng=cascodes 10/2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 560 0 0 {name=M6C l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 530 0 1 {name=l105 lab=out}
 C {lab_pin.sym} 1400 560 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 1440 590 0 1 {name=l107 lab=c6}
 C {lab_pin.sym} 1440 560 0 1 {name=l108 lab=vss}
+T {cascodes 10/2} 1480 540 0 0 0.2 0.2 {}
 T {pmos mirror, wide-swing cascode} 1000 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M7 l=16u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 1 {name=l109 lab=c7}
 C {lab_pin.sym} 980 800 0 0 {name=l110 lab=pm}
 C {lab_pin.sym} 1020 770 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1020 800 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 800 0 0 {name=M8 l=16u w=10u ng=W/L = 10/16: gm ~ 15 uS, 160 um2 for 1/f m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 800 0 0 {name=M8 l=16u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 830 0 1 {name=l113 lab=c8}
 C {lab_pin.sym} 1120 800 0 0 {name=l114 lab=pm}
 C {lab_pin.sym} 1160 770 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1160 800 0 1 {name=l116 lab=vdd}
+T {W/L = 10/16: gm ~ 15 uS, 160 um2 for 1/f} 1200 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 920 0 0 {name=M7C l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 950 0 1 {name=l117 lab=pm}
 C {lab_pin.sym} 980 920 0 0 {name=l118 lab=vbp}
 C {lab_pin.sym} 1020 890 0 1 {name=l119 lab=c7}
 C {lab_pin.sym} 1020 920 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 920 0 0 {name=M8C l=2u w=20u ng=cascodes 20/2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 920 0 0 {name=M8C l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 950 0 1 {name=l121 lab=out}
 C {lab_pin.sym} 1120 920 0 0 {name=l122 lab=vbp}
 C {lab_pin.sym} 1160 890 0 1 {name=l123 lab=c8}
 C {lab_pin.sym} 1160 920 0 1 {name=l124 lab=vdd}
+T {cascodes 20/2} 1200 900 0 0 0.2 0.2 {}
 T {cascode bias, 0.25 uA each} 0 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MBN0 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l125 lab=vbn}

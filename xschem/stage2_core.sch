@@ -74,10 +74,10 @@ C {lab_pin.sym} 480 150 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 520 120 0 1 {name=l46 lab=x}
 C {lab_pin.sym} 520 150 0 1 {name=l47 lab=vdd}
 T {triode MOS nulling resistor} 560 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=29.3u l=29.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 300 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 500 360 0 1 {name=l49 lab=out}
-T {Cc 1.3 pF: GBW2 = gm1/(2 pi Cc) ~ 550 kHz} 530 320 0 0 0.25 0.25 {}
+T {Cc 1.35 pF: fh 50 kHz at 0.99 uA} 530 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 480 0 0 {name=CPX model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 500 510 0 1 {name=l51 lab=vss}
@@ -99,92 +99,86 @@ C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=C4 model=cap_cmim w=5.7u l=5.7u m
 C {lab_pin.sym} 1100 -180 0 1 {name=l58 lab=fb}
 C {lab_pin.sym} 1100 -120 0 1 {name=l59 lab=inn}
 T {C4: 1 unit, gain 10} 1130 -160 0 0 0.25 0.25 {}
-T {pA references for the stack} 1060 0 0 0 0.3 0.3 {}
+T {nA references for the stack} 1060 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MNX l=30u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l60 lab=pb}
 C {lab_pin.sym} 1080 100 0 0 {name=l61 lab=ib}
 C {lab_pin.sym} 1120 130 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1120 100 0 1 {name=l63 lab=vss}
-T {1/100 of MB0: ~8 nA} 1160 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 250 0 0 {name=MPX l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1/100 of MB0 W/L: ~8 nA} 1160 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 250 0 0 {name=MPX l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 280 0 1 {name=l64 lab=pb}
 C {lab_pin.sym} 1080 250 0 0 {name=l65 lab=pb}
 C {lab_pin.sym} 1120 220 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 1120 250 0 1 {name=l67 lab=vdd}
-T {diode, WI} 1160 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 400 0 0 {name=MPY1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode, weak inversion} 1160 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 400 0 0 {name=MPY l=8u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 430 0 1 {name=l68 lab=nr}
 C {lab_pin.sym} 1080 400 0 0 {name=l69 lab=pb}
 C {lab_pin.sym} 1120 370 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 1120 400 0 1 {name=l71 lab=vdd}
-T {1/133 of MPX: I1} 1160 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 550 0 0 {name=MPY2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 580 0 1 {name=l72 lab=nr}
-C {lab_pin.sym} 1080 550 0 0 {name=l73 lab=pb}
-C {lab_pin.sym} 1120 520 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 1120 550 0 1 {name=l75 lab=vdd}
-T {second I1} 1160 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 700 0 0 {name=MNY l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 670 0 1 {name=l76 lab=nr}
-C {lab_pin.sym} 1080 700 0 0 {name=l77 lab=nr}
-C {lab_pin.sym} 1120 730 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 1120 700 0 1 {name=l79 lab=vss}
-T {diode at 2 x I1} 1160 680 0 0 0.25 0.25 {}
+T {1/10 of MPX, as MS: 2 x I1} 1160 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 550 0 0 {name=MNY l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 520 0 1 {name=l72 lab=nr}
+C {lab_pin.sym} 1080 550 0 0 {name=l73 lab=nr}
+C {lab_pin.sym} 1120 580 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 1120 550 0 1 {name=l75 lab=vss}
+T {diode at 2 x I1; MN = half} 1160 530 0 0 0.25 0.25 {}
 T {pseudo-resistor stack, fb to inn} 1560 -420 0 0 0.3 0.3 {}
 C {stage2_prel.sym} 1700 -300 0 0 {name=XE1}
-C {lab_pin.sym} 1620 -300 0 0 {name=l80 lab=fb}
-C {lab_pin.sym} 1780 -300 0 1 {name=l81 lab=n1}
-C {lab_pin.sym} 1780 -280 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 1780 -260 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1620 -280 0 0 {name=l84 lab=nr}
-C {lab_pin.sym} 1620 -260 0 0 {name=l85 lab=pb}
+C {lab_pin.sym} 1620 -300 0 0 {name=l76 lab=fb}
+C {lab_pin.sym} 1780 -300 0 1 {name=l77 lab=n1}
+C {lab_pin.sym} 1780 -280 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 1780 -260 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1620 -280 0 0 {name=l80 lab=nr}
+C {lab_pin.sym} 1620 -260 0 0 {name=l81 lab=pb}
 C {stage2_prel.sym} 1700 -170 0 0 {name=XE2}
-C {lab_pin.sym} 1620 -170 0 0 {name=l86 lab=n1}
-C {lab_pin.sym} 1780 -170 0 1 {name=l87 lab=n2}
-C {lab_pin.sym} 1780 -150 0 1 {name=l88 lab=vdd}
-C {lab_pin.sym} 1780 -130 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1620 -150 0 0 {name=l90 lab=nr}
-C {lab_pin.sym} 1620 -130 0 0 {name=l91 lab=pb}
+C {lab_pin.sym} 1620 -170 0 0 {name=l82 lab=n1}
+C {lab_pin.sym} 1780 -170 0 1 {name=l83 lab=n2}
+C {lab_pin.sym} 1780 -150 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 1780 -130 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1620 -150 0 0 {name=l86 lab=nr}
+C {lab_pin.sym} 1620 -130 0 0 {name=l87 lab=pb}
 C {stage2_prel.sym} 1700 -40 0 0 {name=XE3}
-C {lab_pin.sym} 1620 -40 0 0 {name=l92 lab=n2}
-C {lab_pin.sym} 1780 -40 0 1 {name=l93 lab=n3}
-C {lab_pin.sym} 1780 -20 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 1780 0 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1620 -20 0 0 {name=l96 lab=nr}
-C {lab_pin.sym} 1620 0 0 0 {name=l97 lab=pb}
+C {lab_pin.sym} 1620 -40 0 0 {name=l88 lab=n2}
+C {lab_pin.sym} 1780 -40 0 1 {name=l89 lab=n3}
+C {lab_pin.sym} 1780 -20 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 1780 0 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1620 -20 0 0 {name=l92 lab=nr}
+C {lab_pin.sym} 1620 0 0 0 {name=l93 lab=pb}
 C {stage2_prel.sym} 1700 90 0 0 {name=XE4}
-C {lab_pin.sym} 1620 90 0 0 {name=l98 lab=n3}
-C {lab_pin.sym} 1780 90 0 1 {name=l99 lab=n4}
-C {lab_pin.sym} 1780 110 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 1780 130 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 1620 110 0 0 {name=l102 lab=nr}
-C {lab_pin.sym} 1620 130 0 0 {name=l103 lab=pb}
+C {lab_pin.sym} 1620 90 0 0 {name=l94 lab=n3}
+C {lab_pin.sym} 1780 90 0 1 {name=l95 lab=n4}
+C {lab_pin.sym} 1780 110 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 1780 130 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1620 110 0 0 {name=l98 lab=nr}
+C {lab_pin.sym} 1620 130 0 0 {name=l99 lab=pb}
 C {stage2_prel.sym} 1700 220 0 0 {name=XE5}
-C {lab_pin.sym} 1620 220 0 0 {name=l104 lab=n4}
-C {lab_pin.sym} 1780 220 0 1 {name=l105 lab=n5}
-C {lab_pin.sym} 1780 240 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 1780 260 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1620 240 0 0 {name=l108 lab=nr}
-C {lab_pin.sym} 1620 260 0 0 {name=l109 lab=pb}
+C {lab_pin.sym} 1620 220 0 0 {name=l100 lab=n4}
+C {lab_pin.sym} 1780 220 0 1 {name=l101 lab=n5}
+C {lab_pin.sym} 1780 240 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1780 260 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1620 240 0 0 {name=l104 lab=nr}
+C {lab_pin.sym} 1620 260 0 0 {name=l105 lab=pb}
 C {stage2_prel.sym} 1700 350 0 0 {name=XE6}
-C {lab_pin.sym} 1620 350 0 0 {name=l110 lab=n5}
-C {lab_pin.sym} 1780 350 0 1 {name=l111 lab=n6}
-C {lab_pin.sym} 1780 370 0 1 {name=l112 lab=vdd}
-C {lab_pin.sym} 1780 390 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 1620 370 0 0 {name=l114 lab=nr}
-C {lab_pin.sym} 1620 390 0 0 {name=l115 lab=pb}
+C {lab_pin.sym} 1620 350 0 0 {name=l106 lab=n5}
+C {lab_pin.sym} 1780 350 0 1 {name=l107 lab=n6}
+C {lab_pin.sym} 1780 370 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 1780 390 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1620 370 0 0 {name=l110 lab=nr}
+C {lab_pin.sym} 1620 390 0 0 {name=l111 lab=pb}
 C {stage2_prel.sym} 1700 480 0 0 {name=XE7}
-C {lab_pin.sym} 1620 480 0 0 {name=l116 lab=n6}
-C {lab_pin.sym} 1780 480 0 1 {name=l117 lab=n7}
-C {lab_pin.sym} 1780 500 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 1780 520 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1620 500 0 0 {name=l120 lab=nr}
-C {lab_pin.sym} 1620 520 0 0 {name=l121 lab=pb}
+C {lab_pin.sym} 1620 480 0 0 {name=l112 lab=n6}
+C {lab_pin.sym} 1780 480 0 1 {name=l113 lab=n7}
+C {lab_pin.sym} 1780 500 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 1780 520 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1620 500 0 0 {name=l116 lab=nr}
+C {lab_pin.sym} 1620 520 0 0 {name=l117 lab=pb}
 C {stage2_prel.sym} 1700 610 0 0 {name=XE8}
-C {lab_pin.sym} 1620 610 0 0 {name=l122 lab=n7}
-C {lab_pin.sym} 1780 610 0 1 {name=l123 lab=inn}
-C {lab_pin.sym} 1780 630 0 1 {name=l124 lab=vdd}
-C {lab_pin.sym} 1780 650 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 1620 630 0 0 {name=l126 lab=nr}
-C {lab_pin.sym} 1620 650 0 0 {name=l127 lab=pb}
-T {8 elements: 125 mV each at 1 V pp} 1820 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 610 0 0 {name=l118 lab=n7}
+C {lab_pin.sym} 1780 610 0 1 {name=l119 lab=inn}
+C {lab_pin.sym} 1780 630 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 1780 650 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1620 630 0 0 {name=l122 lab=nr}
+C {lab_pin.sym} 1620 650 0 0 {name=l123 lab=pb}
+T {8 elements: 62 mV each at 0.5 V peak} 1820 -300 0 0 0.2 0.2 {}
