@@ -34,6 +34,9 @@ xel in vcm electrode
 * amplifier
 xlna vdd 0 in vcm ib_lna out fb lna_core
 
+* the pseudo-resistor stacks run on picoamperes, as in every sign-off run
+.options gmin=1e-15
+
 * stage 2 input capacitor, 10 units of 50 fF to its virtual ground (vcm)
 XC3_0 out vcm cap_cmim w=5.72u l=5.72u m=1
 XC3_1 out vcm cap_cmim w=5.72u l=5.72u m=1

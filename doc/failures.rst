@@ -7,6 +7,38 @@ Design failures
 
 Each note gives what was seen, its cause, the fix, and the run that shows it.
 
+First stage
+-----------
+
+1. **Operating point needed an aid.** gmin and source stepping failed and the
+   transient fallback left the output near 0.2 V with the replica chain off;
+   the first cut converged only with an ideal inductor across the stack, which
+   the benches may not hold. Cause: the kit's cap_cmim has a small series
+   resistor on its top plate and so an internal node; with C1 and C2's top
+   plates on inn, 101 such nodes each drew gmin times 1.5 V from inn during
+   gmin stepping, more than the pseudo-resistor stack can carry at the low
+   gmin steps. Fix: C1 and C2 turned over (top plates on in and fb), and the
+   pseudo-resistor elements rebuilt with nA follower chains as in stage 2. The
+   ac bench now converges at tt, ss_cold and ff_hot with no transient fallback.
+2. **Back-to-back clamp diodes across each element** made tt converge but not
+   ss_cold, and their untracked leakage raised the lower corner at ff_hot by
+   17 %. Dropped in favour of note 1.
+3. **pA mirrors mismatched by 27-108 %** when their ratios came from unequal
+   W/L; and a pA NMOS diode at W/L = 1 was not saturated at ff_hot (Vgs
+   42 mV, 33 % error). Fix: unit devices with ratios set by series stacks and
+   fingers, 2/40 diodes. Both were later replaced by the nA chains of note 1.
+4. **Cascode bias in triode.** The first vbn (0.93 V) left M6 at 0.15 V and vbp
+   left M8 in triode. Fix: stacked diodes, 1.67 V for vbn and 1.7 V below vdd
+   for vbp.
+5. **THD 0.11 % with 4 elements** (HD2). Six elements gave 0.075 %, and the
+   nA elements 0.016 % (lna alone, 50 mV peak out).
+6. **Bias-cell flicker noise at the output**: 7.37 uVrms at tt, half of it from
+   the bias cell's MN1 and MO1. It did not come through the replica chain: the
+   tail's common-mode voltage coupled into the high-impedance inn through the
+   input pair's gate-to-body capacitance while the other gate is held at vcm.
+   Fix: the input pair's n-well on vdd rather than on the tail. The channel's
+   input-referred noise is 5.83 uVrms at tt (noise bench).
+
 Buffer
 ------
 
