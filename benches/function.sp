@@ -16,7 +16,7 @@ Vsig bath vcm dc 0 sin(0 0.5m 1k)
 .save v(cs) v(xdut.o2) v(trk)
 
 .control
-tran 20n 4m 0 100n
+tran 20n 3m 0 100n
 wrdata tran.txt v(cs) v(xdut.o2) v(trk)
 .endc
 .end

@@ -24,7 +24,7 @@ F_SIGNAL = 1e3         # input frequency, Hz
 AMPLITUDE = 0.5e-3     # input amplitude, V peak
 PERIODS = 3            # fit window, in signal periods, at the end of the run
 HARMONICS = range(2, 10)
-DRIFT_ORDER = 2        # polynomial that takes out the high-pass transient
+DRIFT_ORDER = 4        # polynomial that takes out the high-pass transient
 
 
 class DataError(Exception):

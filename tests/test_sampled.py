@@ -15,7 +15,7 @@ import sampled  # noqa: E402
 
 VCM, VDD = 1.65, 3.3
 STEP = 0.1e-6
-STOP = 4e-3
+STOP = 3e-3
 
 
 def track_clock(time):
@@ -88,7 +88,7 @@ def test_gain_of_held_samples(tmp_path, amplitude, expected):
 
 def test_settling_error_is_seen(tmp_path):
     clean = run("function", write_run(tmp_path / "a.txt"))
-    late = run("function", write_run(tmp_path / "b.txt", error_at=3e-3 + 2.49e-6))
+    late = run("function", write_run(tmp_path / "b.txt", error_at=2e-3 + 2.49e-6))
     assert figure(clean.stdout, "settle_err_mv") < 0.02
     assert figure(late.stdout, "settle_err_mv") == pytest.approx(0.2, rel=0.05)
 
