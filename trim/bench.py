@@ -31,7 +31,7 @@ DECK = """* trim run, code {code}
 .param code={code}
 .include {root}/benches/fixture.inc
 .include {root}/benches/clock_track.inc
-Vdd vdd 0 {{vdd}}
+{guesses}Vdd vdd 0 {{vdd}}
 Vsig bath vcm dc 0 ac 1
 .control
 ac dec 40 1k 1meg
@@ -51,14 +51,21 @@ class Simulator:
                 raise trim.TrimError(f"{path} does not exist")
 
     def response(self, code, at_trim_conditions):
-        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}"
+        """(frequency, gain_db) at a code. A failed operating point is tried once more from mid-supply guesses."""
+        try:
+            return self._run(code, at_trim_conditions, "")
+        except trim.TrimError:
+            return self._run(code, at_trim_conditions, f".include {ROOT}/benches/nodeset.inc\n")
+
+    def _run(self, code, at_trim_conditions, guesses):
+        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + "_guessed" * bool(guesses)
         deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
         data.unlink(missing_ok=True)
-        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data,
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data, guesses=guesses,
                                     conditions=TRIM_CONDITIONS if at_trim_conditions else ""))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
+        if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr) or "Transient op" in done.stdout + done.stderr:
             raise trim.TrimError(f"ngspice failed at code {code}; see {log}")
         if at_trim_conditions and "Doing analysis at TEMP = 27.0" not in done.stdout:
             raise trim.TrimError(f"the trim run at code {code} did not run at 27 C; see {log}")

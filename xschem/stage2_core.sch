@@ -13,18 +13,18 @@ C {ipin.sym} -280 -500 0 0 {name=p5 lab=ib}
 C {opin.sym} -280 -470 0 0 {name=p6 lab=out}
 C {iopin.sym} -280 -440 0 0 {name=p7 lab=fb}
 T {bias and input stage} -40 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MB0 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l8 lab=ib}
 C {lab_pin.sym} -20 -300 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} 20 -270 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l11 lab=vss}
-T {ib diode, Vov ~ 0.13 V at 1 uA} 60 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {ib diode 6/6: long, so the tail follows ib over supply} 60 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=MT l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} -20 -150 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 20 -120 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l15 lab=vss}
-T {tail = I_s2} 60 -170 0 0 0.25 0.25 {}
+T {tail = I_s2, as MB0} 60 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l16 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l17 lab=inn}
@@ -74,10 +74,10 @@ C {lab_pin.sym} 480 150 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 520 120 0 1 {name=l46 lab=x}
 C {lab_pin.sym} 520 150 0 1 {name=l47 lab=vdd}
 T {triode MOS nulling resistor} 560 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 300 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 500 360 0 1 {name=l49 lab=out}
-T {Cc 1.35 pF: fh 50 kHz at 0.99 uA} 530 320 0 0 0.25 0.25 {}
+T {Cc 1.23 pF: channel fh 50 kHz at code 11, tt} 530 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 480 0 0 {name=CPX model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 500 510 0 1 {name=l51 lab=vss}
