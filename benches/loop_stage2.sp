@@ -5,7 +5,7 @@
 
 .include benches/models.inc
 .include build/netlist/bias.spice
-.include build/netlist/stage2_core.spice
+.include build/netlist/stage2.spice
 .param vdd=3.3
 
 * Each pseudo-resistor element conducts about 7 pS: the simulator's default
