@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 
 Vsig bath vcm dc 0 sin(0 0.5m 1k)
 
-.options method=gear
+.options method=gear reltol=1e-4
 .save v(vdd) i(vdd)
 
 .control

@@ -23,6 +23,10 @@ import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_CONDITIONS = ".temp 27\n.param vdd=3.3\n"
+# Other starting guesses for the two pseudo-resistor inputs, tried in turn where
+# the operating point falls back to a transient one (seen at ss, 0 C, code 26).
+GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={{vdd/2+0.01}} v(xdut.xs2.x1.inn)={{vdd/2+0.01}}\n",
+           ".nodeset v(xdut.xlna.x1.inn)={{vdd/2-0.01}} v(xdut.xs2.x1.inn)={{vdd/2-0.01}}\n")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
 DECK = """* trim run, code {code}
@@ -51,22 +55,24 @@ class Simulator:
                 raise trim.TrimError(f"{path} does not exist")
 
     def response(self, code, at_trim_conditions):
-        """(frequency, gain_db) at a code. A failed operating point is tried once more from mid-supply guesses."""
-        try:
-            return self._run(code, at_trim_conditions, "")
-        except trim.TrimError:
-            return self._run(code, at_trim_conditions, f".include {ROOT}/benches/nodeset.inc\n")
+        """(frequency, gain_db) of the channel set to a code, from the first starting guess that converges."""
+        for attempt, guesses in enumerate(GUESSES):
+            try:
+                return self._run(code, at_trim_conditions, guesses, attempt)
+            except trim.TrimError as error:
+                failure = error
+        raise failure
 
-    def _run(self, code, at_trim_conditions, guesses):
-        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + "_guessed" * bool(guesses)
+    def _run(self, code, at_trim_conditions, guesses, attempt):
+        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{attempt}" * bool(attempt)
         deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
         data.unlink(missing_ok=True)
-        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data, guesses=guesses,
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data, guesses=guesses.format(),
                                     conditions=TRIM_CONDITIONS if at_trim_conditions else ""))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr) or "Transient op" in done.stdout + done.stderr:
-            raise trim.TrimError(f"ngspice failed at code {code}; see {log}")
+            raise trim.TrimError(f"ngspice failed at code {code}, or its operating point fell back to a transient one; see {log}")
         if at_trim_conditions and "Doing analysis at TEMP = 27.0" not in done.stdout:
             raise trim.TrimError(f"the trim run at code {code} did not run at 27 C; see {log}")
         try:

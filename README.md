@@ -22,14 +22,14 @@ let the first op-amp's dominant pole set the upper corner, which landed at
 The channel holds four blocks and no devices of its own (spice/channel.spice).
 
 ```
- bath = vcm ──[electrode: CPE 0.8 ∥ Rct, + Rs]── in                     t4..t0
-                                                  │                        │
-             C2 ∥ pseudo-R (6)          C4 ∥ pseudo-R (8)          [bias: beta multiplier
-                ┌──┴──┐                    ┌──┴──┐                  on rppd, start-up,
- in ──C1──┬─[lna: cascoded OTA]── o1 ──C3──┬─[stage2: Miller OTA]── o2   trim DAC]
-  (x100)  │  + input at vcm         (x10)  │  pole = upper corner  │     │     │
-          └────────────────────────        └──────────────         │  ib_lna ib_s2 ib_buf
-                                                         [buffer: class-AB, unity gain]── out ──► ADC switch + 2 pF
+                          C2 || 6 pseudo-R          C4 || 8 pseudo-R
+                           +----||----+              +----||----+
+                           |          |              |          |
+ bath --[electrode]-- in --+--C1--+---[lna]--- o1 ---+--C3--+---[stage2]--- o2 ---[buffer]--- out --> switch + 2 pF
+ (vcm)                  x100      |  + at vcm         x10   |  + at vcm        unity gain
+                                  |                         |                      |
+                          ib_lna  +----------[bias]---------+ ib_s2       ib_buf --+
+                                             t4..t0 (trim)
 ```
 
 | Block | Schematic | Ports | Contents |
