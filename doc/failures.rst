@@ -39,6 +39,35 @@ First stage
    Fix: the input pair's n-well on vdd rather than on the tail. The channel's
    input-referred noise is 5.83 uVrms at tt (noise bench).
 
+Channel
+-------
+
+1. **Untrimmed upper corner 45.6 kHz at tt** although stage 2 alone gave
+   51.7 kHz with the real bias: in the channel the buffer's input and the
+   other poles pull the corner down. Fix: stage 2's Cc from 1.35 to 1.23 pF,
+   which puts the channel at 49.96 kHz at tt, code 11 (ac bench).
+2. **Trim out of reach at ss_cold.** Before the fix of note 1, codes 0 to 31
+   spanned only 27.6 to 47.8 kHz at ss, 27 C, 3.3 V, so the search stopped
+   with "outside the trim range". After it, code 26 gives 50.09 kHz there.
+3. **Operating point fell back to a transient one** (and then to NaN or a
+   dead channel) at ss, 27 C, code 31, in 2 of 50 mismatch samples at tt, and
+   at ss, 0 C, code 26. The pseudo-resistor inputs of both stages have no
+   other DC path. Fix: mid-supply .nodeset guesses on the two inputs in the
+   fixture (guesses on the outputs too made ss_cold fail), and the trim bench
+   retries a point with guesses 10 mV above and below.
+4. **Upper corner after trim 44.88 kHz at ss_cold, 70 C, 3.0 V** (limit 45).
+   After trim at 27 C and 3.3 V the corner moved by -6 % to 70 C, +5 % to
+   0 C and about +-4 % over the supply range, and the trim step adds up to
+   2 %. The corner followed stage 2's pair gm exactly, and gm times R of the
+   bias core fell 7 % from 0 to 70 C: at W/L = 1/2 and Vov of about 0.19 V the
+   core and the pair sat near moderate inversion, where the constant-gm law
+   does not hold, and the core's NMOS current moved 3 % from 3.0 to 3.6 V.
+   Fix: core unit, mirrors and stage 2's pair at L = 4 um (unit 1/4, Vov
+   about 0.27 V, pair 0.5/4), R1 lengthened to 133 kohm for the same 1 uA,
+   and Cc reduced to 0.82 pF for the lower pair gm. At the extremes of supply
+   and temperature the trimmed corner now spans 46.5 to 52.7 kHz (trim bench,
+   12 points at 3.0/3.6 V and 0/70 C at each process corner).
+
 Buffer
 ------
 

@@ -45,22 +45,22 @@ C {lab_pin.sym} 320 150 0 1 {name=l16 lab=vdd}
 T {as MP1c} 340 130 0 0 0.2 0.2 {}
 
 T {core} -40 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=n1}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=vss}
-T {W/L = 1/2: unit, Vov 0.19 V at 1 uA} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MN2[3:0] l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L = 1/4: unit, Vov 0.27 V at 1 uA, square law} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MN2[3:0] l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l21 lab=pg}
 C {lab_pin.sym} 280 400 0 0 {name=l22 lab=n1}
 C {lab_pin.sym} 320 430 0 1 {name=l23 lab=nr}
 C {lab_pin.sym} 320 400 0 1 {name=l24 lab=vss}
 T {4 units: K = 4} 340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R1 w=0.5e-6 l=258e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 1 {name=l25 lab=nr}
 C {lab_pin.sym} 300 630 0 1 {name=l26 lab=vss}
-T {R = 100 kohm: 1 uA, gm of the unit = 1/R} 340 640 0 0 0.2 0.2 {}
+T {R = 133 kohm: 1 uA, gm of the unit = 1/R} 340 640 0 0 0.2 0.2 {}
 
 T {cascode bias} 560 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP5 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l28 lab=pc}
 C {lab_pin.sym} 620 30 0 1 {name=l29 lab=pc}
 C {lab_pin.sym} 620 0 0 1 {name=l30 lab=vdd}
 T {W/L = 1/8 at 0.5 uA: pc a Vov below pg} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MN5 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MN5 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l31 lab=pc}
 C {lab_pin.sym} 580 400 0 0 {name=l32 lab=n1}
 C {lab_pin.sym} 620 430 0 1 {name=l33 lab=vss}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1120 550 0 1 {name=l168 lab=vss}
 T {pulls pc down too: the cascodes are off until n1 runs} 1140 530 0 0 0.2 0.2 {}
 
 T {ib_lna and ib_buf} 1260 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=MO1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=MO1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l51 lab=ib_lna}
 C {lab_pin.sym} 1280 400 0 0 {name=l52 lab=n1}
 C {lab_pin.sym} 1320 430 0 1 {name=l53 lab=vss}

@@ -25,13 +25,13 @@ C {lab_pin.sym} -20 -150 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 20 -120 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l15 lab=vss}
 T {tail = I_s2, as MB0} 60 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l16 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} 20 30 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l19 lab=vss}
-T {W/L = 0.5/2 at I_s2/2: core density, gm 4.9 uS} 60 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L = 0.5/4 at I_s2/2: core density and L, gm 3.5 uS} 60 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=M2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l20 lab=x}
 C {lab_pin.sym} -20 150 0 0 {name=l21 lab=vcm}
 C {lab_pin.sym} 20 180 0 1 {name=l22 lab=tail}
@@ -74,10 +74,10 @@ C {lab_pin.sym} 480 150 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 520 120 0 1 {name=l46 lab=x}
 C {lab_pin.sym} 520 150 0 1 {name=l47 lab=vdd}
 T {triode MOS nulling resistor} 560 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=23.25u l=23.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 300 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 500 360 0 1 {name=l49 lab=out}
-T {Cc 1.23 pF: channel fh 50 kHz at code 11, tt} 530 320 0 0 0.25 0.25 {}
+T {Cc 0.82 pF: channel fh 50 kHz at code 11, tt} 530 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 480 0 0 {name=CPX model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 500 510 0 1 {name=l51 lab=vss}
