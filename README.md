@@ -57,64 +57,66 @@ The pins of `channel` are listed below.
 
 The table below gives the worst figure of each row of the specification over the three corners
 (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C, rppd and cmim wcs; ff_hot: ff, 3.6 V, 70 C, bcs). Every
-figure is from `signoff run signoff/channel.toml` on the schematic netlists (no layout is drawn yet),
-made on this machine before this landing; each CI run prints its own table in
-build/signoff/channel/spec/table.md. The upper corner is after trim at 27 C and 3.3 V, over
-3.0/3.3/3.6 V and 0/27/70 C at each process corner; every other row is at trim code 11.
+figure is from one run of `bash .ci/run` (so `signoff run signoff/channel.toml`) on a clean clone of
+the commit that changed the bias core and stage 2 to L = 4 um, on the schematic netlists (no layout
+is drawn yet); each CI run prints its own table in build/signoff/channel/spec/table.md. The upper
+corner is after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C at each process corner;
+every other row is at trim code 11. The verdict of that run was SIGNOFF OPEN: the one failing item,
+the model's agreement, is listed in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| midband gain at 1 kHz | 59.5 to 60.5 dB | 59.96 dB (59.96 to 60.03) | ff_hot | met |
-| upper corner after trim | 45 to 55 kHz | 44.88 kHz (44.88 to 54.41) | ss_cold process, 70 C, 3.0 V | **missed**, open |
-| upper corner at code 11 (stretch) | 45 to 55 kHz | 67.2 kHz (37.1 to 67.2) | ff_hot process, 0 C, 3.6 V | missed, stretch |
-| lower corner | at most 200 Hz | 125 Hz (80 to 125) | ff_hot | met |
-| lower corner band (stretch) | 70 to 140 Hz | 80 Hz | ss_cold | met |
-| input-referred noise, 100 Hz to 50 kHz, electrode included | at most 12 uVrms | 6.57 uVrms (5.48 to 6.57) | ff_hot | met |
-| noise (stretch) | at most 8 uVrms | 6.57 uVrms | ff_hot | met |
-| THD, 0.5 mV peak at 1 kHz, held samples | at most 1 % | 0.066 % (0.047 to 0.066) | ss_cold | met |
-| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.038 dB | tt | met |
-| supply power | at most 150 uW | 137.0 uW | tt | met |
-| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.94 dB | tt | met |
-| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.90 dB (59.90 to 59.94) | ff_hot | met |
-| first stage's closed-loop pole, in the channel | at least 150 kHz | 818 kHz | ss_cold | met |
-| first stage phase margin | at least 60 deg | 76.2 deg | ff_hot | met |
-| stage 2 phase margin | at least 60 deg | 90.7 deg | ff_hot | met |
-| buffer phase margin, 2 pF load | at least 60 deg | 70.5 deg | ff_hot | met |
-| bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.21 us | ff_hot, 10 us ramp | met |
-| core current after start-up | at least 0.1 uA | 0.82 uA | ss_cold | met |
+| midband gain at 1 kHz | 59.5 to 60.5 dB | 60.04 dB (59.98 to 60.04) | ss_cold | met |
+| upper corner after trim | 45 to 55 kHz | 46.47 kHz (46.47 to 52.75) | ss_cold process, 70 C, 3.0 V | met |
+| upper corner at code 11 (stretch) | 45 to 55 kHz | 64.8 kHz (38.3 to 64.8) | ff_hot process, 0 C, 3.6 V | missed, stretch |
+| lower corner | at most 200 Hz | 116 Hz (79 to 116) | ff_hot | met |
+| lower corner band (stretch) | 70 to 140 Hz | 79 Hz | ss_cold | met |
+| input-referred noise, 100 Hz to 50 kHz, electrode included | at most 12 uVrms | 5.90 uVrms (5.07 to 5.90) | ff_hot | met |
+| noise (stretch) | at most 8 uVrms | 5.90 uVrms | ff_hot | met |
+| THD, 0.5 mV peak at 1 kHz, held samples | at most 1 % | 0.068 % (0.046 to 0.068) | ss_cold | met |
+| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.033 dB | tt | met |
+| supply power | at most 150 uW | 130.7 uW | tt | met |
+| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.95 dB | tt | met |
+| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.92 dB (59.92 to 59.95) | ff_hot | met |
+| first stage's closed-loop pole, in the channel | at least 150 kHz | 832 kHz | ss_cold | met |
+| first stage phase margin | at least 60 deg | 76.8 deg | ff_hot | met |
+| stage 2 phase margin | at least 60 deg | 90.1 deg | ff_hot | met |
+| buffer phase margin, 2 pF load | at least 60 deg | 70.7 deg | ff_hot | met |
+| bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.46 us | ss_cold, 10 us ramp | met |
+| core current after start-up | at least 0.1 uA | 0.84 uA | ss_cold | met |
 | model's upper corner against the transistors | at most 5 % | not built | | open |
 
-The trim search chose code 11 at tt, 26 at ss_cold and 2 at ff_hot. After trim the corner moves
-by about -6 % from 27 C to 70 C and +5 % to 0 C, and by about +-4 % over 3.0 to 3.6 V; with a
-trim step of up to 2 % this is just over the +-10 % window at ss_cold, 70 C, 3.0 V. The gain spread
-is from `signoff sim signoff/channel.toml ac --corner tt` after the operating-point guesses were
-added; the buffer settles a 0.5 V step on 2 pF to within 0.41 mV at the end of each track phase
-(function bench, tt). Under mismatch at tt the lower corner ranges from 53 to 201 Hz over 50 samples
-(same run), which no row of the specification bounds. The frequency response at tt is
-doc/response.png (`make sim`).
+The trim search chose code 11 at tt, 25 at ss_cold and 2 at ff_hot. After trim the corner moves by
+about -4 % from 27 C to 70 C, +3 % to 0 C and +-2 % over 3.0 to 3.6 V. In the same run the buffer
+settled each 0.5 V step on 2 pF to within 0.51 mV of its input at the end of the track phase
+(settle_err_mv, function bench, ss_cold). Under mismatch at tt (the 50 samples of the gain spread
+row) the lower corner ranges from 52 to 193 Hz (sigma 29 Hz) and the untrimmed upper corner from
+46.6 to 53.9 kHz; no row of the specification bounds either. The frequency response at tt
+(doc/response.png) is from `signoff sim signoff/channel.toml ac --corner tt --samples 0` on the same
+commit; `make sim` draws it again.
 
 ![Frequency response at tt](doc/response.png)
 
 ### 3.1 CPU time
 
-Each bench's time at tt is given below, one run each, from the same sign-off run. ngspice runs
+Each bench's time at tt is given below, one run each, from the same CI run. ngspice runs
 single-threaded; the times are elapsed seconds of runs that shared 8 cores, so they are close to
 CPU seconds.
 
 | Bench | Runs in CI | Seconds a run at tt | CI total, CPU minutes |
 |---|---|---|---|
-| ac | 3 corners + 50 mismatch samples | 11 | 10 |
-| trim | 27 points of 8 to 16 .ac runs | 74 to 82 (ss_cold: about 400) | 60 |
-| noise | 3 | 16 | 1 |
-| thd | 3 | 735 (3 ms transient) | 40 |
-| function | 3 | 746 (3 ms transient) | 41 |
-| power | 1 | 237 (2 ms transient, at default tolerance; now reltol 1e-4) | 8 |
-| startup | 6 | 17 (10 us ramp), 53 (1 ms ramp) | 4 |
-| loop_lna, loop_stage2, loop_buffer | 3 each | 6, 10, 2 | 1 |
+| ac | 3 corners + 50 mismatch samples | 6 | 5 |
+| trim | 27 points of 8 or 9 .ac runs | 49 to 51 (ss_cold 54 to 114) | 26 |
+| noise | 3 | 12 | 1 |
+| thd | 3 | 468 (3 ms transient) | 25 |
+| function | 3 | 464 (3 ms transient) | 25 |
+| power | 1 | 314 (2 ms transient) | 5 |
+| startup | 6 | 11 (10 us ramp), 35 (1 ms ramp) | 3 |
+| loop_lna, loop_stage2, loop_buffer | 3 each | 4, 5, 1 | 1 |
 
-A whole sign-off run took 28 minutes on 8 cores (185 CPU minutes), against a target of 20 CPU
-minutes. The sampled transients dominate: every 5 us clock period costs about 110 time points of
-a circuit of 2,166 equations. Faster transients, and fewer trim runs at ss_cold, are open work.
+The whole `bash .ci/run` took 14.4 minutes on 8 cores, against a plan of 20 CPU minutes for the
+benches, which they exceed about fivefold. The sampled transients dominate: every 5 us clock period
+costs about 110 time points of a circuit of 2,166 equations.
 
 ## 4. Tools
 
@@ -138,9 +140,8 @@ corner runs with `signoff sim signoff/channel.toml BENCH --corner tt --samples 0
 
 ## 6. Open items
 
-Every open item is listed in signoff/pending, which CI prints: the upper corner after trim at
-ss_cold, the Verilog-A model and its agreement row, the drawn first stage, the planted faults, the
-crossing runs and the datasheet.
+Every open item is listed in signoff/pending, which CI prints: the Verilog-A model and its
+agreement row, the drawn first stage, the planted faults, the crossing runs and the datasheet.
 
 ## 7. Repository
 
