@@ -25,8 +25,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TRIM_CONDITIONS = ".temp 27\n.param vdd=3.3\n"
 # Other starting guesses for the two pseudo-resistor inputs, tried in turn where
 # the operating point falls back to a transient one (seen at ss, 0 C, code 26).
-GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={{vdd/2+0.01}} v(xdut.xs2.x1.inn)={{vdd/2+0.01}}\n",
-           ".nodeset v(xdut.xlna.x1.inn)={{vdd/2-0.01}} v(xdut.xs2.x1.inn)={{vdd/2-0.01}}\n")
+GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={vdd/2+0.01} v(xdut.xs2.x1.inn)={vdd/2+0.01}\n",
+           ".nodeset v(xdut.xlna.x1.inn)={vdd/2-0.01} v(xdut.xs2.x1.inn)={vdd/2-0.01}\n")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
 DECK = """* trim run, code {code}
@@ -67,7 +67,7 @@ class Simulator:
         name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{attempt}" * bool(attempt)
         deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
         data.unlink(missing_ok=True)
-        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data, guesses=guesses.format(),
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data, guesses=guesses,
                                     conditions=TRIM_CONDITIONS if at_trim_conditions else ""))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
