@@ -6,7 +6,7 @@
 
 .include benches/models.inc
 .include build/netlist/bias.spice
-.include build/netlist/lna.spice
+.include build/netlist/lna_core.spice
 .include benches/electrode.inc
 .param vdd=3.3
 

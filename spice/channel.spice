@@ -2,6 +2,8 @@
 * channel.spice: per-electrode recording channel, four blocks wired
 * ----------------------------------------------------------------------------
 
+.include lna.spice
+
 .subckt channel vdd vss in vcm out t4 t3 t2 t1 t0
 
 * first stage, gain 100

@@ -297,25 +297,3 @@ T {dummies, shorted} 2630 380 0 0 0.2 0.2 {}
 T {unit 8.12 x 8.12 um = 100 fF: sigma 0.12 %} 2000 460 0 0 0.2 0.2 {}
 T {PLUS on in and fb: the model series node stays off inn} 2000 485 0 0 0.2 0.2 {}
 T {11 x 10 core (101 units, 9 dummies) in a ring of 46} 2600 460 0 0 0.2 0.2 {}
-T {wire loads} 2000 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 670 0 1 {name=l207 lab=out}
-C {lab_pin.sym} 2000 730 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2150 700 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2150 670 0 1 {name=l209 lab=inn}
-C {lab_pin.sym} 2150 730 0 1 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 700 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2300 670 0 1 {name=l211 lab=tail}
-C {lab_pin.sym} 2300 730 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2450 700 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2450 670 0 1 {name=l213 lab=pm}
-C {lab_pin.sym} 2450 730 0 1 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2600 670 0 1 {name=l215 lab=a}
-C {lab_pin.sym} 2600 730 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2750 700 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2750 670 0 1 {name=l217 lab=b}
-C {lab_pin.sym} 2750 730 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 700 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2900 670 0 1 {name=l219 lab=fb}
-C {lab_pin.sym} 2900 730 0 1 {name=l220 lab=vss}

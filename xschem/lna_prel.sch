@@ -56,19 +56,3 @@ C {lab_pin.sym} 980 150 0 0 {name=l26 lab=nref}
 C {lab_pin.sym} 1020 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 150 0 1 {name=l28 lab=vss}
 T {1/4, half of the nref diode: I1 ~ 10 nA} 1060 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 330 0 0 {name=CM model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1000 300 0 1 {name=l29 lab=m}
-C {lab_pin.sym} 1000 360 0 1 {name=l30 lab=vss}
-T {short net} 1030 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 330 0 0 {name=CA model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1150 300 0 1 {name=l31 lab=a}
-C {lab_pin.sym} 1150 360 0 1 {name=l32 lab=vss}
-T {short net} 1180 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 330 0 0 {name=CQ model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1300 300 0 1 {name=l33 lab=q}
-C {lab_pin.sym} 1300 360 0 1 {name=l34 lab=vss}
-T {n-well of MA, MB, MR} 1330 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1450 330 0 0 {name=CP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1450 300 0 1 {name=l35 lab=p}
-C {lab_pin.sym} 1450 360 0 1 {name=l36 lab=vss}
-T {n-well of MF, MD1} 1480 310 0 0 0.2 0.2 {}
