@@ -12,7 +12,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
 
-.PHONY: all netlist sim plots check test signoff clean
+.PHONY: all netlist layout sim plots check test signoff clean
 
 all: netlist
 
@@ -27,6 +27,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn first stage (the kit's PCells, placed by a KLayout script)
+# ----------------------------------------------------------------------------
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $<
 
 benches/electrode.inc: benches/electrode_fit.py
 	$(PYTHON) $< $@
@@ -50,7 +59,7 @@ check: netlist test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -131,3 +131,26 @@ Stage 2
    Fix: the wells sit on q, a low-impedance copy driven by the follower. About
    2 % of peaking remains between 25 and 125 Hz from 0.3 fF estimated on the
    short stack nets; the layout must keep those nets under 0.5 fF.
+
+First stage layout
+------------------
+
+1. **m shorted to g in every pseudo-resistor element.** The first LVS
+   (`signoff extract signoff/lna.toml lna_core`) found 45 nets against 51: MB's
+   gate strap and MF's gate strap, both placed in the 2.2 um gap between MA and
+   MB, overlapped in Metal2. Fix: a 3 um gap with MF's gate strap halfway
+   between MA's m strip and MB's gate strap; LVS matches.
+2. **Latch-up and tap rules.** The kit's deck found LU.a and LU.b (devices over
+   20 um from a tie, with one tap at each group's end), NW.e1 (a tap 0.6 um
+   inside its well, 0.62 needed), and Cnt.b and M1.b where tap pieces abutted.
+   Fix: every device group inside a guard ring of kit taps, side pieces 0.1 um
+   short of the corners with Activ, Metal1 and pSD drawn over the whole ring;
+   a row of ntaps above MA and MB. `signoff run signoff/lna.toml --only drc`:
+   no violation.
+3. **Gain lowered by wiring on the feedback capacitor.** On the first
+   extraction the channel's gain was 59.74 dB at tt (`signoff sim
+   signoff/channel.toml ac --corner tt --samples 0`): the fb and inn trunks ran
+   side by side (5.7 fF fb-inn, 5.7 % of C2), and TopMetal1 joins of C1 lay over
+   Metal5 joins (171 fF in-inn, C1 alone). Fix: vss trunk between fb and inn,
+   2 um joins at opposite ends of each side; fb-inn 1.2 fF, in-inn 115 fF, gain
+   60.07 dB in the same run.
