@@ -8,8 +8,9 @@
 #   channel   one Metal3 track per net under each row
 #   trunks    one Metal4 trunk per net between the rows and the capacitor array
 #   array     C1/C2 common centroid in a ring of dummies, Metal5 and TopMetal1/2
-# Floor plan, bottom to top: pseudo-resistor row B (MR MF MD1 MS MN a element),
-# row A (MA MB), nmos loads and bias, input pair, tail, pmos mirror; array right.
+# Floor plan, bottom to top: pseudo-resistor rows C (MS MN), B (MR MF MD1) and
+# A (MA MB), one column an element; nmos loads and bias, input pair, tail, pmos
+# mirror; trunks, then the capacitor array on the right.
 import os
 import re
 import pya
