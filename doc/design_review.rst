@@ -75,3 +75,60 @@ fix, and the row of ``signoff/channel.toml`` or the named run that covers it.
        each bench's CPU seconds at tt are measured and CI is budgeted from
        them.
      - The CPU table in the README; the CI log's time.
+
+Review of the first landing
+---------------------------
+
+The channel on its schematics, with every binding row met at tt, ss_cold and
+ff_hot, was reviewed again: its leaf netlists, benches, trim search and
+sign-off configuration were read, the whole CI was run on a clean clone, and
+further corner crossings, another mismatch draw, electrode variants and an
+overload step were run outside it. Each fault below was repaired in the next
+landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Lower corner under mismatch: 100 samples at tt spread fl from 35 to
+       199 Hz (sigma 37 % of the mean), and 2 samples at ff_hot gave 222 Hz
+       against 200 Hz. The same spread set most of the 1 kHz gain spread.
+     - serious
+     - FIXME
+     - ``make mismatch`` (100 samples at tt and at ff_hot, figures in the
+       README); row gain_spread.
+   * - Overload does not simulate: a 10 mV step at the electrode stops
+       ngspice 12 to 16 us into its ramp ("Timestep too small", node vcm).
+     - serious
+     - FIXME
+     - The overload bench (10 mV and 1 V steps) in ``make crossings``,
+       recorded in the crossings document.
+   * - CI time: the same clean-clone CI took 33 minutes on another machine
+       against 14.7; thd and function were one 3 ms clocked deck run twice.
+     - moderate
+     - FIXME
+     - The CPU table in the README.
+   * - The trim DAC spanned 0.55 to 1.9 times nominal, because its 1 um units
+       carried more current per width than the wide base device.
+     - moderate
+     - Base and bits built from one unit device, each unit with its own
+       switch.
+     - The dac bench and its rows dac_low, dac_high, dac_step and
+       dac_monotonic; the planted fault with the trim bits reversed.
+   * - Loop benches on stand-in loads: loop_lna crossed at 341 kHz on 0.5 pF
+       to vcm while the first stage's closed-loop pole in the channel was
+       1.1 MHz; stand-in diodes on the bias outputs.
+     - moderate
+     - Each loop is broken inside the channel, with its real next stage, the
+       bias cell, the electrode and the sampler; one shared Tian include.
+     - Rows lna_stability (both configurations), stage2_stability and
+       buffer_stability.
+   * - The startup bench's operating point came from ngspice's transient
+       fallback.
+     - minor
+     - FIXME
+     - Rows startup_time and startup_current, with no fallback note.
