@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias.sch: constant-gm reference and stage 2 trim DAC} -200 -420 0 0 0.5 0.5 {}
 T {Beta multiplier, K = 4, in strong inversion: I = 1/(2 beta R^2), so gm of the unit tracks 1/R.} -200 -370 0 0 0.3 0.3 {}
-T {ib_s2 = (13.75 + code) unit currents of 1/25 of the core current: 0.55 to 1.79 x, code 11 = 0.99 x.} -200 -340 0 0 0.3 0.3 {}
+T {ib_s2 = (14 + code) units of 1/8 with a switch each: 0.56 to 1.80 x code 11 (25 units).} -200 -340 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=t4}
@@ -127,12 +127,18 @@ C {lab_pin.sym} 1320 180 0 1 {name=l61 lab=ib_buf}
 C {lab_pin.sym} 1320 150 0 1 {name=l62 lab=vdd}
 
 T {trim DAC into ib_s2} 1560 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MDB l=8u w=13.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MDB[13:0] l=8.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l64 lab=pg}
-C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=sum}
+C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=db}
 C {lab_pin.sym} 1620 0 0 1 {name=l66 lab=vdd}
-T {13.75 units: the 0.55 x base} 1640 -20 0 0 0.2 0.2 {}
+T {14 units: the 0.56 x base} 1640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -150 0 0 {name=MWB[13:0] l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -180 0 1 {name=l171 lab=db}
+C {lab_pin.sym} 1580 -150 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1620 -120 0 1 {name=l173 lab=sum}
+C {lab_pin.sym} 1620 -150 0 1 {name=l174 lab=vdd}
+T {always on: the base sees the bits' switch drop} 1640 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 150 0 0 {name=MDC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 1 {name=l67 lab=sum}
 C {lab_pin.sym} 1580 150 0 0 {name=l68 lab=pc}
@@ -140,62 +146,62 @@ C {lab_pin.sym} 1620 180 0 1 {name=l69 lab=ib_s2}
 C {lab_pin.sym} 1620 150 0 1 {name=l70 lab=vdd}
 T {output cascode: ib_s2 flat over supply} 1640 130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=MD0 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=MD0 l=8.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1880 0 0 0 {name=l72 lab=pg}
 C {lab_pin.sym} 1920 30 0 1 {name=l73 lab=d0}
 C {lab_pin.sym} 1920 0 0 1 {name=l74 lab=vdd}
-T {W/L = 1/8: one unit, 40 nA} 1940 -20 0 0 0.2 0.2 {}
+T {W/L = 1/8: the DAC unit, 1/25 of code 11} 1940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 150 0 0 {name=MW0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 120 0 1 {name=l75 lab=d0}
 C {lab_pin.sym} 1880 150 0 0 {name=l76 lab=t0b}
 C {lab_pin.sym} 1920 180 0 1 {name=l77 lab=sum}
 C {lab_pin.sym} 1920 150 0 1 {name=l78 lab=vdd}
-T {switch, on when t0 = 1} 1940 130 0 0 0.2 0.2 {}
+T {switch, one a unit; on when t0 = 1} 1940 130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MD1[1:0] l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MD1[1:0] l=8.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 2180 0 0 0 {name=l80 lab=pg}
 C {lab_pin.sym} 2220 30 0 1 {name=l81 lab=d1}
 C {lab_pin.sym} 2220 0 0 1 {name=l82 lab=vdd}
 T {2 units} 2240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 150 0 0 {name=MW1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 150 0 0 {name=MW1[1:0] l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 120 0 1 {name=l83 lab=d1}
 C {lab_pin.sym} 2180 150 0 0 {name=l84 lab=t1b}
 C {lab_pin.sym} 2220 180 0 1 {name=l85 lab=sum}
 C {lab_pin.sym} 2220 150 0 1 {name=l86 lab=vdd}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MD2[3:0] l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MD2[3:0] l=8.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 2480 0 0 0 {name=l88 lab=pg}
 C {lab_pin.sym} 2520 30 0 1 {name=l89 lab=d2}
 C {lab_pin.sym} 2520 0 0 1 {name=l90 lab=vdd}
 T {4 units} 2540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 150 0 0 {name=MW2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 150 0 0 {name=MW2[3:0] l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 120 0 1 {name=l91 lab=d2}
 C {lab_pin.sym} 2480 150 0 0 {name=l92 lab=t2b}
 C {lab_pin.sym} 2520 180 0 1 {name=l93 lab=sum}
 C {lab_pin.sym} 2520 150 0 1 {name=l94 lab=vdd}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MD3[7:0] l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MD3[7:0] l=8.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l96 lab=pg}
 C {lab_pin.sym} 2820 30 0 1 {name=l97 lab=d3}
 C {lab_pin.sym} 2820 0 0 1 {name=l98 lab=vdd}
 T {8 units} 2840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 150 0 0 {name=MW3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 150 0 0 {name=MW3[7:0] l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 120 0 1 {name=l99 lab=d3}
 C {lab_pin.sym} 2780 150 0 0 {name=l100 lab=t3b}
 C {lab_pin.sym} 2820 180 0 1 {name=l101 lab=sum}
 C {lab_pin.sym} 2820 150 0 1 {name=l102 lab=vdd}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=MD4[15:0] l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=MD4[15:0] l=8.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -30 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 3080 0 0 0 {name=l104 lab=pg}
 C {lab_pin.sym} 3120 30 0 1 {name=l105 lab=d4}
 C {lab_pin.sym} 3120 0 0 1 {name=l106 lab=vdd}
 T {16 units} 3140 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 150 0 0 {name=MW4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 150 0 0 {name=MW4[15:0] l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 120 0 1 {name=l107 lab=d4}
 C {lab_pin.sym} 3080 150 0 0 {name=l108 lab=t4b}
 C {lab_pin.sym} 3120 180 0 1 {name=l109 lab=sum}
