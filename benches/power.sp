@@ -1,6 +1,8 @@
 * power: supply power with the sampler clocked
-* Feeds the row power. Mean of vdd times the supply current over 1 ms, after
-* 1 ms of running; the sampler clocks come from their own sources.
+* Feeds the row power. Mean of vdd times the supply current over 200 us (40
+* clock periods), after 50 us of running from the operating point; the bias and
+* the signal path are at rest at the operating point, so the start only sets
+* up the sampler's clocked state.
 
 .include models.inc
 .param vdd=3.3 code=11
@@ -15,9 +17,9 @@ Vsig bath vcm dc 0 sin(0 0.5m 1k)
 .save v(vdd) i(vdd)
 
 .control
-tran 20n 2m 0 100n
+tran 20n 250u 0 100n
 let supply = -v(vdd) * i(vdd)
-meas tran p_w avg supply from=1m to=2m
+meas tran p_w avg supply from=50u to=250u
 let p_uw = p_w * 1e6
 print p_uw
 .endc

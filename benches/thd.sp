@@ -1,13 +1,15 @@
-* thd: distortion of the held samples, 0.5 mV peak at 1 kHz
-* Feeds the row thd. Harmonics 2 to 9 of the samples on the 2 pF capacitor over
-* the last 3 periods, the high-pass transient fitted out (benches/sampled.py).
+* thd: distortion of the channel's output, 0.5 mV peak at 1 kHz
+* Feeds the row thd. The sampler is held in track, so its 2 pF load the buffer
+* throughout and no clock edge limits the time step. Harmonics 2 to 9 of v(cs)
+* at 200 kS/s over the last 3 periods, the high-pass transient fitted out
+* (benches/sampled.py).
 
 .include models.inc
 .param vdd=3.3 code=11
 .include fixture.inc
 
 Vdd vdd 0 {vdd}
-.include clock_run.inc
+.include clock_track.inc
 
 Vsig bath vcm dc 0 sin(0 0.5m 1k)
 
@@ -15,7 +17,7 @@ Vsig bath vcm dc 0 sin(0 0.5m 1k)
 .save v(cs) v(xdut.o2) v(trk)
 
 .control
-tran 20n 3m 0 100n
+tran 1u 3m 0 2u
 wrdata tran.txt v(cs) v(xdut.o2) v(trk)
 .endc
 .end

@@ -102,6 +102,23 @@ Bias
    cascodes MP1c/MP2c stayed off, so no current reached n1. Fix: a second
    start-up device MS4 pulls pc down with pg. The startup bench now shows the
    core at 1.03 uA at tt after both the 10 us and the 1 ms ramp.
+2. **Trim DAC spanned 0.53 to 1.85 times code 11** against the
+   specification's 0.55 to 1.8. The base device (13.75/8) carried 0.567 uA,
+   12.6 unit currents rather than 13.75, because the 1 um wide bit units
+   carry about 9 % more current per width than the wide base. Fix: base and
+   bits built from one unit device (1/8.5), 14 units of base and 1 to 16 of
+   bits, each unit with its own switch (the base's always on), so every unit
+   sees the same drain voltage. The span is 0.560 to 1.799 with steps of
+   0.997 to 1.002 LSB at tt, ss_cold and ff_hot (dac bench,
+   `signoff sim signoff/channel.toml dac --corner tt`). L = 8.5 um rather
+   than 8 um keeps code 11 at the core's current (1.06 uA at tt), so the
+   untrimmed corner at tt moves only from 51.11 to 51.03 kHz (ac bench).
+3. **DAC bench without an operating point.** An operating point at every
+   code cost about 5 s of gmin stepping each, a .dc sweep of the code fell
+   back to gmin stepping at half the codes, and at ss_cold the channel's
+   operating point failed at code 0 (and at code 26 with the trim bits
+   reversed). Fix: the bench starts from 0 V with a supply ramp (uic) and
+   steps the code in a transient, 5 us a code.
 
 Stage 2
 -------

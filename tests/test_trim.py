@@ -80,6 +80,31 @@ def test_search_picks_the_nearest_code(scale):
     assert trim.upper_corner(FREQUENCY, bandpass(corner_of(code))) == pytest.approx(50e3, rel=0.035)
 
 
+@pytest.mark.parametrize("power", [0.5, 0.85, 1.0, 1.2])
+@pytest.mark.parametrize("scale", [0.78, 0.9, 1.1, 1.3])
+def test_search_of_a_power_law_part_is_short(power, scale):
+    def corner_of(code):
+        return 50e3 * scale * ((trim.DAC_BASE + code) / (trim.DAC_BASE + trim.NOMINAL_CODE)) ** power
+    code, corners = trim.search(lambda code: (FREQUENCY, bandpass(corner_of(code))))
+    assert code == best_code(corner_of)
+    assert len(corners) <= 5
+
+
+def test_interpolated_code_of_a_power_law():
+    def corner_of(code):
+        return 40e3 * ((trim.DAC_BASE + code) / trim.DAC_BASE) ** 0.7
+    assert trim._interpolate_code(3, 29, corner_of(3), corner_of(29), corner_of(17.5)) == pytest.approx(17.5, abs=1e-9)
+    assert trim._interpolate_code(29, 3, corner_of(29), corner_of(3), corner_of(17.5)) == pytest.approx(17.5, abs=1e-9)
+
+
+def test_search_of_a_bent_part_falls_back_to_bisection():
+    """A corner far from any power of the current still gets the nearest code."""
+    def corner_of(code):
+        return 30e3 + 40e3 * (code / 31) ** 4
+    code, _ = trim.search(lambda code: (FREQUENCY, bandpass(corner_of(code))))
+    assert code == best_code(corner_of)
+
+
 def test_fast_and_slow_parts_get_opposite_codes():
     fast, slow = (trim.search(lambda code, s=s: (FREQUENCY, bandpass(part(s)(code))))[0] for s in (1.25, 0.8))
     assert fast < trim.NOMINAL_CODE < slow

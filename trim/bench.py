@@ -6,7 +6,7 @@
 
 The search runs at 27 C and 3.3 V at the point's process corner; the chosen
 code and the nominal code 11 are then measured at the point's own supply and
-temperature. Prints fh_khz, fh_untrimmed_khz and code. Reads the sign-off
+temperature, which at 27 C and 3.3 V are the search's own runs. Prints fh_khz, fh_untrimmed_khz and code. Reads the sign-off
 environment: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
@@ -48,14 +48,23 @@ wrdata {data} vdb(out)
 class Simulator:
     """Runs one .ac of the channel at a code, in the bench's folder."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, point_is_trim_conditions=False):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.point_is_trim_conditions = point_is_trim_conditions
+        self.responses = {}
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise trim.TrimError(f"{path} does not exist")
 
     def response(self, code, at_trim_conditions):
-        """(frequency, gain_db) of the channel set to a code, from the first starting guess that converges."""
+        """(frequency, gain_db) of the channel set to a code; a code is simulated once a condition in this run."""
+        key = (code, at_trim_conditions or self.point_is_trim_conditions)
+        if key not in self.responses:
+            self.responses[key] = self._converged(code, at_trim_conditions)
+        return self.responses[key]
+
+    def _converged(self, code, at_trim_conditions):
+        """(frequency, gain_db) from the first starting guess that converges."""
         for attempt, guesses in enumerate(GUESSES):
             try:
                 return self._run(code, at_trim_conditions, guesses, attempt)
@@ -85,7 +94,8 @@ class Simulator:
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        at_trim = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 3.3
+        simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], at_trim)
         code, _ = trim.search(lambda one: simulator.response(one, True))
         trimmed = trim.upper_corner(*simulator.response(code, False))
         untrimmed = trim.upper_corner(*simulator.response(trim.NOMINAL_CODE, False))

@@ -7,7 +7,11 @@ The tester sets a code on t4..t0, measures the channel's frequency response
 (frequency in Hz, gain in dB) and hands it to `search` through a callable. The
 upper corner rises with the code, since a larger code gives stage 2 more bias
 current and so more gm. The search checks that direction at both ends of the
-range, then bisects. Trim is done once per part at 27 C and 3.3 V.
+range and at the middle code, where the DAC's largest bit switches, then
+narrows the bracket. The DAC current is DAC_BASE + code units and the corner
+follows a power of it, so each later step interpolates the logarithm of the
+corner in the logarithm of the current between the bracket's ends; if two such
+steps have not closed the bracket, the search bisects. Trim is done once per part at 27 C and 3.3 V.
 """
 
 import math
@@ -16,6 +20,8 @@ TARGET_HZ = 50e3
 REFERENCE_HZ = 1e3     # midband reference for the -3 dB point
 CODES = 32
 NOMINAL_CODE = 11
+DAC_BASE = 14          # units of the DAC at code 0; each code adds one
+INTERPOLATED_STEPS = 2
 
 
 class TrimError(Exception):
@@ -74,8 +80,14 @@ def search(measure, target_hz=TARGET_HZ, codes=CODES):
     if not corner(low) <= target_hz <= corner(high):
         raise TrimError(f"{target_hz:g} Hz lies outside the trim range {corner(low):.4g} to {corner(high):.4g} Hz")
 
+    step = 0
     while high - low > 1:
-        middle = (low + high) // 2
+        if 1 <= step <= INTERPOLATED_STEPS:
+            guess = round(_interpolate_code(low, high, corner(low), corner(high), target_hz))
+            middle = min(max(guess, low + 1), high - 1)
+        else:
+            middle = (low + high) // 2
+        step += 1
         if not corner(low) <= corner(middle) <= corner(high):
             raise TrimError(f"the corner is not monotonic in the code near code {middle}")
         if corner(middle) <= target_hz:
@@ -85,6 +97,13 @@ def search(measure, target_hz=TARGET_HZ, codes=CODES):
 
     code = min((low, high), key=lambda one: abs(math.log(corner(one) / target_hz)))
     return code, corners
+
+
+def _interpolate_code(low, high, corner_low, corner_high, target_hz):
+    """The code at which a power law of the DAC current through both ends of the bracket meets the target."""
+    current_low, current_high = DAC_BASE + low, DAC_BASE + high
+    share = math.log(target_hz / corner_low) / math.log(corner_high / corner_low)
+    return current_low * (current_high / current_low) ** share - DAC_BASE
 
 
 def _sweep(measure, code):
