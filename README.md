@@ -99,24 +99,33 @@ commit; `make sim` draws it again.
 
 ### 3.1 CPU time
 
-Each bench's time at tt is given below, one run each, from the same CI run. ngspice runs
-single-threaded; the times are elapsed seconds of runs that shared 8 cores, so they are close to
-CPU seconds.
+Each bench's time is given below, one run each at tt and at ss_cold, from `signoff sim
+signoff/channel.toml BENCH --corner tt` (and `--corner ss_cold`) with `-j 2` on a machine shared
+with other jobs; the trim bench's figure is a whole point (a search of 5 .ac runs at 27 C and 3.3 V
+and 2 at the point), measured over the 9 points at tt and at one point each at ss_cold and ff_hot.
+ngspice runs single-threaded and these runs were CPU-bound (elapsed and user time agree within 1 %),
+so the seconds are CPU seconds. The CI total counts every corner, the mismatch samples and the
+planted fault.
 
-| Bench | Runs in CI | Seconds a run at tt | CI total, CPU minutes |
+| Bench | Runs in CI | Seconds a run, tt / ss_cold | CI total, CPU minutes |
 |---|---|---|---|
-| ac | 3 corners + 50 mismatch samples | 6 | 5 |
-| trim | 27 points of 8 or 9 .ac runs | 49 to 51 (ss_cold 54 to 114) | 26 |
-| noise | 3 | 12 | 1 |
-| thd | 3 | 468 (3 ms transient) | 25 |
-| function | 3 | 464 (3 ms transient) | 25 |
-| power | 1 | 314 (2 ms transient) | 5 |
-| startup | 6 | 11 (10 us ramp), 35 (1 ms ramp) | 3 |
-| loop_lna, loop_stage2, loop_buffer | 3 each | 4, 5, 1 | 1 |
+| ac | 3 corners + 50 mismatch samples | 9 / 11 | 8.1 |
+| trim | 27 points of 7 .ac runs | 65 / 69 (ff_hot 58) | 28.8 |
+| noise | 3 | 17 / 17 | 0.9 |
+| thd | 3 | 17 / 15 (3 ms, sampler in track) | 0.8 |
+| function | 3 | 227 / 272 (4 ms in track, 1.05 ms clocked) | 12.5 |
+| power | 1 | 69 (250 us clocked) | 1.2 |
+| startup | 6 | 14 / 17 (10 us ramp), 53 / 51 (1 ms ramp) | 3.4 |
+| dac | 3 | 27 / 28 | 1.4 |
+| fault trim_bits_reversed (dac) | 3 | 27 / 28 | 1.4 |
+| loop_lna, loop_stage2, loop_buffer | 3 each | 22, 25, 20 / 30, 32, 29 | 3.9 |
+| loop_lna in signoff/lna.toml | 3 | 22 / 30 (schematic) | 1.3 |
 
-The whole `bash .ci/run` took 14.4 minutes on 8 cores, against a plan of 20 CPU minutes for the
-benches, which they exceed about fivefold. The sampled transients dominate: every 5 us clock period
-costs about 110 time points of a circuit of 2,166 equations.
+The benches come to about 64 CPU minutes on this machine, before DRC, LVS and extraction of the
+drawn first stage. The trim bench is nearly half of it, and about 7 s of each of its .ac runs is
+the operating point's gmin stepping (4,400 Newton iterations at tt), not the sweep. A clocked
+5 us period costs about 150 time points of a circuit of 2,538 equations, so the function bench
+clocks only for its last signal period.
 
 ## 4. Tools
 
