@@ -224,19 +224,19 @@ C {lab_pin.sym} 520 690 0 1 {name=l155 lab=xbp}
 C {lab_pin.sym} 520 720 0 1 {name=l156 lab=vdd}
 T {vdd - vbp = 1.7 V: M8 Vsd 0.6 V at tt} 560 700 0 0 0.2 0.2 {}
 T {pseudo-resistor references} 0 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPX l=20u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPX l=20u w=0.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l157 lab=nref}
 C {lab_pin.sym} -20 1000 0 0 {name=l158 lab=ib}
 C {lab_pin.sym} 20 970 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l160 lab=vdd}
-T {0.4/20: 1/50 of ib, ~20 nA} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1150 0 0 {name=MNY l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 x 0.4/20, units of MS: 1/25 of ib, ~40 nA; two units halve its share of the fl spread} 60 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1150 0 0 {name=MNY l=40u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l161 lab=nref}
 C {lab_pin.sym} -20 1150 0 0 {name=l162 lab=nref}
 C {lab_pin.sym} 20 1180 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 20 1150 0 1 {name=l164 lab=vss}
-T {2/4: nref diode, weak inversion} 60 1130 0 0 0.2 0.2 {}
-T {elements take pref = ib for 2 x I1 and nref for I1} 0 1230 0 0 0.2 0.2 {}
+T {4 x 1/40, units of MN: nref diode at 40 nA; shared by all elements, so sized for 0.8 % of I1} 60 1130 0 0 0.2 0.2 {}
+T {elements take pref = ib for 2 x I1 and nref for I1; an I1 error moves fl 3.6 times} 0 1230 0 0 0.2 0.2 {}
 T {pseudo-resistor stack fb -> inn: 6 tracked elements} 2000 -80 0 0 0.3 0.3 {}
 C {lna_prel.sym} 2000 0 0 0 {name=XE0}
 C {lab_pin.sym} 1920 0 0 0 {name=l165 lab=fb}

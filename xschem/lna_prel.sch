@@ -14,13 +14,13 @@ T {lna_prel.sch: tracked PMOS pseudo-resistor element} -200 -160 0 0 0.4 0.4 {}
 T {halves share source m; gate g = m - Vsg of MR at I1} -200 260 0 0 0.2 0.2 {}
 T {nA follower keeps g and the well q on m at 1 kHz} -200 285 0 0 0.2 0.2 {}
 T {no current enters m: bias noise only moves g - m} -200 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MA l=21u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MA l=25u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=m}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=q}
-T {W/L = 0.4/21: 1/525 of MR, ~380 pS an element} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=MB l=21u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L = 0.4/25: 1/625 of MR, ~380 pS an element with q = m} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=MB l=25u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 1 {name=l5 lab=b}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=g}
 C {lab_pin.sym} 20 120 0 1 {name=l7 lab=m}
@@ -49,10 +49,10 @@ C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=p}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=pref}
 C {lab_pin.sym} 1020 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=vdd}
-T {0.4/20: 1/50 of the ib diode, 2 x I1 ~ 20 nA} 1060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 150 0 0 {name=MN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.4/20, unit of MPX: 1/50 of the ib diode, 2 x I1 ~ 20 nA} 1060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 150 0 0 {name=MN l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l25 lab=g}
 C {lab_pin.sym} 980 150 0 0 {name=l26 lab=nref}
 C {lab_pin.sym} 1020 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 150 0 1 {name=l28 lab=vss}
-T {1/4, half of the nref diode: I1 ~ 10 nA} 1060 130 0 0 0.2 0.2 {}
+T {1/40, unit of MNY: I1 ~ 10 nA; moderate inversion for matching, sigma 1.6 %} 1060 130 0 0 0.2 0.2 {}
