@@ -56,3 +56,7 @@ C {lab_pin.sym} 980 150 0 0 {name=l26 lab=nref}
 C {lab_pin.sym} 1020 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 150 0 1 {name=l28 lab=vss}
 T {1/40, unit of MNY: I1 ~ 10 nA; moderate inversion for matching, sigma 1.6 %} 1060 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 330 0 0 {name=CG model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 300 0 1 {name=l29 lab=g}
+C {lab_pin.sym} 1000 360 0 1 {name=l30 lab=vss}
+T {20 fF: dominant pole of the g, q, m loop; without it the loop rings at 250 kHz once kicked} 1030 310 0 0 0.2 0.2 {}
