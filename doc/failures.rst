@@ -171,3 +171,10 @@ First stage layout
    Metal5 joins (171 fF in-inn, C1 alone). Fix: vss trunk between fb and inn,
    2 um joins at opposite ends of each side; fb-inn 1.2 fF, in-inn 115 fF, gain
    60.07 dB in the same run.
+4. **TopMetal1 notches at each element's gate capacitor.** The first DRC of
+   the resized drawing (`signoff run signoff/lna.toml -j 2`, after CG, a 3.6 um
+   cmim on g, was added to each element) found 12 TM1.b (space or notch
+   1.64 um): the 2 um TopMetal1 strap from CG's 2.52 um top plate to its stack
+   down to g left 0.26 um notches on both sides. Fix: the strap spans the top
+   plate's whole height; `signoff run signoff/lna.toml --only drc`: no
+   violation.

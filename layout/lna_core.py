@@ -8,24 +8,25 @@
 #   channel   one Metal3 track per net under each row
 #   trunks    one Metal4 trunk per net between the rows and the capacitor array
 #   array     C1/C2 common centroid in a ring of dummies, Metal5 and TopMetal1/2
-# Floor plan, bottom to top: pseudo-resistor rows C (MS MN), B (MR MF MD1) and
-# A (MA MB), one column an element; nmos loads and bias, input pair, tail, pmos
-# mirror; trunks, then the capacitor array on the right.
+# Floor plan, bottom to top: pseudo-resistor rows D (MN), C (MS), B (MR CG MF
+# MD1) and A (MA MB), one column an element; nmos loads and bias, input pair,
+# tail, pmos mirror with MPX and MNY; trunks, then the capacitor array on the right.
 import os
 import re
 import pya
 
 # Sizes shared with the schematic: pseudo-resistor element (lna_prel.sch) and
 # its references (lna_core.sch); another branch may resize these.
-MA = ("0.4u", "21u")     # w, l
-MB = ("0.4u", "21u")
+MA = ("0.4u", "25u")     # w, l[, ng]
+MB = ("0.4u", "25u")
 MF = ("1u", "4u")
 MD1 = ("1u", "4u")
 MR = ("10u", "1u")
 MS = ("0.4u", "20u")
-MN = ("1u", "4u")
-MPX = ("0.4u", "20u")
-MNY = ("2u", "4u")
+MN = ("1u", "40u")
+CG = ("3.6u", "3.6u")    # cmim w, l
+MPX = ("0.8u", "20u", 2)  # fingers: units of MS
+MNY = ("4u", "40u", 4)    # fingers: units of MN
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "lna_core.gds")
 
@@ -51,6 +52,11 @@ def pcell(name, params, x, y):
 
 def um(s):
     return float(s.rstrip("u"))
+
+
+def hf(dev):
+    """Finger width of a size tuple (w, l[, ng])."""
+    return um(dev[0]) / (dev[2] if len(dev) > 2 else 1)
 
 
 def via(kind, x, y):
@@ -146,15 +152,37 @@ def N(w, l, ng, s, d, g):
 # ----------------------------------------------------------------------------
 # Row contents
 # ----------------------------------------------------------------------------
-E_PITCH = 52.0      # pseudo-resistor element column
+E_PITCH = 60.0      # pseudo-resistor element column: MA and MB of 25 um in line
 
 
-def prel_rows(yc, yb, ya):
+def gate_cap(x, y, g, ch):
+    """CG, the kit's cmim, drawn from (x, y): top plate (TopMetal1) out to the
+    left to a stack down to Metal2 on g, bottom plate (Metal5) out to the right
+    to a stack down on vss; both strapped down into channel ch. Returns the
+    right edge."""
+    w, l = um(CG[0]), um(CG[1])
+    xc, yc = x + 2.93 + 0.6, y + 0.6                       # MIM origin
+    pcell("cmim", {"w": CG[0], "l": CG[1]}, xc, yc)
+    xg, yg = xc - 1.9, yc + l / 2
+    box("tm1", xg, yc + 0.54, xc + w - 0.54, yc + l - 0.54)   # the plate's whole height: no notch (TM1.b)
+    for v in ("tv1", "v4", "v3", "v2"):
+        via(v, xg, yg)
+    ATT.append((ch, g, xg, yg))
+    xv = xc + w + 1.6
+    box("m5", xc + w, yg - 0.5, xv + 0.2, yg + 0.5)
+    for v in ("v4", "v3", "v2"):
+        via(v, xv, yg)
+    ATT.append((ch, "vss", xv, yg))
+    return xv + 0.2
+
+
+def prel_rows(yd, yc, yb, ya):
     """Six elements in a chain, fb -> r1 ... r5 -> inn, one column each. Row A
     holds MA and MB in line, sources facing (m is a 3 um stub) and each MB's
     drain facing the next MA's drain (a and b of neighbours a few um apart, no
-    well tap between). Row B holds MR in its own q well, MF right under the m stub with its gate strapped up into row A's
-    channel, and MD1; row C the current sources MS and MN."""
+    well tap between). Row B holds MR in its own q well, CG beside it (g a few um
+    from MR's pads), MF right under the m stub with its gate strapped up into row
+    A's channel, and MD1; row C the current source MS, row D the mirror MN."""
     chain = ["fb", "r1", "r2", "r3", "r4", "r5", "inn"]
     right = 0.0
     for k in range(6):
@@ -168,18 +196,21 @@ def prel_rows(yc, yb, ya):
         xr, ha = mos("pmosHV", MB[0], MB[1], 1, xb, ya, m, chain[k + 1], g, "A")
         # q well: a row of ntaps above the gate bars, strapped down over MA's middle
         pcell("ntap1", {"w": "%gu" % (xr - xa), "l": "1u"}, xa, ya + ha + 1.4)
-        via("v1", xa + 10.84, ya + ha + 1.9)
-        ATT.append(("A", q, xa + 10.84, ya + ha + 1.9))
+        xqt = xa + 0.34 + um(MA[1]) / 2
+        via("v1", xqt, ya + ha + 1.9)
+        ATT.append(("A", q, xqt, ya + ha + 1.9))
         box("nwell", x0, ya - 0.92, xr + 0.9, ya + ha + 3.02)
-        # row B: MR in the q well, MF (under the m stub) and MD1 in the p well
+        # row B: MR in the q well, CG, MF (under the m stub) and MD1 in the p well
         xq, hq = group(x0 + 3.6, yb, "B", q, [P(MR[0], MR[1], 1, q, g, g)])
+        xcg = gate_cap(xq + GGAP, yb + 2.4, g, "B")
         xmid = (xm - 0.15 + xb - 0.9) / 2                  # between MA's m strip and MB's gate strap
-        xp, _ = group(max(xq + GGAP, xmid + 0.9 - 3.5), yb, "B", p,
+        assert xcg + GGAP <= xmid + 0.9 - 3.5, ("CG pushes MF off the m stub", xcg - x0)
+        xp, _ = group(xmid + 0.9 - 3.5, yb, "B", p,
                       [P(MF[0], MF[1], 1, p, "vss", m, "A"), P(MD1[0], MD1[1], 1, p, q, q)])
-        # row C: MS in a vdd well, MN
+        # row C: MS in a vdd well; row D: MN
         xs, _ = group(x0 + 3.6, yc, "C", "vdd", [P(MS[0], MS[1], 1, "vdd", p, "ib")])
-        xn, _ = group(xs + GGAP, yc, "C", None, [N(MN[0], MN[1], 1, "vss", g, "nref")])
-        right = max(right, xr + 0.9, xp, xn)
+        xn, _ = group(x0 + 3.6, yd, "D", None, [N(MN[0], MN[1], 1, "vss", g, "nref")])
+        right = max(right, xr + 0.9, xp, xs, xn)
         assert right < x0 + E_PITCH - GGAP, ("element wider than its column", right - x0)
     return right
 
@@ -195,8 +226,7 @@ def amp_rows(y2, y3, y4, y5):
     x, _ = group(x + GGAP, y2, "R2", None, [
         N("10u", "2u", 1, "c5", "pm", "vbn"), N("10u", "2u", 1, "c6", "out", "vbn"),
         N("10u", "0.5u", 1, "xbn", "vbn", "vbn"), N("1u", "20u", 1, "vss", "xbn", "xbn"),
-        N("1u", "4u", 1, "vss", "nr", "nr"), N("1u", "4u", 1, "vss", "vbp", "nr"),
-        N(MNY[0], MNY[1], 1, "vss", "nref", "nref")])
+        N("1u", "4u", 1, "vss", "nr", "nr"), N("1u", "4u", 1, "vss", "vbp", "nr")])
     r2 = x
     # input pair: 1-D common centroid D A B B A A B B A D, own n-well on vdd
     A = P("100u", "1u", 10, "tail", "a", "inn")
@@ -206,13 +236,15 @@ def amp_rows(y2, y3, y4, y5):
     # tail: 12 units of the ib diode with the diode MIB in the middle
     T = P("4u", "4u", 4, "vdd", "tail", "ib")
     r4, _ = group(2.0, y4, "R4", "vdd", [T] * 6 + [P("4u", "4u", 4, "vdd", "ib", "ib")] + [T] * 6)
-    # pmos mirror M7/M8 and cascodes M7C/M8C side by side, bias pmos, MPX
+    # pmos mirror M7/M8 and cascodes M7C/M8C side by side, bias pmos, MPX; then
+    # MNY, the nref diode, in its own ring beside MPX (nref a short hop)
     r5, _ = group(2.0, y5, "R5", "vdd", [
         P("10u", "16u", 1, "vdd", "c7", "pm"), P("10u", "16u", 1, "vdd", "c8", "pm"),
         P("20u", "2u", 1, "c7", "pm", "vbp"), P("20u", "2u", 1, "c8", "out", "vbp"),
         P("1u", "4u", 1, "vdd", "vbn", "ib"), P("1u", "4u", 1, "vdd", "nr", "ib"),
         P("2u", "4u", 1, "vdd", "xbp", "xbp"), P("10u", "0.5u", 1, "xbp", "vbp", "vbp"),
-        P(MPX[0], MPX[1], 1, "vdd", "nref", "ib")])
+        P(MPX[0], MPX[1], MPX[2], "vdd", "nref", "ib")])
+    r5, _ = group(r5 + GGAP, y5, "R5", None, [N(MNY[0], MNY[1], MNY[2], "vss", "nref", "nref")])
     return max(r2, r3, r4, r5)
 
 
@@ -235,11 +267,11 @@ def tracks_for(ch):
     return keys
 
 
-ROWS = ["C", "B", "A", "R2", "R3", "R4", "R5"]
-HEIGHT = {"C": max(um(MS[0]), um(MN[0])), "B": max(um(MR[0]), um(MF[0]), um(MD1[0])),
-          "A": max(um(MA[0]), um(MB[0])), "R2": max(10.0, um(MNY[0])), "R3": 10.0,
-          "R4": 1.0, "R5": max(20.0, um(MPX[0]))}
-NTRACKS = {"C": 7, "B": 5, "A": 6, "R2": 13, "R3": 6, "R4": 3, "R5": 11}
+ROWS = ["D", "C", "B", "A", "R2", "R3", "R4", "R5"]
+HEIGHT = {"D": hf(MN), "C": hf(MS), "B": max(hf(MR), hf(MF), hf(MD1)),
+          "A": max(hf(MA), hf(MB)), "R2": 10.0, "R3": 10.0,
+          "R4": 1.0, "R5": max(20.0, hf(MPX), hf(MNY))}
+NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 11, "R3": 6, "R4": 3, "R5": 12}
 
 
 def floor_plan():
@@ -253,7 +285,7 @@ def floor_plan():
 
 ys, ytop = floor_plan()
 ytop += 2.5
-xr = max(prel_rows(ys["C"], ys["B"], ys["A"]), amp_rows(ys["R2"], ys["R3"], ys["R4"], ys["R5"]))
+xr = max(prel_rows(ys["D"], ys["C"], ys["B"], ys["A"]), amp_rows(ys["R2"], ys["R3"], ys["R4"], ys["R5"]))
 
 PORTS = ["vdd", "vss", "in", "vcm", "ib", "out", "fb"]
 chans = {}
