@@ -74,10 +74,10 @@ C {lab_pin.sym} 480 150 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 520 120 0 1 {name=l46 lab=x}
 C {lab_pin.sym} 520 150 0 1 {name=l47 lab=vdd}
 T {triode MOS nulling resistor} 560 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=23.55u l=23.55u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=CC model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 300 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 500 360 0 1 {name=l49 lab=out}
-T {Cc 0.84 pF: channel fh 50 kHz at code 11, tt} 530 320 0 0 0.25 0.25 {}
+T {Cc 0.80 pF: channel fh 50 kHz at code 11, tt, first stage extracted} 530 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 480 0 0 {name=CPX model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l50 lab=x}
 C {lab_pin.sym} 500 510 0 1 {name=l51 lab=vss}
