@@ -67,6 +67,16 @@ Channel
    and Cc reduced to 0.82 pF for the lower pair gm. At the extremes of supply
    and temperature the trimmed corner now spans 46.5 to 52.7 kHz (trim bench,
    12 points at 3.0/3.6 V and 0/70 C at each process corner).
+5. **Untrimmed upper corner off 50 kHz after the DAC's rebuild and the
+   drawing.** With the unit-device DAC, code 11 put the corner at 51.2 kHz at
+   tt on the schematics, so that the search chose code 10 there and code 1 at
+   ff_hot, one code from the range's end. With the first stage extracted the
+   corner fell to 47.8 kHz: the drawn first stage's response droops by 0.2 to
+   0.3 dB more than the schematic's between 10 and 50 kHz (0.62 against
+   0.42 dB at 50 kHz), which pulls the channel's -3 dB point down. Fix: stage
+   2's Cc set on the extraction, 0.82 to 0.80 pF, which gives 49.88 kHz at
+   code 11, tt (``signoff sim signoff/channel.toml ac --corner tt``, first
+   stage extracted).
 
 Buffer
 ------
