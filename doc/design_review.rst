@@ -98,19 +98,27 @@ landing.
        199 Hz (sigma 37 % of the mean), and 2 samples at ff_hot gave 222 Hz
        against 200 Hz. The same spread set most of the 1 kHz gain spread.
      - serious
-     - FIXME
+     - The devices that set each element's conductance were found by
+       mismatch runs on one device group at a time: the shared nref diode and
+       each element's nA mirror, in weak inversion, set most of it, since the
+       follower carries the difference of two mirrored currents. They are
+       now units of one another at L = 40 um (MNY 4 x 1/40, MN 1/40, MPX
+       2 x 0.4/20), and MA and MB 0.4/25 keep fl at 100 Hz.
      - ``make mismatch`` (100 samples at tt and at ff_hot, figures in the
        README); row gain_spread.
    * - Overload does not simulate: a 10 mV step at the electrode stops
        ngspice 12 to 16 us into its ramp ("Timestep too small", node vcm).
      - serious
-     - FIXME
+     - FIXME_OVERLOAD
      - The overload bench (10 mV and 1 V steps) in ``make crossings``,
        recorded in the crossings document.
    * - CI time: the same clean-clone CI took 33 minutes on another machine
        against 14.7; thd and function were one 3 ms clocked deck run twice.
      - moderate
-     - FIXME
+     - THD from the output with the sampler held in track; the clocked
+       function bench fits its last signal period after 4 ms in track; power
+       over 200 us once clocked; the trim search interpolates in the DAC
+       current (5 .ac runs, not 9 to 11).
      - The CPU table in the README.
    * - The trim DAC spanned 0.55 to 1.9 times nominal, because its 1 um units
        carried more current per width than the wide base device.
@@ -130,5 +138,7 @@ landing.
    * - The startup bench's operating point came from ngspice's transient
        fallback.
      - minor
-     - FIXME
+     - The ramp starts from 0 V on every node with uic: the supply, vcm, the
+       trim pins and the sampler's clock all ramp from 0 V, so no operating
+       point is solved.
      - Rows startup_time and startup_current, with no fallback note.

@@ -77,6 +77,16 @@ Channel
    2's Cc set on the extraction, 0.82 to 0.80 pF, which gives 49.88 kHz at
    code 11, tt (``signoff sim signoff/channel.toml ac --corner tt``, first
    stage extracted).
+6. **Trim point lost to a transient operating point.** With the resized
+   first stage drawn, the trim bench at ss, 0 C, 3.6 V found no operating point
+   at code 26 from any of its three starting guesses: dynamic and true gmin
+   stepping and source stepping all failed, and ngspice fell back to a
+   transient operating point, which the bench refuses. Newton from that
+   settled transient state converges. Fix: a last attempt in the trim bench
+   takes the transient operating point only as .nodeset guesses, and the
+   sweep must then converge without a fallback: 53.10 kHz after trim, code 26
+   (``signoff sim signoff/channel.toml trim --corner ss_cold --at vdd=3.6
+   --at temp=0``).
 
 Buffer
 ------

@@ -38,11 +38,11 @@ DECK = """* trim run, code {code}
 {guesses}Vdd vdd 0 {{vdd}}
 Vsig bath vcm dc 0 ac 1
 .control
-ac dec 40 1k 1meg
-wrdata {data} vdb(out)
+{analysis}
 .endc
 .end
 """
+SWEEP = "ac dec 40 1k 1meg\nwrdata {data} vdb(out)"
 
 
 class Simulator:
@@ -70,25 +70,51 @@ class Simulator:
                 return self._run(code, at_trim_conditions, guesses, attempt)
             except trim.TrimError as error:
                 failure = error
-        raise failure
+        try:
+            guesses = self._settled_guesses(code, at_trim_conditions)
+        except trim.TrimError:
+            raise failure from None
+        return self._run(code, at_trim_conditions, guesses, len(GUESSES))
+
+    def _settled_guesses(self, code, at_trim_conditions):
+        """.nodeset lines from ngspice's transient operating point, for a last attempt.
+
+        Seen at ss, 0 C, 3.6 V, code 26: every stepping method failed, yet a
+        Newton operating point started from the settled transient one
+        converges. Only that operating point is used: the sweep that follows
+        must still converge without a transient fallback.
+        """
+        data = self._simulate(code, at_trim_conditions, "", "settled", "op\nwrnodev {data}", transient_op=True)
+        lines = data.read_text().splitlines() if data.is_file() else []
+        guesses = "".join(f".nodeset {line[4:]}\n" for line in lines if line.startswith(".ic "))
+        if not guesses:
+            raise trim.TrimError(f"no settled operating point at code {code}")
+        return guesses
 
     def _run(self, code, at_trim_conditions, guesses, attempt):
-        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{attempt}" * bool(attempt)
-        deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
-        data.unlink(missing_ok=True)
-        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, data=data, guesses=guesses,
-                                    conditions=TRIM_CONDITIONS if at_trim_conditions else ""))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr) or "Transient op" in done.stdout + done.stderr:
-            raise trim.TrimError(f"ngspice failed at code {code}, or its operating point fell back to a transient one; see {log}")
-        if at_trim_conditions and "Doing analysis at TEMP = 27.0" not in done.stdout:
-            raise trim.TrimError(f"the trim run at code {code} did not run at 27 C; see {log}")
+        data = self._simulate(code, at_trim_conditions, guesses, f"{attempt}" * bool(attempt), SWEEP)
         try:
             rows = np.loadtxt(data, ndmin=2)
         except (OSError, ValueError) as error:
             raise trim.TrimError(f"no sweep from code {code}: {error}") from None
         return rows[:, 0], rows[:, 1]
+
+    def _simulate(self, code, at_trim_conditions, guesses, suffix, analysis, transient_op=False):
+        """Run one deck and return the path of the data file that it writes."""
+        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{suffix}" * bool(suffix)
+        deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
+        data.unlink(missing_ok=True)
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, guesses=guesses,
+                                    conditions=TRIM_CONDITIONS if at_trim_conditions else "",
+                                    analysis=analysis.format(data=data)))
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        output = done.stdout + done.stderr
+        log.write_text(output)
+        if done.returncode != 0 or ERRORS.search(output) or ("Transient op" in output and not transient_op):
+            raise trim.TrimError(f"ngspice failed at code {code}, or its operating point fell back to a transient one; see {log}")
+        if at_trim_conditions and "Doing analysis at TEMP = 27.0" not in done.stdout:
+            raise trim.TrimError(f"the trim run at code {code} did not run at 27 C; see {log}")
+        return data
 
 
 def main():
