@@ -12,7 +12,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
 
-.PHONY: all netlist sim plots check test signoff clean
+.PHONY: all netlist sim plots check test signoff mismatch crossings clean
 
 all: netlist
 
@@ -56,6 +56,36 @@ signoff: netlist
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Outside CI: spread under mismatch, and the corner crossings
+# ----------------------------------------------------------------------------
+MISMATCH_SAMPLES := 100
+MISMATCH_SEED    := 1
+
+# A sample that misses a row is a result: every run finishes, the summary is
+# written, and the target fails at the end.
+mismatch: netlist
+	@status=0; for corner in tt ff_hot; do \
+	    signoff sim signoff/channel.toml ac --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	        --seed $(MISMATCH_SEED) -j 2 --out build/mismatch/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/mismatch_summary.py --samples $(MISMATCH_SAMPLES) \
+	    build/mismatch/tt/spec/ac build/mismatch/ff_hot/spec/ac > build/mismatch/summary.md || exit 1; \
+	cat build/mismatch/summary.md; exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges
+# (benches/crossings.toml adds those corners to the sign-off configuration), and
+# the overload steps at tt. The results are recorded in doc/crossings.rst.
+CROSSINGS := ss_cold_bcs,ff_hot_3v0,ff_hot_wcs
+
+crossings: netlist
+	@status=0; \
+	signoff sim benches/crossings.toml loop_lna loop_stage2 loop_buffer startup ac --corner $(CROSSINGS) \
+	    --samples 0 -j 2 --out build/crossings/blocks || status=1; \
+	signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j 2 \
+	    --out build/crossings/overload || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -39,6 +39,25 @@ First stage
    Fix: the input pair's n-well on vdd rather than on the tail. The channel's
    input-referred noise is 5.83 uVrms at tt (noise bench).
 
+7. **Lower corner spread 40 % under mismatch.** 16 samples at tt spread fl
+   from 51 to 191 Hz (sigma 38.6 Hz). Cause: MF carries the difference of MS's
+   2 x I1 and MN's I1, so the element conductance goes as
+   I1^(1+2n) / I_MS^(2n) and an error of I1 counts about 3.6 times. Runs with
+   mismatch on one device group at a time (the others at mm_ok=0, 16 seeds)
+   gave 23 % from the shared nref diode MNY (2/4, weak inversion), 14 % from
+   each element's MN (1/4), 6 % from MPX, 5 % from MF against MD1, 6 % from
+   the bias cell's ib_lna, and 1 % or less from MA, MB, MR, MS and the amplifier.
+   Fix: MNY 4 x 1/40 at 40 nA, MN 1/40, MPX 2 x 0.4/20; MA and MB 0.4/25 to
+   put fl back on 100 Hz at tt (q now sits on m). Sigma/mean is now about
+   10 % at tt and 8 % at ff_hot (`make mismatch`).
+8. **Pseudo-resistor element rings once kicked.** With the schematic's n-well
+   loads on q and p removed for drawing, one element alone (ideal bias, 0 to
+   1.2 V across it, a 10 mV kick) rang at about 250 kHz with 0.4 V at m at tt,
+   ss_cold and ff_hot; in the channel the first stage's stack rang the same way
+   after an input step. Cause: the m, p, q, g follower and replica loop has no
+   dominant pole without those loads. Fix: 20 fF cap_cmim from g to vss in
+   each element; a kicked element then settles at every corner.
+
 Channel
 -------
 
@@ -67,6 +86,29 @@ Channel
    and Cc reduced to 0.82 pF for the lower pair gm. At the extremes of supply
    and temperature the trimmed corner now spans 46.5 to 52.7 kHz (trim bench,
    12 points at 3.0/3.6 V and 0/70 C at each process corner).
+5. **Overload transient stopped.** A 10 mV step at the electrode stopped
+   ngspice 16.8 us into its ramp ("Timestep too small ... node vcm"). Stage
+   2's output had reached 2.3 V, and one of its stack nodes dipped from 1.67 to
+   1.20 V, below every device that touches it, which no current in the circuit
+   can do. Cause: the simulator's default tolerances. abstol (1 pA) is as large
+   as the stack currents and chgtol (10 fC) is a thousand times the charge on
+   a stack node of about 1 fF, so neither Newton nor the truncation check held
+   those nodes. Fix: the overload bench runs with abstol 1e-14 and chgtol
+   1e-16 (either alone still stops at 16 us); at 1e-15 and 1e-16 the waveforms
+   agree within 1.2 mV. The run also showed note 8 of the first stage.
+6. **A 10 mV step holds the output at the bottom rail for about a second**
+   (open). With the run of note 5 going through, the first stage was back
+   within 3 mV of rest 12 ms after the step, but stage 2 went to the top rail
+   for 0.8 ms, then to the bottom rail, and stayed there past 100 ms; its input
+   came back at 0.6 V/s (0.3 pA into 0.54 pF), about 1.1 s in all. Cause: at
+   the top rail each stage 2 element near the output loses its follower (p
+   stops at vdd, q falls 0.3 V below m), its gate falls about 1 V below m and
+   the stack conducts nanoamperes, so stage 2's input is re-centred in 0.5 ms
+   while the first stage is still displaced. When the first stage recovers,
+   stage 2 is thrown to the bottom rail, where its elements stay in control
+   and carry only their design current, I1/2133. A 1 V step puts the first
+   stage's own output on the bottom rail in the same way, where its stack
+   carries about I1/625. Run: overload bench at tt (benches/crossings.toml).
 
 Buffer
 ------

@@ -90,12 +90,23 @@ The trim search chose code 11 at tt, 25 at ss_cold and 2 at ff_hot. After trim t
 about -4 % from 27 C to 70 C, +3 % to 0 C and +-2 % over 3.0 to 3.6 V. In the same run the buffer
 settled each 0.5 V step on 2 pF to within 0.51 mV of its input at the end of the track phase
 (settle_err_mv, function bench, ss_cold). Under mismatch at tt (the 50 samples of the gain spread
-row) the lower corner ranges from 52 to 193 Hz (sigma 29 Hz) and the untrimmed upper corner from
-46.6 to 53.9 kHz; no row of the specification bounds either. The frequency response at tt
+row) the untrimmed upper corner ranges from 46.6 to 53.9 kHz, which no row of the specification
+bounds. The frequency response at tt
 (doc/response.png) is from `signoff sim signoff/channel.toml ac --corner tt --samples 0` on the same
 commit; `make sim` draws it again.
 
 ![Frequency response at tt](doc/response.png)
+
+The lower corner's spread under mismatch is recorded outside CI by `make mismatch`: 100 samples of
+the ac bench at tt and at ff_hot with seed 1, summarised in build/mismatch/summary.md. The table
+below is from that run on the commit that sized the first stage's pseudo-resistor references for
+matching (schematic netlists). Before that sizing, 16 samples spread the corner from 51 to 191 Hz at
+tt (sigma 37 % of the mean) and from 67 to 220 Hz at ff_hot.
+
+| Corner | Mean | Sigma | Sigma/mean | Min | Max | Mean + 3 sigma | Gain sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 98.2 Hz | 10.5 Hz | 10.7 % | 71.5 Hz | 125.6 Hz | 129.8 Hz | 0.023 dB |
+| ff_hot | 106.4 Hz | 10.0 Hz | 9.4 % | 80.9 Hz | 132.0 Hz | 136.5 Hz | 0.024 dB |
 
 ### 3.1 CPU time
 
@@ -131,8 +142,10 @@ The project needs these tools on the machine:
 ## 5. Commands
 
 ```
-make sim      # the channel at the typical corner: table of figures and doc/response.png
-make check    # what CI runs: netlists, tests, then signoff run on each configuration in signoff/
+make sim        # the channel at the typical corner: table of figures and doc/response.png
+make check      # what CI runs: netlists, tests, then signoff run on each configuration in signoff/
+make mismatch   # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot
+make crossings  # outside CI: each block's shortest bench at the corner crossings, overload steps
 ```
 
 `make netlist` writes the leaf cells' netlists from xschem into build/netlist/. One bench at one
