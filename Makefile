@@ -71,13 +71,14 @@ signoff: netlist layout
 # ----------------------------------------------------------------------------
 MISMATCH_SAMPLES := 100
 MISMATCH_SEED    := 1
+JOBS             ?= 2
 
 # A sample that misses a row is a result: every run finishes, the summary is
 # written, and the target fails at the end.
-mismatch: netlist
+mismatch: netlist layout
 	@status=0; for corner in tt ff_hot; do \
 	    signoff sim signoff/channel.toml ac --corner $$corner --samples $(MISMATCH_SAMPLES) \
-	        --seed $(MISMATCH_SEED) -j 2 --out build/mismatch/$$corner || status=1; \
+	        --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch/$$corner || status=1; \
 	done; \
 	$(PYTHON) benches/mismatch_summary.py --samples $(MISMATCH_SAMPLES) \
 	    build/mismatch/tt/spec/ac build/mismatch/ff_hot/spec/ac > build/mismatch/summary.md || exit 1; \
@@ -88,11 +89,11 @@ mismatch: netlist
 # the overload steps at tt. The results are recorded in doc/crossings.rst.
 CROSSINGS := ss_cold_bcs,ff_hot_3v0,ff_hot_wcs
 
-crossings: netlist
+crossings: netlist layout
 	@status=0; \
 	signoff sim benches/crossings.toml loop_lna loop_stage2 loop_buffer startup ac --corner $(CROSSINGS) \
-	    --samples 0 -j 2 --out build/crossings/blocks || status=1; \
-	signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j 2 \
+	    --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
+	signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j $(JOBS) \
 	    --out build/crossings/overload || status=1; \
 	exit $$status
 

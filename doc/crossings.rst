@@ -175,8 +175,8 @@ first stage recovers, stage 2 is thrown to the bottom rail. There the elements
 are in control and carry only their design current (about 0.3 pA in stage 2,
 19 pA in the first stage), so the pseudo-resistors slew on picoamperes. The
 buffer follows stage 2 to within 1 mV at both rails and stays in control, and
-the sampler plays no part. This is not mended yet (doc/failures.rst, channel
-note 6).
+the sampler plays no part. This is not mended yet (Design failures, Channel,
+note 8).
 
 The first runs stopped 16.8 us into the ramp ("Timestep too small ... node
 vcm"). That stop came from the simulator's default tolerances, which are larger
