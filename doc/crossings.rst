@@ -9,12 +9,13 @@ The sign-off corners pair slow silicon with the cold, low-supply and high-value
 passive extreme, and fast silicon with the hot, high-supply and low-value one.
 The specification's ranges allow other pairings, and each block's shortest bench
 was run once at three of them, outside CI. The overload steps were run at tt in
-the same target. Every figure below is from one run of ``make crossings`` on the
-schematic netlists (the first stage is not drawn yet), which runs::
+the same target. Every figure below is from one run of ``make crossings JOBS=4``
+on the commit that added the drawn first stage's layout to this record, with the
+first stage extracted and the other blocks on their schematics. It runs::
 
     signoff sim benches/crossings.toml loop_lna loop_stage2 loop_buffer startup ac \
-        --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs --samples 0 -j 2 --out build/crossings/blocks
-    signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j 2 \
+        --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs --samples 0 -j 4 --out build/crossings/blocks
+    signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j 4 \
         --out build/crossings/overload
 
 benches/crossings.toml includes the sign-off configuration and adds these corners.
@@ -67,21 +68,21 @@ feeds no row here.
      - Verdict
    * - loop_lna
      - phase margin, deg (lna_stability, at least 60)
-     - 82.6
-     - 76.6
-     - 81.7
+     - 84.2
+     - 74.0
+     - 80.3
      - met
    * - loop_stage2
      - phase margin, deg (stage2_stability, at least 60)
-     - 92.7
-     - 91.4
-     - 89.6
+     - 99.6
+     - 98.5
+     - 97.1
      - met
    * - loop_buffer
      - phase margin, deg (buffer_stability, at least 60)
-     - 72.0
-     - 70.6
-     - 75.8
+     - 70.4
+     - 68.9
+     - 74.6
      - met
    * - startup
      - settling after 10 us and 1 ms ramps, us (startup_time, at most 100)
@@ -97,42 +98,53 @@ feeds no row here.
      - met
    * - ac
      - gain at 1 kHz, dB (gain, 59.5 to 60.5)
-     - 59.87
-     - 59.89
-     - 59.94
-     - met
+     - no operating point
+     - 60.03
+     - 60.05
+     - met at two; see below
    * - ac
      - lower corner, Hz (lower_corner, at most 200)
-     - 151.1
-     - 104.9
-     - 65.8
-     - met
+     - no operating point
+     - 105.1
+     - 65.9
+     - met at two; see below
    * - ac
      - lower corner, Hz (lower_corner_band, stretch, 70 to 140)
-     - 151.1
-     - 104.9
-     - 65.8
-     - missed at ss_cold_bcs and ff_hot_wcs
+     - no operating point
+     - 105.1
+     - 65.9
+     - missed at ff_hot_wcs
    * - ac
      - first stage's pole, kHz (lna_pole, at least 150)
-     - 1511
-     - 1381
-     - 1086
-     - met
+     - no operating point
+     - 731
+     - 551
+     - met at two; see below
    * - ac
      - upper corner at code 11, kHz (no row)
-     - 62.4
-     - 60.1
-     - 42.2
+     - no operating point
+     - 58.4
+     - 41.2
      -
 
+At ss_cold_bcs the ac bench found no operating point: dynamic and true gmin
+stepping, source stepping and ngspice's transient operating point all failed from
+the fixture's mid-supply guesses on the two pseudo-resistor inputs. The same
+deck run by hand with those guesses 10 mV above or below mid-supply converged
+by Newton alone and gave 60.02 dB and a lower corner of 151.6 Hz, so the circuit
+works there and the miss is the operating point's search, the fragility noted
+in the design failures (Channel, note 3). It is not mended: the fixture's
+guesses are shared by every bench, and changing them needs every corner and
+mismatch sample run again. It stays listed in the pending list.
+
 The lower corner follows the pseudo-resistor current, which comes from the rppd
-bias, over C2, so it moves as 1/(R C) with the passives and spans 0.66 to 1.51
-times its tt value at these crossings. That is wider than the stretch band allows
-(0.7 to 1.4), and the band is missed at both passive extremes. The binding row
-holds, but at ss_cold_bcs the nominal 151 Hz leaves less room for mismatch than
-the sign-off corners do: with the spread of the mismatch runs (sigma/mean about
-10 %, ``make mismatch``), mean plus three sigma there comes to about 200 Hz. No
+bias, over C2, so it moves as 1/(R C) with the passives and spans 0.66 to 1.52
+times its tt value at these crossings (65.9 Hz at ff_hot_wcs, 151.6 Hz at
+ss_cold_bcs by hand). That is wider than the stretch band allows (0.7 to 1.4),
+and the band is missed at both passive extremes. The binding row holds, but at
+ss_cold_bcs the nominal 152 Hz leaves less room for mismatch than the sign-off
+corners do: with the spread of the mismatch runs (sigma/mean about 8 %,
+``make mismatch``), mean plus three sigma there comes to about 190 Hz. No
 mismatch run was made at the crossings.
 
 2. Overload
@@ -142,7 +154,10 @@ The overload bench steps the bath by 10 mV or 1 V as a 200 us ramp, 1 ms after
 the operating point, with the sampler held in track. The output counts as back
 at rest once it stays within 10 mV of its value before the step, which is 10 uV
 at the electrode (about twice the input-referred noise) and 1 % of the output
-swing. Both runs go to 100 ms.
+swing. Both runs go to 100 ms. The table's extremes and end values are from
+this run; the first stage's timings and the extrapolated recovery times are
+from earlier probing runs of 40 ms and 30 ms on the first stage's schematic,
+which gave the same extremes.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +176,7 @@ swing. Both runs go to 100 ms.
        (extrapolated from a 40 ms run).
    * - 1 V
      - 1.16 to 3.28 V
-     - 1.50 V (148 mV from rest)
+     - 1.51 V (145 mV from rest)
      - not recovered. The first stage's output sits at the bottom rail, and its
        input returns at 1.9 V/s (about 19 pA into C1), so the first stage
        alone needs about 0.45 s (extrapolated from a 30 ms run). Stage 2 then

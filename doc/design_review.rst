@@ -109,7 +109,14 @@ landing.
    * - Overload does not simulate: a 10 mV step at the electrode stops
        ngspice 12 to 16 us into its ramp ("Timestep too small", node vcm).
      - serious
-     - FIXME_OVERLOAD
+     - The stop came from ngspice's default tolerances, which are larger
+       than the stacks' picoampere currents and femtocoulomb charges: the
+       overload bench sets abstol 1e-14 and chgtol 1e-16. The run then
+       showed each first-stage element's follower loop ringing once kicked,
+       mended with 20 fF on its gate. Both steps now run through, but the
+       channel does not recover within a few high-pass time constants (about
+       1.1 s after 10 mV, stage 2 held at a rail): open, in the pending
+       list.
      - The overload bench (10 mV and 1 V steps) in ``make crossings``,
        recorded in the crossings document.
    * - CI time: the same clean-clone CI took 33 minutes on another machine
