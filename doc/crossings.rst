@@ -10,8 +10,8 @@ passive extreme, and fast silicon with the hot, high-supply and low-value one.
 The specification's ranges allow other pairings, and each block's shortest bench
 was run once at three of them, outside CI. The overload steps were run at tt in
 the same target. Every figure below is from one run of ``make crossings JOBS=4``
-on the commit that added the drawn first stage's layout to this record, with the
-first stage extracted and the other blocks on their schematics. It runs::
+on the commit that made the mismatch and crossings targets draw the first stage's
+layout first, with the first stage extracted and the other blocks on their schematics. It runs::
 
     signoff sim benches/crossings.toml loop_lna loop_stage2 loop_buffer startup ac \
         --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs --samples 0 -j 4 --out build/crossings/blocks

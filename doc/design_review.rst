@@ -125,7 +125,10 @@ landing.
      - THD from the output with the sampler held in track; the clocked
        function bench fits its last signal period after 4 ms in track; power
        over 200 us once clocked; the trim search interpolates in the DAC
-       current (5 .ac runs, not 9 to 11).
+       current (5 .ac runs, not 9 to 11). Still open: a clean-clone CI run
+       took 109.5 CPU minutes, since the drawn first stage's extraction
+       slowed every run and the operating point's gmin stepping is most of
+       each .ac run (Design failures, Channel, note 9).
      - The CPU table in the README.
    * - The trim DAC spanned 0.55 to 1.9 times nominal, because its 1 um units
        carried more current per width than the wide base device.

@@ -129,6 +129,23 @@ Channel
    and carry only their design current, I1/2133. A 1 V step puts the first
    stage's own output on the bottom rail in the same way, where its stack
    carries about I1/625. Run: overload bench at tt (benches/crossings.toml).
+9. **Benches over their CPU budget** (open). The plan allows 60 CPU minutes
+   of benches at every corner, drawn block and faults included. A clean-clone
+   ``bash .ci/run`` took 109.5 CPU minutes (6,570 s user time, 18.2 minutes on
+   8 cores), 51 of them in the trim bench. Three attempts are recorded. First:
+   THD with the sampler in track, the clocked function bench over its last
+   signal period, power over 200 us and a trim search of 5 .ac runs rather
+   than 9 to 11; on the schematics that came to about 64 CPU minutes, and the
+   drawn first stage's extraction then raised each .ac run from about 9 to
+   12 s. Second: each trim run started Newton from the operating point of
+   code 11 (.nodeset from ngspice's wrnodev); it took 2.5 s where Newton
+   converged, but codes 0, 12, 13 and 28 still fell back to gmin stepping
+   and a point at tt took 84 s against 65 s, so it was dropped. Third: the
+   operating point's options (gminsteps 0, 1 and 10, itl1 500, source
+   stepping first) gave no gain or lost the operating point. Cause: about
+   70 % of every .ac run is the operating point's dynamic gmin stepping,
+   which the femtosiemens pseudo-resistor nodes need, and the trim row
+   alone is 27 points of 7 runs.
 
 Buffer
 ------

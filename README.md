@@ -35,9 +35,9 @@ The channel holds four blocks and no devices of its own (spice/channel.spice).
 | Block | Schematic | Ports | Contents |
 |---|---|---|---|
 | channel | spice/channel.spice | vdd vss in vcm out t4 t3 t2 t1 t0 | the four blocks, wired |
-| lna | spice/lna.spice over xschem/lna_core.sch | vdd vss in vcm ib out | cascoded current-mirror OTA with a PMOS input pair; C1 = 100 and C2 = 1 unit of 100 fF with a dummy ring; 6 replica-biased pseudo-resistor elements across C2 |
+| lna | spice/lna.spice over xschem/lna_core.sch | vdd vss in vcm ib out | cascoded current-mirror OTA with a PMOS input pair; C1 = 100 and C2 = 1 unit of 100 fF with a dummy ring; 6 replica-biased pseudo-resistor elements across C2; drawn (layout/lna_core.py) |
 | stage2 | xschem/stage2.sch | vdd vss in vcm ib out | Miller two-stage OTA with an NMOS pair of the bias core's type and L; C3 = 10 and C4 = 1 unit of 48.7 fF; 8 replica-biased pseudo-resistor elements across C4 |
-| bias | xschem/bias.sch | vdd vss t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf | NMOS beta multiplier, K = 4, on rppd, cascoded PMOS mirror, start-up; binary-weighted 5-bit DAC into a cascoded ib_s2 |
+| bias | xschem/bias.sch | vdd vss t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf | NMOS beta multiplier, K = 4, on rppd, cascoded PMOS mirror, start-up; binary-weighted 5-bit DAC of one unit device (14 + code units) into a cascoded ib_s2 |
 | buffer | xschem/buffer.sch | vdd vss in ib out | rail-to-rail input, class-AB output, unity gain |
 
 ## 2. Pins
@@ -57,88 +57,129 @@ The pins of `channel` are listed below.
 
 The table below gives the worst figure of each row of the specification over the three corners
 (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C, rppd and cmim wcs; ff_hot: ff, 3.6 V, 70 C, bcs). Every
-figure is from one run of `bash .ci/run` (so `signoff run signoff/channel.toml`) on a clean clone of
-the commit that changed the bias core and stage 2 to L = 4 um, on the schematic netlists (no layout
-is drawn yet); each CI run prints its own table in build/signoff/channel/spec/table.md. The upper
+figure is from one run of `bash .ci/run` (so `signoff run` on signoff/channel.toml and
+signoff/lna.toml) on a clean clone of the commit that listed the crossing's operating point as
+open, with an empty HOME. In every channel row the first stage is its drawn layout, extracted by
+Magic (capacitance only); stage 2, the bias cell and the buffer are their schematics. signoff's
+table words each channel row "on the schematic", since three of the four blocks are. The upper
 corner is after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C at each process corner;
-every other row is at trim code 11. The verdict of that run was SIGNOFF OPEN: the one failing item,
-the model's agreement, is listed in signoff/pending.
+every other row is at trim code 11. That run ended SIGNOFF OPEN for the channel (the model's
+agreement is the one failing item, listed in signoff/pending) and SIGNOFF PASS for the drawn first
+stage; each CI run prints its own tables in build/signoff/NAME/spec/table.md.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| midband gain at 1 kHz | 59.5 to 60.5 dB | 60.04 dB (59.98 to 60.04) | ss_cold | met |
-| upper corner after trim | 45 to 55 kHz | 46.47 kHz (46.47 to 52.75) | ss_cold process, 70 C, 3.0 V | met |
-| upper corner at code 11 (stretch) | 45 to 55 kHz | 64.8 kHz (38.3 to 64.8) | ff_hot process, 0 C, 3.6 V | missed, stretch |
-| lower corner | at most 200 Hz | 116 Hz (79 to 116) | ff_hot | met |
-| lower corner band (stretch) | 70 to 140 Hz | 79 Hz | ss_cold | met |
-| input-referred noise, 100 Hz to 50 kHz, electrode included | at most 12 uVrms | 5.90 uVrms (5.07 to 5.90) | ff_hot | met |
-| noise (stretch) | at most 8 uVrms | 5.90 uVrms | ff_hot | met |
-| THD, 0.5 mV peak at 1 kHz, held samples | at most 1 % | 0.068 % (0.046 to 0.068) | ss_cold | met |
-| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.033 dB | tt | met |
-| supply power | at most 150 uW | 130.7 uW | tt | met |
-| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.95 dB | tt | met |
-| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.92 dB (59.92 to 59.95) | ff_hot | met |
-| first stage's closed-loop pole, in the channel | at least 150 kHz | 832 kHz | ss_cold | met |
-| first stage phase margin | at least 60 deg | 76.8 deg | ff_hot | met |
-| stage 2 phase margin | at least 60 deg | 90.1 deg | ff_hot | met |
-| buffer phase margin, 2 pF load | at least 60 deg | 70.7 deg | ff_hot | met |
-| bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.46 us | ss_cold, 10 us ramp | met |
+| midband gain at 1 kHz | 59.5 to 60.5 dB | 60.06 dB (60.04 to 60.06) | tt | met |
+| upper corner after trim | 45 to 55 kHz | 46.49 kHz (46.49 to 53.10) | ss_cold process, 70 C, 3.0 V | met |
+| upper corner at code 11 (stretch) | 45 to 55 kHz | 65.0 kHz (38.2 to 65.0) | ff_hot process, 0 C, 3.6 V | missed, stretch |
+| lower corner | at most 200 Hz | 108 Hz (93 to 108) | ff_hot | met |
+| lower corner band (stretch) | 70 to 140 Hz | 93 Hz | ss_cold | met |
+| input-referred noise, 100 Hz to 50 kHz, electrode included, first stage extracted | at most 12 uVrms | 5.99 uVrms (5.18 to 5.99) | ff_hot | met |
+| noise (stretch) | at most 8 uVrms | 5.99 uVrms | ff_hot | met |
+| THD, 0.5 mV peak at 1 kHz, output with the sampler in track | at most 1 % | 0.050 % (0.040 to 0.050) | ss_cold | met |
+| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.024 dB | tt | met |
+| supply power | at most 150 uW | 131.3 uW | tt | met |
+| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.96 dB | tt | met |
+| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.93 dB (59.93 to 59.96) | ss_cold | met |
+| first stage's closed-loop pole, in the channel | at least 150 kHz | 498 kHz | ss_cold | met |
+| first stage phase margin, in the channel | at least 60 deg | 73.5 deg | ff_hot | met |
+| first stage phase margin, signoff/lna.toml | at least 60 deg | 73.5 deg | ff_hot | met |
+| stage 2 phase margin | at least 60 deg | 97.2 deg | ff_hot | met |
+| buffer phase margin, 2 pF load | at least 60 deg | 69.0 deg | ff_hot | met |
+| bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.55 us | ss_cold, 10 us ramp | met |
 | core current after start-up | at least 0.1 uA | 0.84 uA | ss_cold | met |
 | model's upper corner against the transistors | at most 5 % | not built | | open |
 
-The trim search chose code 11 at tt, 25 at ss_cold and 2 at ff_hot. After trim the corner moves by
-about -4 % from 27 C to 70 C, +3 % to 0 C and +-2 % over 3.0 to 3.6 V. In the same run the buffer
-settled each 0.5 V step on 2 pF to within 0.51 mV of its input at the end of the track phase
-(settle_err_mv, function bench, ss_cold). Under mismatch at tt (the 50 samples of the gain spread
-row) the untrimmed upper corner ranges from 46.6 to 53.9 kHz, which no row of the specification
-bounds. The frequency response at tt
-(doc/response.png) is from `signoff sim signoff/channel.toml ac --corner tt --samples 0` on the same
-commit; `make sim` draws it again.
+The project's own rows on the trim DAC (dac bench, ib_s2 at every code) were met at every corner in
+the same run: code 0 gives 0.560 and code 31 gives 1.799 times the code-11 current (rows 0.53 to
+0.57 and 1.78 to 1.82), every step lies between 0.997 and 1.000 of the nominal LSB (rows 0.5 to
+1.5), and the codes are monotonic. The trim search chose code 11 at tt, 26 at ss_cold and 2 at
+ff_hot. After trim the corner moves by -4 to -5 % from 27 C to 70 C and +3 to +3.5 % to 0 C, and by
+-3 to +2 % over 3.0 to 3.6 V. In the same run the buffer settled each 0.5 V step on 2 pF to within
+0.55 mV of its input at the end of the track phase (settle_err_mv, function bench, ss_cold). The
+frequency response at tt (doc/response.png) is from `signoff sim signoff/channel.toml ac --corner
+tt --samples 0` on the same design, first stage extracted (60.06 dB, 100.2 Hz and 49.9 kHz at
+code 11); `make sim` draws it again.
 
 ![Frequency response at tt](doc/response.png)
 
-The lower corner's spread under mismatch is recorded outside CI by `make mismatch`: 100 samples of
-the ac bench at tt and at ff_hot with seed 1, summarised in build/mismatch/summary.md. The table
-below is from that run on the commit that sized the first stage's pseudo-resistor references for
-matching (schematic netlists). Before that sizing, 16 samples spread the corner from 51 to 191 Hz at
-tt (sigma 37 % of the mean) and from 67 to 220 Hz at ff_hot.
+### 3.1 Mismatch
+
+The lower corner's spread under mismatch is recorded outside CI by `make mismatch JOBS=4`: 100
+samples of the ac bench at tt and at ff_hot with seed 1, first stage extracted, summarised in
+build/mismatch/summary.md. The table is from that run on the commit that made the target draw the
+layout first. Before the first stage's pseudo-resistor references were sized for matching, 16
+samples spread the corner from 51 to 191 Hz at tt (sigma 37 % of the mean) and from 67 to 220 Hz at
+ff_hot.
 
 | Corner | Mean | Sigma | Sigma/mean | Min | Max | Mean + 3 sigma | Gain sigma |
 |---|---|---|---|---|---|---|---|
-| tt | 98.2 Hz | 10.5 Hz | 10.7 % | 71.5 Hz | 125.6 Hz | 129.8 Hz | 0.023 dB |
-| ff_hot | 106.4 Hz | 10.0 Hz | 9.4 % | 80.9 Hz | 132.0 Hz | 136.5 Hz | 0.024 dB |
+| tt | 98.6 Hz | 8.3 Hz | 8.5 % | 78.9 Hz | 117.5 Hz | 123.6 Hz | 0.025 dB |
+| ff_hot | 106.9 Hz | 8.0 Hz | 7.5 % | 88.0 Hz | 124.9 Hz | 130.8 Hz | 0.027 dB |
 
-### 3.1 CPU time
+In the same tt draw the untrimmed upper corner ranged from 46.6 to 53.5 kHz, which no row bounds.
 
-Each bench's time is given below, one run each at tt and at ss_cold, from `signoff sim
-signoff/channel.toml BENCH --corner tt` (and `--corner ss_cold`) with `-j 2` on a machine shared
-with other jobs; the trim bench's figure is a whole point (a search of 5 .ac runs at 27 C and 3.3 V
-and 2 at the point), measured over the 9 points at tt and at one point each at ss_cold and ff_hot.
-ngspice runs single-threaded and these runs were CPU-bound (elapsed and user time agree within 1 %),
-so the seconds are CPU seconds. The CI total counts every corner, the mismatch samples and the
-planted fault.
+### 3.2 Corner crossings and overload
 
-| Bench | Runs in CI | Seconds a run, tt / ss_cold | CI total, CPU minutes |
+`make crossings` runs each block's shortest bench at three crossings of the specification's ranges
+(slow and cold with the passives at bcs, fast and hot at 3.0 V, fast and hot with the passives at
+wcs) and the overload steps at tt; its record is the document "Corner crossings" in doc/. Every
+stability and start-up row holds at the crossings. At the slow, cold, low-passive crossing the ac
+bench found no operating point from the fixture's guesses (by hand, guesses 10 mV off converge and
+give 60.02 dB and 151.6 Hz), and the lower corner's stretch band is missed at both passive extremes
+(65.9 and 151.6 Hz). The channel runs through a 10 mV and a 1 V step at the electrode, with the
+buffer in control at both rails, but it does not recover within a few high-pass time constants:
+stage 2 is left at the bottom rail for about 1.1 s after the 10 mV step, and the 1 V step holds the
+first stage there for about 0.45 s. Both stay in signoff/pending.
+
+### 3.3 CPU time
+
+The table gives each bench's elapsed seconds a run in the same clean-clone CI run, from its run
+folder's file times. The runs shared 8 cores, eight at a time, and were CPU-bound, so these are
+close to CPU seconds; the whole `bash .ci/run` took 6,570 s of user time (109.5 CPU minutes) and
+18.2 minutes on 8 cores. ngspice runs single-threaded.
+
+| Bench | Runs in CI | Seconds a run | CI total, CPU minutes |
 |---|---|---|---|
-| ac | 3 corners + 50 mismatch samples | 9 / 11 | 8.1 |
-| trim | 27 points of 7 .ac runs | 65 / 69 (ff_hot 58) | 28.8 |
-| noise | 3 | 17 / 17 | 0.9 |
-| thd | 3 | 17 / 15 (3 ms, sampler in track) | 0.8 |
-| function | 3 | 227 / 272 (4 ms in track, 1.05 ms clocked) | 12.5 |
-| power | 1 | 69 (250 us clocked) | 1.2 |
-| startup | 6 | 14 / 17 (10 us ramp), 53 / 51 (1 ms ramp) | 3.4 |
-| dac | 3 | 27 / 28 | 1.4 |
-| fault trim_bits_reversed (dac) | 3 | 27 / 28 | 1.4 |
-| loop_lna, loop_stage2, loop_buffer | 3 each | 22, 25, 20 / 30, 32, 29 | 3.9 |
-| loop_lna in signoff/lna.toml | 3 | 22 / 30 (schematic) | 1.3 |
+| ac | 3 corners + 50 mismatch samples | 15 (11 to 21) | 13.0 |
+| trim | 27 points of 7 .ac runs | 113 (78 to 283) | 51.0 |
+| noise | 3 | 29 | 1.5 |
+| thd | 3 | 27 (3 ms, sampler in track) | 1.3 |
+| function | 3 | 408 (4 ms in track, 1.05 ms clocked) | 20.4 |
+| power | 1 | 134 (250 us clocked) | 2.2 |
+| startup | 6 | 22 to 30 (10 us ramp), 84 to 98 (1 ms ramp) | 5.8 |
+| dac | 3 | 47 | 2.3 |
+| loop_lna, loop_stage2, loop_buffer | 3 each | 46, 43, 52 | 7.1 |
+| fault trim_bits_reversed (dac rows) | 3 | | 0.9 (52 s wall) |
+| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | | | 1.3 (78 s wall) |
 
-The benches come to about 64 CPU minutes on this machine, before DRC, LVS and extraction of the
-drawn first stage. The trim bench is nearly half of it, and about 7 s of each of its .ac runs is
-the operating point's gmin stepping (4,400 Newton iterations at tt), not the sweep. A clocked
-5 us period costs about 150 time points of a circuit of 2,538 equations, so the function bench
-clocks only for its last signal period.
+The benches exceed the plan's 60 CPU minutes by about 80 %, and this is open in signoff/pending.
+About 70 % of each .ac run is the operating point's dynamic gmin stepping, which the
+femtosiemens pseudo-resistor nodes need, and the extracted first stage made each run about a
+third slower than its schematic. The trim row alone is 27 points of a 5-run search at 27 C and
+3.3 V and 2 runs at the point.
 
-## 4. Tools
+## 4. Layout of the first stage
+
+The first stage's amplifier cell, lna_core, is drawn by layout/lna_core.py, a KLayout script that
+places the kit's PCells one at a time and wires them in Metal2 straps, Metal3 tracks and Metal4
+trunks (`make layout` writes build/layout/lna_core.gds). Its out and fb are separate ports, so
+that loop_lna breaks the loop on the extraction; spice/lna.spice joins them. The cell is 516 by
+160 um, 82,362 um2, with 2,241 fF of extracted wiring capacitance (signoff/lna.toml, same CI run).
+The matching is as follows.
+
+| Devices | Arrangement |
+|---|---|
+| C1 (100 units), C2 (1 unit), 100 fF cap_cmim | 13 x 12 array: an 11 x 10 core in a ring of 46 dummies; C2 in the middle column with the core's 9 dummies, so C1's centroid is the array's centre; top plates on in and fb, bottom plates on inn |
+| input pair M1, M2 (4 x 100/1 each) | one row D A B B A A B B A D in its own n-well on vdd, dummies on vdd |
+| loads and mirror outputs M3 to M6 | D M5 M3 M4 M6 D, cascode and mirror pairs side by side |
+| tail (12 units) and the ib diode | six units, the diode, six units |
+| pseudo-resistor elements | one column each, MA and MB in line with m between them; each MN and MS a unit of the shared MNY and MPX, drawn the same way round |
+| every group | its own guard ring, and a substrate ring round the transistors |
+
+![Layout of lna_core](doc/lna_core_layout.png)
+
+## 5. Tools
 
 The project needs these tools on the machine:
 
@@ -146,13 +187,16 @@ The project needs these tools on the machine:
   and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failing item is
   listed in signoff/pending.
 - ngspice 45 with OSDI, xschem, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout with Python (the layout script and its picture), and Magic and netgen, which signoff
+  runs for extraction and LVS.
 - Python 3 with numpy and pytest; matplotlib for the plots of `make sim`.
 
-## 5. Commands
+## 6. Commands
 
 ```
 make sim        # the channel at the typical corner: table of figures and doc/response.png
-make check      # what CI runs: netlists, tests, then signoff run on each configuration in signoff/
+make layout     # the drawn first stage: build/layout/lna_core.gds
+make check      # what CI runs: netlists, layout, tests, then signoff run on each configuration in signoff/
 make mismatch   # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot
 make crossings  # outside CI: each block's shortest bench at the corner crossings, overload steps
 ```
@@ -160,19 +204,21 @@ make crossings  # outside CI: each block's shortest bench at the corner crossing
 `make netlist` writes the leaf cells' netlists from xschem into build/netlist/. One bench at one
 corner runs with `signoff sim signoff/channel.toml BENCH --corner tt --samples 0`.
 
-## 6. Open items
+## 7. Open items
 
-Every open item is listed in signoff/pending, which CI prints: the Verilog-A model and its
-agreement row, the drawn first stage, the planted faults, the crossing runs and the datasheet.
+Every open item is listed in signoff/pending, which CI prints: the Verilog-A model, its agreement
+row and the planted fault that must move one of its figures; recovery after an electrode step; the
+ac bench's operating point at one crossing; the benches' CPU time; and the datasheet.
 
-## 7. Repository
+## 8. Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells and their sub-schematics and symbols |
 | spice/ | the channel, above the leaves |
-| benches/ | ngspice decks, one per figure, and their shared parts (electrode, sampler, fixture) |
+| benches/ | ngspice decks, one per figure, their shared parts (electrode, sampler, fixture, loop injection), the crossings configuration and the mismatch summary |
+| layout/ | the KLayout script of the drawn first stage and its picture |
 | trim/ | the production trim procedure and the trim bench |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the open items |
-| tests/ | tests of the project's own measurements (cases/ holds inputs written here) |
-| doc/ | design review, design failures, plots |
+| signoff/ | the sign-off configurations (channel, and the drawn first stage), the copies of the locked limits, and the open items |
+| tests/ | tests of the project's own measurements (cases/ holds inputs written here, faults/ the planted faults) |
+| doc/ | design review, design failures, corner crossings, plots |
