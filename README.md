@@ -150,8 +150,8 @@ close to CPU seconds; the whole `bash .ci/run` took 6,570 s of user time (109.5 
 | startup | 6 | 22 to 30 (10 us ramp), 84 to 98 (1 ms ramp) | 5.8 |
 | dac | 3 | 47 | 2.3 |
 | loop_lna, loop_stage2, loop_buffer | 3 each | 46, 43, 52 | 7.1 |
-| fault trim_bits_reversed (dac rows) | 3 | | 0.9 (52 s wall) |
-| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | | | 1.3 (78 s wall) |
+| fault trim_bits_reversed (dac bench again) | 3 | about 47 | 2.3 (52 s on 8 cores) |
+| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 11, LVS 5, extraction 5, loop_lna about 46, fault 8 | 2.8 (78 s on 8 cores) |
 
 The benches exceed the plan's 60 CPU minutes by about 80 %, and this is open in signoff/pending.
 About 70 % of each .ac run is the operating point's dynamic gmin stepping, which the
