@@ -6,8 +6,9 @@
 
 The search runs at 27 C and 3.3 V at the point's process corner; the chosen
 code and the nominal code 11 are then measured at the point's own supply and
-temperature, which at 27 C and 3.3 V are the search's own runs. Prints fh_khz, fh_untrimmed_khz and code. Reads the sign-off
-environment: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+temperature, which at 27 C and 3.3 V are the search's own runs. Prints
+fh_khz, fh_untrimmed_khz and code. Reads the sign-off environment:
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
 import os
