@@ -12,7 +12,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
 
-.PHONY: all netlist layout sim plots check test signoff mismatch crossings clean
+.PHONY: all netlist layout sim plots check test signoff mismatch crossings guesses clean
 
 all: netlist
 
@@ -96,6 +96,22 @@ crossings: netlist layout
 	signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j $(JOBS) \
 	    --out build/crossings/overload || status=1; \
 	exit $$status
+
+# The channel's operating point at tt, kept as the benches' starting guesses.
+# Run again after a change to any cell, and commit the four files. The loop
+# benches instantiate the blocks themselves, so their nodes are renamed.
+GUESS_RUN := build/guesses/spec/guesses/tt/guesses.ic
+GUESS_BLOCKS := xdut.xbias.=xbias. xdut.ib_lna=ib_lna xdut.ib_s2=ib_s2 xdut.ib_buf=ib_buf
+
+guesses: netlist layout
+	signoff sim benches/guesses.toml guesses --corner tt --samples 0 -j 1 --out build/guesses
+	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses.inc
+	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses_loop_lna.inc $(GUESS_BLOCKS) \
+	    xdut.xlna.x1.=xlna. xdut.o1=lout xdut.xs2.=xs2. xdut.o2=o2 xdut.xbuf.=xbuf.
+	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses_loop_stage2.inc $(GUESS_BLOCKS) \
+	    xdut.xlna.=xlna. xdut.o1=o1 xdut.xs2.x1.=xs2. xdut.o2=lout xdut.xbuf.=xbuf.
+	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses_loop_buffer.inc $(GUESS_BLOCKS) \
+	    xdut.xlna.=xlna. xdut.o1=o1 xdut.xs2.=xs2. xdut.o2=o2 xdut.xbuf.x1.=xbuf.
 
 clean:
 	rm -rf build

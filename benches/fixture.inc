@@ -33,11 +33,9 @@ Rt0 t0s t0 1k
 * the channel
 xdut vdd 0 in vcm out t4 t3 t2 t1 t0 channel
 
-* Start Newton at mid-supply on the two inputs that only pseudo-resistors
-* hold: without it some operating points (ss at 27 C, 2 of 50 mismatch samples
-* at tt) fall back to a transient operating point. Guesses on the outputs too
-* make ss_cold fail, so they are left out.
-.nodeset v(xdut.xlna.x1.inn)={vdd/2} v(xdut.xs2.x1.inn)={vdd/2}
+* Newton starts from the channel's operating point at tt: from ngspice's own
+* start, gmin stepping takes most of each run and fails in some mismatch samples.
+.include guesses.inc
 
 * column ADC sampling load
 xsmp vdd 0 out vcm trk trkb hold holdb cs sampler

@@ -24,7 +24,7 @@ xs2   vdd 0 lout vcm ib_s2 o2 stage2
 xbuf  vdd 0 o2 ib_buf out buffer
 xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
 xsmp  vdd 0 out vcm trk trkb hold holdb cs sampler
-.nodeset v(xlna.inn)={vdd/2} v(xs2.x1.inn)={vdd/2}
+.include benches/guesses_loop_lna.inc
 
 .include benches/loop.inc
 .end

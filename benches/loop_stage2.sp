@@ -24,7 +24,7 @@ xs2   vdd 0 o1 vcm ib_s2 lout lfb stage2_core
 xbuf  vdd 0 lout ib_buf out buffer
 xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
 xsmp  vdd 0 out vcm trk trkb hold holdb cs sampler
-.nodeset v(xlna.x1.inn)={vdd/2} v(xs2.inn)={vdd/2}
+.include benches/guesses_loop_stage2.inc
 
 .include benches/loop.inc
 .end

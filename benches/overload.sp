@@ -12,7 +12,7 @@
 * indistinguishable from one of an idle channel.
 
 .include models.inc
-.param vdd=3.3 code=11 step=10m tstop=100m tmax=2u
+.param vdd=3.3 code=11 step=10m tstop=300m tmax=2u
 .include fixture.inc
 
 Vdd vdd 0 {vdd}
@@ -24,7 +24,8 @@ Vsig bath vcm dc 0 pwl(0 0 {tstep} 0 {tstep+tramp} {step})
 * The stacks carry picoamperes on nodes of about 1 fF: the default abstol (1 pA)
 * and chgtol (10 fC) leave those nodes free and the run stops in the ramp. A
 * step longer than a few microseconds as a stage leaves a rail stops it too.
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+* reltol stays at its default: at 1e-4 the operating point is not found.
+.options method=gear abstol=1e-14 chgtol=1e-16
 .save v(out) v(xdut.o1) v(xdut.o2)
 .csparam tstep = {tstep}
 .csparam tstop = {tstop}

@@ -227,6 +227,30 @@ Stage 2
    Fix: the wells sit on q, a low-impedance copy driven by the follower. About
    2 % of peaking remains between 25 and 125 Hz from 0.3 fF estimated on the
    short stack nets; the layout must keep those nets under 0.5 fF.
+6. **Stack re-centred at the top rail, so a 10 mV step held the channel's
+   output at the bottom rail for about a second** (Channel, note 8). Each
+   element's PMOS follower needs p = m + Vsg below vdd, so with stage 2's
+   output near the top rail p stopped at vdd, q fell below m, g fell about
+   1 V below m and the stack conducted nanoamperes. Fix: the follower chain is
+   turned over. An NMOS follower MF shifts down from m and a matched NMOS
+   diode MD1 with the same source and body shifts back up, so q and g hold
+   on m up to the top rail. Below about 0.8 V p stops at vss, q and g stay
+   high and the element turns off, so an overload at either rail leaves
+   stage 2's input charge alone. MS supplies 4 x I1 and MK sinks 6 x I1, so
+   MF and MD1 carry 3 x I1 each and MN's I1 can never take all of MS's
+   current under mismatch. The channel's lower corner is now 103.1 Hz at tt,
+   95.6 Hz at ss_cold and 111.8 Hz at ff_hot (ac bench). The 10 mV step now
+   recovers (overload bench, Corner crossings, section 2).
+7. **Operating point lost in 4 of 50 mismatch samples** with the chain of
+   note 6 (``signoff sim signoff/channel.toml ac --corner tt --samples 50``),
+   from the fixture's mid-supply guesses or from none: gmin stepping, source
+   stepping and the transient fallback all failed, or the fallback left a dead
+   channel. Cause: from ngspice's own starting point the femtosiemens nodes
+   are pulled to the rails by gmin stepping, where the turned-over chain
+   switches its elements off. Fix: the benches start Newton from the whole
+   channel's operating point at tt (benches/guesses.inc, written by
+   ``make guesses``). All 50 samples converged, 46 of them by Newton alone
+   in about 2 s against about 12 s of gmin stepping.
 
 First stage layout
 ------------------

@@ -24,8 +24,8 @@ import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_CONDITIONS = ".temp 27\n.param vdd=3.3\n"
-# Other starting guesses for the two pseudo-resistor inputs, tried in turn where
-# the operating point falls back to a transient one (seen at ss, 0 C, code 26).
+# Starting guesses for the two pseudo-resistor inputs 10 mV off the fixture's,
+# tried in turn where the operating point falls back to a transient one.
 GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={vdd/2+0.01} v(xdut.xs2.x1.inn)={vdd/2+0.01}\n",
            ".nodeset v(xdut.xlna.x1.inn)={vdd/2-0.01} v(xdut.xs2.x1.inn)={vdd/2-0.01}\n")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)

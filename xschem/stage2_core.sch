@@ -117,7 +117,7 @@ C {lab_pin.sym} 1120 430 0 1 {name=l68 lab=nr}
 C {lab_pin.sym} 1080 400 0 0 {name=l69 lab=pb}
 C {lab_pin.sym} 1120 370 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 1120 400 0 1 {name=l71 lab=vdd}
-T {1/10 of MPX, as MS: 2 x I1} 1160 380 0 0 0.25 0.25 {}
+T {1/10 of MPX, a unit of MS: 2 x I1} 1160 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 550 0 0 {name=MNY l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 520 0 1 {name=l72 lab=nr}
 C {lab_pin.sym} 1080 550 0 0 {name=l73 lab=nr}
