@@ -1,6 +1,7 @@
 * guesses: the channel's operating point at tt, kept as starting guesses
-* Outside CI: `make guesses` runs this deck and writes benches/guesses.inc from
-* the node voltages that it saves, through benches/guesses.py.
+* Outside CI: `make guesses` runs this deck and writes benches/guesses.inc and
+* the loop benches' guesses from the node voltages that it saves, through
+* benches/guesses.py.
 
 .include models.inc
 .param vdd=3.3 code=11
