@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 
 Vsig bath vcm dc 0 sin(0 0.5m 1k)
 
-.options method=gear reltol=1e-4
+.options method=gear abstol=1e-14 chgtol=1e-16
 .save v(cs) v(xdut.o2) v(trk)
 
 .control

@@ -20,12 +20,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import guesses as channel_guesses  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_CONDITIONS = ".temp 27\n.param vdd=3.3\n"
-# Starting guesses for the two pseudo-resistor inputs 10 mV off the fixture's,
-# tried in turn where the operating point falls back to a transient one.
+# The fixture's own starting guesses, then the two pseudo-resistor inputs 10 mV
+# off them, tried in turn where the operating point falls back to a transient one.
 GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={vdd/2+0.01} v(xdut.xs2.x1.inn)={vdd/2+0.01}\n",
            ".nodeset v(xdut.xlna.x1.inn)={vdd/2-0.01} v(xdut.xs2.x1.inn)={vdd/2-0.01}\n")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
@@ -66,31 +68,58 @@ class Simulator:
 
     def _converged(self, code, at_trim_conditions):
         """(frequency, gain_db) from the first starting guess that converges."""
-        for attempt, guesses in enumerate(GUESSES):
+        failure = None
+        for attempt, guesses in enumerate(self._guesses(code, at_trim_conditions)):
             try:
                 return self._run(code, at_trim_conditions, guesses, attempt)
             except trim.TrimError as error:
-                failure = error
-        try:
-            guesses = self._settled_guesses(code, at_trim_conditions)
-        except trim.TrimError:
-            raise failure from None
-        return self._run(code, at_trim_conditions, guesses, len(GUESSES))
+                failure = failure or error
+        raise failure
 
-    def _settled_guesses(self, code, at_trim_conditions):
-        """.nodeset lines from ngspice's transient operating point, for a last attempt.
+    def _guesses(self, code, at_trim_conditions):
+        """Starting guesses in the order tried, each made only when the one before has failed.
 
-        Seen at ss, 0 C, 3.6 V, code 26: every stepping method failed, yet a
-        Newton operating point started from the settled transient one
-        converges. Only that operating point is used: the sweep that follows
-        must still converge without a transient fallback.
+        At a point away from the trim conditions, the same code's operating
+        point at 27 C and 3.3 V comes first, its channel nodes following the
+        supply as in benches/guesses.py: it is at the point's own process
+        corner, and the fixture's guesses are at tt (seen at ff, 70 C, code 2:
+        every stepping method and the transient fallback failed from the
+        fixture's guesses, and Newton from that operating point converged at
+        once). Then the fixture's own guesses, the 10 mV offsets, and last the
+        settled transient operating point at the point itself (seen at ss,
+        0 C, 3.6 V, code 26: every stepping method failed, yet Newton started
+        from the settled transient operating point converges). Only the
+        operating point comes from a transient: the sweep that follows must
+        still converge without a transient fallback.
         """
-        data = self._simulate(code, at_trim_conditions, "", "settled", "op\nwrnodev {data}", transient_op=True)
-        lines = data.read_text().splitlines() if data.is_file() else []
-        guesses = "".join(f".nodeset {line[4:]}\n" for line in lines if line.startswith(".ic "))
-        if not guesses:
-            raise trim.TrimError(f"no settled operating point at code {code}")
-        return guesses
+        if not (at_trim_conditions or self.point_is_trim_conditions):
+            try:
+                yield self._op_guesses(code, True, "at_trim", transient_op=False, follow_supply=True)
+            except trim.TrimError:
+                pass
+        yield from GUESSES
+        try:
+            yield self._op_guesses(code, at_trim_conditions, "settled", transient_op=True, follow_supply=False)
+        except trim.TrimError:
+            pass
+
+    def _op_guesses(self, code, at_trim_conditions, suffix, transient_op, follow_supply):
+        """.nodeset lines from one operating point of the channel at a code.
+
+        With follow_supply, the channel's nodes are moved to the point's supply
+        by benches/guesses.py; otherwise every node is kept as it is.
+        """
+        data = self._simulate(code, at_trim_conditions, "", suffix, "op\nwrnodev {data}", transient_op=transient_op)
+        text = data.read_text() if data.is_file() else ""
+        if follow_supply:
+            try:
+                return "".join(line + "\n" for line in channel_guesses.nodesets(text))
+            except ValueError as error:
+                raise trim.TrimError(f"no operating point at code {code} for starting guesses: {error}") from None
+        nodesets = "".join(f".nodeset {line[4:]}\n" for line in text.splitlines() if line.startswith(".ic "))
+        if not nodesets:
+            raise trim.TrimError(f"no operating point at code {code} for starting guesses")
+        return nodesets
 
     def _run(self, code, at_trim_conditions, guesses, attempt):
         data = self._simulate(code, at_trim_conditions, guesses, f"{attempt}" * bool(attempt), SWEEP)
