@@ -15,8 +15,12 @@ Usage: python3 benches/guesses.py RUN/guesses.ic OUT.inc [FROM=TO ...]
 Each FROM=TO renames the channel's nodes for a bench that instantiates the
 blocks itself (the loop benches): a node equal to FROM, or under FROM where it
 ends in a dot, takes TO in its place, and a node that no pair names is left out.
-So are the capacitors' inner plate nodes there, whose renamed form ngspice does
-not parse in a .nodeset of an extracted cell.
+
+The capacitors' inner plate nodes are left out everywhere: in the extraction
+they are named after device numbers that change with every edit of the layout
+(a stale one stops ngspice with a .nodeset syntax error), their renamed form
+ngspice does not parse, and each sits behind a small series resistor on a node
+that is guessed.
 """
 
 import os
@@ -24,7 +28,7 @@ import re
 import sys
 
 LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
-SIGNAL = re.compile(r"[._](inn|n\d|r\d|m|q|p|g|fb)$|^xdut\.(o1|o2|out)$|\.x[^.]*\.1$")
+SIGNAL = re.compile(r"[._](inn|n\d|r\d|m|q|p|g|fb)$|^xdut\.(o1|o2|out)$")
 VDD = 3.3  # the supply of benches/guesses.sp
 HEADER = """\
 * ----------------------------------------------------------------------------
@@ -48,7 +52,7 @@ def is_plate(node):
 def guess(node, volts):
     """The guess for one node, as a number or an expression in vdd."""
     offset = volts - VDD / 2
-    if SIGNAL.search(node) and abs(offset) < 0.8 and not (is_plate(node) and abs(offset) > 1e-3):
+    if SIGNAL.search(node) and abs(offset) < 0.8:
         return f"{{vdd/2{offset:+.4f}}}"
     if volts > VDD / 2:
         return f"{{vdd{volts - VDD:+.4f}}}"
@@ -57,10 +61,10 @@ def guess(node, volts):
 
 def rename(node, renames):
     """The node's name in a bench of its own, or None."""
-    if not renames:
-        return node
     if is_plate(node):
         return None
+    if not renames:
+        return node
     for old, new in renames:
         if node == old:
             return new

@@ -227,6 +227,9 @@ def amp_rows(y2, y3, y4, y5):
         N("10u", "2u", 1, "c5", "pm", "vbn"), N("10u", "2u", 1, "c6", "out", "vbn"),
         N("10u", "0.5u", 1, "xbn", "vbn", "vbn"), N("1u", "20u", 1, "vss", "xbn", "xbn"),
         N("1u", "4u", 1, "vss", "nr", "nr"), N("1u", "4u", 1, "vss", "vbp", "nr")])
+    # overload clamp across C2: MCA (inn diode onto fb) and MCB (fb diode onto inn)
+    x, _ = group(x + GGAP, y2, "R2", None, [
+        N("0.6u", "2u", 1, "fb", "inn", "inn"), N("0.6u", "2u", 1, "inn", "fb", "fb")])
     r2 = x
     # input pair: 1-D common centroid D A B B A A B B A D, own n-well on vdd
     A = P("100u", "1u", 10, "tail", "a", "inn")
@@ -271,7 +274,7 @@ ROWS = ["D", "C", "B", "A", "R2", "R3", "R4", "R5"]
 HEIGHT = {"D": hf(MN), "C": hf(MS), "B": max(hf(MR), hf(MF), hf(MD1)),
           "A": max(hf(MA), hf(MB)), "R2": 10.0, "R3": 10.0,
           "R4": 1.0, "R5": max(20.0, hf(MPX), hf(MNY))}
-NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 11, "R3": 6, "R4": 3, "R5": 12}
+NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 13, "R3": 6, "R4": 3, "R5": 12}
 
 
 def floor_plan():

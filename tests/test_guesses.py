@@ -64,3 +64,9 @@ def test_command_line_writes_the_banner(tmp_path):
     text = (tmp_path / "guesses_x.inc").read_text()
     assert text.splitlines()[1].startswith("* guesses_x.inc:")
     assert ".nodeset v(xdut.o1)={vdd/2+0.0000}" in text
+
+
+def test_plate_nodes_left_out():
+    """A capacitor's inner plate node is named after an extracted device's number."""
+    text = RUN + ".ic v(xdut.xlna.x1.x7.1) = 1.65\n"
+    assert guesses.nodesets(text) == guesses.nodesets(RUN)

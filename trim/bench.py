@@ -25,7 +25,10 @@ import guesses as channel_guesses  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-TRIM_CONDITIONS = ".temp 27\n.param vdd=3.3\n"
+TRIM_TEMP, TRIM_VDD = 27.0, 3.3
+TRIM_CONDITIONS = f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}\n"
+# the point's own temperature at the trim supply: a step between the two
+TRIM_SUPPLY = f".param vdd={TRIM_VDD:g}\n"
 # The fixture's own starting guesses, then the two pseudo-resistor inputs 10 mV
 # off them, tried in turn where the operating point falls back to a transient one.
 GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={vdd/2+0.01} v(xdut.xs2.x1.inn)={vdd/2+0.01}\n",
@@ -51,9 +54,10 @@ SWEEP = "ac dec 40 1k 1meg\nwrdata {data} vdb(out)"
 class Simulator:
     """Runs one .ac of the channel at a code, in the bench's folder."""
 
-    def __init__(self, folder, header, netlist, point_is_trim_conditions=False):
+    def __init__(self, folder, header, netlist, temp=TRIM_TEMP, vdd=TRIM_VDD):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
-        self.point_is_trim_conditions = point_is_trim_conditions
+        self.point_is_trim_conditions = temp == TRIM_TEMP and vdd == TRIM_VDD
+        self.point_moves_both = temp != TRIM_TEMP and vdd != TRIM_VDD
         self.responses = {}
         for path in (self.header, self.netlist):
             if not path.is_file():
@@ -85,7 +89,12 @@ class Simulator:
         corner, and the fixture's guesses are at tt (seen at ff, 70 C, code 2:
         every stepping method and the transient fallback failed from the
         fixture's guesses, and Newton from that operating point converged at
-        once). Then the fixture's own guesses, the 10 mV offsets, and last the
+        once). Where the point differs in both temperature and supply, that
+        operating point first leads to one at the point's temperature and the
+        trim supply, which then gives the guesses (seen at ff, 70 C, 3.6 V,
+        code 2: every method failed from the trim conditions' operating point
+        moved to 3.6 V, and the step through 70 C and 3.3 V converged in two
+        operating points). Then the fixture's own guesses, the 10 mV offsets, and last the
         settled transient operating point at the point itself (seen at ss,
         0 C, 3.6 V, code 26: every stepping method failed, yet Newton started
         from the settled transient operating point converges). Only the
@@ -94,22 +103,29 @@ class Simulator:
         """
         if not (at_trim_conditions or self.point_is_trim_conditions):
             try:
-                yield self._op_guesses(code, True, "at_trim", transient_op=False, follow_supply=True)
+                guesses = self._op_guesses(code, TRIM_CONDITIONS, "at_trim", transient_op=False, follow_supply=True)
+                if self.point_moves_both:
+                    guesses = self._op_guesses(code, TRIM_SUPPLY, "at_trim_supply", transient_op=False,
+                                               follow_supply=True, guesses=guesses)
+                yield guesses
             except trim.TrimError:
                 pass
         yield from GUESSES
         try:
-            yield self._op_guesses(code, at_trim_conditions, "settled", transient_op=True, follow_supply=False)
+            yield self._op_guesses(code, self._conditions(at_trim_conditions), "settled", transient_op=True,
+                                   follow_supply=False)
         except trim.TrimError:
             pass
 
-    def _op_guesses(self, code, at_trim_conditions, suffix, transient_op, follow_supply):
-        """.nodeset lines from one operating point of the channel at a code.
+    def _op_guesses(self, code, conditions, suffix, transient_op, follow_supply, guesses=""):
+        """.nodeset lines from one operating point of the channel at a code, under
+        conditions (TRIM_CONDITIONS, TRIM_SUPPLY or the point's own, ""),
+        started from guesses.
 
         With follow_supply, the channel's nodes are moved to the point's supply
         by benches/guesses.py; otherwise every node is kept as it is.
         """
-        data = self._simulate(code, at_trim_conditions, "", suffix, "op\nwrnodev {data}", transient_op=transient_op)
+        data = self._simulate(code, conditions, guesses, suffix, "op\nwrnodev {data}", transient_op=transient_op)
         text = data.read_text() if data.is_file() else ""
         if follow_supply:
             try:
@@ -122,20 +138,26 @@ class Simulator:
         return nodesets
 
     def _run(self, code, at_trim_conditions, guesses, attempt):
-        data = self._simulate(code, at_trim_conditions, guesses, f"{attempt}" * bool(attempt), SWEEP)
+        data = self._simulate(code, self._conditions(at_trim_conditions), guesses, f"{attempt}" * bool(attempt),
+                              SWEEP)
         try:
             rows = np.loadtxt(data, ndmin=2)
         except (OSError, ValueError) as error:
             raise trim.TrimError(f"no sweep from code {code}: {error}") from None
         return rows[:, 0], rows[:, 1]
 
-    def _simulate(self, code, at_trim_conditions, guesses, suffix, analysis, transient_op=False):
-        """Run one deck and return the path of the data file that it writes."""
+    @staticmethod
+    def _conditions(at_trim_conditions):
+        return TRIM_CONDITIONS if at_trim_conditions else ""
+
+    def _simulate(self, code, conditions, guesses, suffix, analysis, transient_op=False):
+        """Run one deck under conditions and return the path of the data file that it writes."""
+        at_trim_conditions = conditions == TRIM_CONDITIONS
         name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{suffix}" * bool(suffix)
         deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
         data.unlink(missing_ok=True)
         deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, guesses=guesses,
-                                    conditions=TRIM_CONDITIONS if at_trim_conditions else "",
+                                    conditions=conditions,
                                     analysis=analysis.format(data=data)))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         output = done.stdout + done.stderr
@@ -150,8 +172,8 @@ class Simulator:
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        at_trim = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 3.3
-        simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], at_trim)
+        simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
         code, _ = trim.search(lambda one: simulator.response(one, True))
         trimmed = trim.upper_corner(*simulator.response(code, False))
         untrimmed = trim.upper_corner(*simulator.response(trim.NOMINAL_CODE, False))

@@ -297,3 +297,17 @@ T {dummies, shorted} 2630 380 0 0 0.2 0.2 {}
 T {unit 8.12 x 8.12 um = 100 fF: sigma 0.12 %} 2000 460 0 0 0.2 0.2 {}
 T {PLUS on in and fb: the model series node stays off inn} 2000 485 0 0 0.2 0.2 {}
 T {11 x 10 core (101 units, 9 dummies) in a ring of 46} 2600 460 0 0 0.2 0.2 {}
+T {overload clamp fb <-> inn: two diode-connected nmos, one each way} 2000 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 640 0 0 {name=MCA l=2u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 610 0 1 {name=l301 lab=inn}
+C {lab_pin.sym} 1980 640 0 0 {name=l302 lab=inn}
+C {lab_pin.sym} 2020 670 0 1 {name=l303 lab=fb}
+C {lab_pin.sym} 2020 640 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 640 0 0 {name=MCB l=2u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 610 0 1 {name=l305 lab=fb}
+C {lab_pin.sym} 2280 640 0 0 {name=l306 lab=fb}
+C {lab_pin.sym} 2320 670 0 1 {name=l307 lab=inn}
+C {lab_pin.sym} 2320 640 0 1 {name=l308 lab=vss}
+T {0.6/2: off below 0.5 V across C2 (Vt ~1 V with the source at vcm); in use |fb - inn| < 60 mV} 2000 700 0 0 0.2 0.2 {}
+T {after an electrode step of 1 V it recharges C1 on the stage's output current, not on the elements' 19 pA} 2000 720 0 0 0.2 0.2 {}
+T {gate and overlap caps add about 0.3 fF across C2 (0.3 %), junctions load inn and fb to vss} 2000 740 0 0 0.2 0.2 {}
