@@ -113,10 +113,13 @@ landing.
        than the stacks' picoampere currents and femtocoulomb charges: the
        overload bench sets abstol 1e-14 and chgtol 1e-16. The run then
        showed each first-stage element's follower loop ringing once kicked,
-       mended with 20 fF on its gate. Both steps now run through, but the
-       channel does not recover within a few high-pass time constants (about
-       1.1 s after 10 mV, stage 2 held at a rail): open, in the pending
-       list.
+       mended with 20 fF on its gate. Both steps then ran through, but the
+       channel stayed at a rail for about 1.1 s after 10 mV. Stage 2's
+       elements now hold at the top rail, and two diode-connected NMOS across
+       the first stage's C2 recharge C1 after a large step (Design failures,
+       First stage, note 9, and Stage 2, note 6). The output is back within
+       10 mV of rest 129 ms after a 10 mV step and 211 ms after a 1 V step
+       (overload bench at tt).
      - The overload bench (10 mV and 1 V steps) in ``make crossings``,
        recorded in the crossings document.
    * - CI time: the same clean-clone CI took 33 minutes on another machine

@@ -57,6 +57,16 @@ First stage
    after an input step. Cause: the m, p, q, g follower and replica loop has no
    dominant pole without those loads. Fix: 20 fF cap_cmim from g to vss in
    each element; a kicked element then settles at every corner.
+9. **A 1 V electrode step held the first stage at the bottom rail for about
+   0.45 s** (Channel, note 8). At a rail the elements across C2 carry about
+   19 pA, which recharged C1's 10 pF at 1.9 V/s. Fix: two diode-connected
+   sg13_hv_nmos of 0.6/2 across C2, MCA from inn onto fb and MCB from fb onto
+   inn. With a source near vcm their threshold is about 1 V, while in use
+   fb - inn stays within about 50 mV, so they are off; after a large step one
+   of them recharges C1 on the stage's output current. The first stage is
+   now back within 15 mV of rest 9 ms after a 1 V step, and the channel's
+   output within 10 mV of rest after 211 ms (overload bench at tt, Corner
+   crossings, section 2).
 
 Channel
 -------
@@ -73,7 +83,8 @@ Channel
    at ss, 0 C, code 26. The pseudo-resistor inputs of both stages have no
    other DC path. Fix: mid-supply .nodeset guesses on the two inputs in the
    fixture (guesses on the outputs too made ss_cold fail), and the trim bench
-   retries a point with guesses 10 mV above and below.
+   retries a point with guesses 10 mV above and below. The fixture's guesses
+   became the whole channel's operating point at tt later (Stage 2, note 7).
 4. **Upper corner after trim 44.88 kHz at ss_cold, 70 C, 3.0 V** (limit 45).
    After trim at 27 C and 3.3 V the corner moved by -6 % to 70 C, +5 % to
    0 C and about +-4 % over the supply range, and the trim step adds up to
@@ -116,8 +127,8 @@ Channel
    those nodes. Fix: the overload bench runs with abstol 1e-14 and chgtol
    1e-16 (either alone still stops at 16 us); at 1e-15 and 1e-16 the waveforms
    agree within 1.2 mV. The run also showed note 8 of the first stage.
-8. **A 10 mV step holds the output at the bottom rail for about a second**
-   (open). With the run of note 7 going through, the first stage was back
+8. **A 10 mV step holds the output at the bottom rail for about a second.**
+   With the run of note 7 going through, the first stage was back
    within 3 mV of rest 12 ms after the step, but stage 2 went to the top rail
    for 0.8 ms, then to the bottom rail, and stayed there past 100 ms; its input
    came back at 0.6 V/s (0.3 pA into 0.54 pF), about 1.1 s in all. Cause: at
@@ -129,6 +140,10 @@ Channel
    and carry only their design current, I1/2133. A 1 V step puts the first
    stage's own output on the bottom rail in the same way, where its stack
    carries about I1/625. Run: overload bench at tt (benches/crossings.toml).
+   Fix: stage 2's elements hold at the top rail (Stage 2, note 6), and a clamp
+   across the first stage's C2 (First stage, note 9). The output is back
+   within 10 mV of rest 129 ms after a 10 mV step and 211 ms after a 1 V step
+   (overload bench at tt, Corner crossings, section 2).
 9. **Benches over their CPU budget** (open). The plan allows 60 CPU minutes
    of benches at every corner, drawn block and faults included. A clean-clone
    ``bash .ci/run`` took 109.5 CPU minutes (6,570 s user time, 18.2 minutes on
@@ -146,6 +161,30 @@ Channel
    70 % of every .ac run is the operating point's dynamic gmin stepping,
    which the femtosiemens pseudo-resistor nodes need, and the trim row
    alone is 27 points of 7 runs.
+10. **Operating points lost at ff_hot.** A clean-clone CI run of the commit
+    that made stage 2's elements hold at the top rail failed at ff_hot: thd
+    and function found no operating point at reltol 1e-4, and the trim point
+    ff, 70 C, 3.3 V failed at code 2 with every stepping method and the
+    transient fallback. Cause: the starting guesses are the channel's
+    operating point at tt, and at ff_hot the buffer's class-AB nodes sit up to
+    0.25 V and the first stage's cascode bias 0.4 to 0.5 V from them; with
+    only the buffer's nodes set to their ff_hot values Newton converged.
+    Fix: thd and function run at ngspice's default reltol with abstol 1e-14
+    and chgtol 1e-16, as the overload bench does (the function bench's gain
+    within 0.003 dB of its reltol 1e-4 figure at each sign-off corner),
+    and a trim point away from the trim conditions starts from its own
+    code's operating point at 27 C and 3.3 V, at its own process corner. The
+    next clean-clone CI run then failed at ff, 70 C, 3.6 V, code 2, from that
+    operating point moved to 3.6 V. A point that differs in both temperature
+    and supply now steps through its own temperature at 3.3 V first: on that
+    run's netlists the point converged, 48.78 kHz at code 2 (trim bench run
+    by hand at ff, 70 C, 3.6 V).
+11. **Every bench stopped on stale guesses after the clamp was drawn**
+    (".nodeset syntax error"). 176 of the 310 guesses were the inner plate
+    nodes of capacitors, which the extraction names after device numbers, and
+    the two new devices renumbered them. Fix: benches/guesses.py leaves plate
+    nodes out, since each sits behind a small series resistor on a node that
+    is guessed; ``make guesses`` then ran from the remaining 134.
 
 Buffer
 ------

@@ -227,8 +227,12 @@ def amp_rows(y2, y3, y4, y5):
         N("10u", "2u", 1, "c5", "pm", "vbn"), N("10u", "2u", 1, "c6", "out", "vbn"),
         N("10u", "0.5u", 1, "xbn", "vbn", "vbn"), N("1u", "20u", 1, "vss", "xbn", "xbn"),
         N("1u", "4u", 1, "vss", "nr", "nr"), N("1u", "4u", 1, "vss", "vbp", "nr")])
-    # overload clamp across C2: MCA (inn diode onto fb) and MCB (fb diode onto inn)
-    x, _ = group(x + GGAP, y2, "R2", None, [
+    # overload clamp across C2: MCA (inn diode onto fb) and MCB (fb diode onto
+    # inn), at the row's right end under element 5, a short hop from the fb and
+    # inn trunks: its tracks, drawn from the row's far end, added 3 fF to C2
+    xc = 2.0 + 6 * E_PITCH - 16.0
+    assert x + GGAP <= xc, ("clamp overlaps the bias group", x - xc)
+    x, _ = group(xc, y2, "R2", None, [
         N("0.6u", "2u", 1, "fb", "inn", "inn"), N("0.6u", "2u", 1, "inn", "fb", "fb")])
     r2 = x
     # input pair: 1-D common centroid D A B B A A B B A D, own n-well on vdd
@@ -263,10 +267,16 @@ def key_of(n):
 
 
 def tracks_for(ch):
+    """Track keys of a channel, top down, in order of first use; where both
+    plates of C2 come into one channel, fb takes the top track and inn the
+    bottom one (the clamp's row: side by side over 150 um they added 17 fF to
+    C2's 100 fF and cost 1.2 dB of gain)."""
     keys = []
     for c, n, _, _ in ATT:
         if c == ch and key_of(n) not in keys:
             keys.append(key_of(n))
+    if "fb" in keys and "inn" in keys:
+        keys = ["fb"] + [k for k in keys if k not in ("fb", "inn")] + ["inn"]
     return keys
 
 
