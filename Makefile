@@ -97,20 +97,25 @@ crossings: netlist layout
 	    --out build/crossings/overload || status=1; \
 	exit $$status
 
-# The channel's operating point at tt, kept as the benches' starting guesses.
-# Run again after a change to any cell, and commit the four files. The loop
-# benches instantiate the blocks themselves, so their nodes are renamed.
-GUESS_RUN := build/guesses/spec/guesses/tt/guesses.ic
+# The channel's operating points at the sign-off corners, kept as the benches'
+# starting guesses, each node linear in vdd between the corners' supplies. Run
+# again after a change to any cell, and commit the four files. The old file's
+# capacitor plate nodes are dropped first, since the extraction renumbers them.
+# The loop benches instantiate the blocks themselves, so their nodes are
+# renamed.
+GUESS_DIR := build/guesses/spec/guesses
+GUESS_RUNS := 3.0:$(GUESS_DIR)/ss_cold/guesses.ic 3.3:$(GUESS_DIR)/tt/guesses.ic 3.6:$(GUESS_DIR)/ff_hot/guesses.ic
 GUESS_BLOCKS := xdut.xbias.=xbias. xdut.ib_lna=ib_lna xdut.ib_s2=ib_s2 xdut.ib_buf=ib_buf
 
 guesses: netlist layout
-	signoff sim benches/guesses.toml guesses --corner tt --samples 0 -j 1 --out build/guesses
-	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses.inc
-	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses_loop_lna.inc $(GUESS_BLOCKS) \
+	$(PYTHON) benches/guesses.py --drop-plates benches/guesses.inc
+	signoff sim benches/guesses.toml guesses --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/guesses
+	$(PYTHON) benches/guesses.py benches/guesses.inc $(GUESS_RUNS)
+	$(PYTHON) benches/guesses.py benches/guesses_loop_lna.inc $(GUESS_RUNS) $(GUESS_BLOCKS) \
 	    xdut.xlna.x1.=xlna. xdut.o1=lout xdut.xs2.=xs2. xdut.o2=o2 xdut.xbuf.=xbuf.
-	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses_loop_stage2.inc $(GUESS_BLOCKS) \
+	$(PYTHON) benches/guesses.py benches/guesses_loop_stage2.inc $(GUESS_RUNS) $(GUESS_BLOCKS) \
 	    xdut.xlna.=xlna. xdut.o1=o1 xdut.xs2.x1.=xs2. xdut.o2=lout xdut.xbuf.=xbuf.
-	$(PYTHON) benches/guesses.py $(GUESS_RUN) benches/guesses_loop_buffer.inc $(GUESS_BLOCKS) \
+	$(PYTHON) benches/guesses.py benches/guesses_loop_buffer.inc $(GUESS_RUNS) $(GUESS_BLOCKS) \
 	    xdut.xlna.=xlna. xdut.o1=o1 xdut.xs2.=xs2. xdut.o2=o2 xdut.xbuf.x1.=xbuf.
 
 clean:

@@ -25,10 +25,11 @@ Vsig bath vcm dc 0 pwl(0 0 {tstep} 0 {tstep+tramp} {step})
 * and chgtol (10 fC) leave those nodes free and the run stops in the ramp. A
 * step longer than a few microseconds as a stage leaves a rail stops it too.
 * reltol stays at its default: at 1e-4 the operating point is not found.
-* With the first stage's clamp, the 1 V step stopped 2 us into the ramp
-* ("Timestep too small", node vcm) as the clamp turned on, and vntol 0.1 uV
-* (default 1 uV) carries it through.
-.options method=gear abstol=1e-14 chgtol=1e-16 vntol=1e-7
+* With the first stage's clamp, the 1 V step stopped 2 to 12 us into the ramp
+* ("Timestep too small", node vcm) as the clamp turned on, at vntol 1 uV (the
+* default) and at 0.1 uV, on two drawings of the clamp; 10 nV carries it
+* through.
+.options method=gear abstol=1e-14 chgtol=1e-16 vntol=1e-8
 .save v(out) v(xdut.o1) v(xdut.o2)
 .csparam tstep = {tstep}
 .csparam tstop = {tstop}
