@@ -179,12 +179,26 @@ Channel
     and supply now steps through its own temperature at 3.3 V first: on that
     run's netlists the point converged, 48.78 kHz at code 2 (trim bench run
     by hand at ff, 70 C, 3.6 V).
-11. **Every bench stopped on stale guesses after the clamp was drawn**
-    (".nodeset syntax error"). 176 of the 310 guesses were the inner plate
-    nodes of capacitors, which the extraction names after device numbers, and
-    the two new devices renumbered them. Fix: benches/guesses.py leaves plate
-    nodes out, since each sits behind a small series resistor on a node that
-    is guessed; ``make guesses`` then ran from the remaining 134.
+11. **Operating points lost or latched as the guesses changed.** After the
+    first stage's clamp was drawn, every bench stopped with ".nodeset syntax
+    error": 176 of the 310 guesses were the inner plate nodes of capacitors,
+    which the extraction names after device numbers, and the two new devices
+    renumbered them. With the plate nodes left out, the ac bench at ss_cold
+    converged through the transient fallback to a latched channel (-53 dB,
+    stage 2's output at the bottom rail), and 16 of 100 mismatch samples at
+    ff_hot found no operating point. With the plate nodes kept, ss_cold
+    converged and the nominal ff_hot was lost; on the commit before the clamp,
+    5 of 12 mismatch samples at ff_hot were lost as well (``signoff sim
+    signoff/channel.toml ac --corner ff_hot --samples 12 --seed 1``), which no
+    run had shown since stage 2's elements were turned over. Cause: one set of
+    guesses at tt lies far from the operating points at ss_cold and ff_hot,
+    and which runs converged from it changed with each small edit. Fix: the
+    guesses are the channel's operating points at tt, ss_cold and ff_hot,
+    each node linear in vdd between their supplies (3.0, 3.3 and 3.6 V), with
+    the plate nodes kept; ``make guesses`` drops the old file's plate nodes
+    before its runs, and refuses an operating point with a stage output more
+    than 0.1 V from vdd/2. The ac bench then converged by Newton alone, with no
+    gmin stepping, at the three corners and in all 12 of those ff_hot samples.
 
 Buffer
 ------

@@ -85,21 +85,23 @@ class Simulator:
 
         At a point away from the trim conditions, the same code's operating
         point at 27 C and 3.3 V comes first, its channel nodes following the
-        supply as in benches/guesses.py: it is at the point's own process
-        corner, and the fixture's guesses are at tt (seen at ff, 70 C, code 2:
-        every stepping method and the transient fallback failed from the
-        fixture's guesses, and Newton from that operating point converged at
-        once). Where the point differs in both temperature and supply, that
-        operating point first leads to one at the point's temperature and the
-        trim supply, which then gives the guesses (seen at ff, 70 C, 3.6 V,
-        code 2: every method failed from the trim conditions' operating point
-        moved to 3.6 V, and the step through 70 C and 3.3 V converged in two
-        operating points). Then the fixture's own guesses, the 10 mV offsets, and last the
-        settled transient operating point at the point itself (seen at ss,
-        0 C, 3.6 V, code 26: every stepping method failed, yet Newton started
-        from the settled transient operating point converges). Only the
-        operating point comes from a transient: the sweep that follows must
-        still converge without a transient fallback.
+        supply as in benches/guesses.py. It is at the point's own process
+        corner, while the fixture's guesses follow the supply alone (at ss,
+        70 C, 3.6 V they are ff_hot's). It was needed when the fixture's
+        guesses were tt's alone (seen at ff, 70 C, code 2: every stepping
+        method and the transient fallback failed from them, and Newton from
+        that operating point converged at once). Where the point differs in
+        both temperature and supply, that operating point first leads to one
+        at the point's temperature and the trim supply, which then gives the
+        guesses (seen at ff, 70 C, 3.6 V, code 2: every method failed from the
+        trim conditions' operating point moved to 3.6 V, and the step through
+        70 C and 3.3 V converged in two operating points). Then the fixture's
+        own guesses, the 10 mV offsets, and last the settled transient
+        operating point at the point itself (seen at ss, 0 C, 3.6 V, code 26:
+        every stepping method failed, yet Newton started from the settled
+        transient operating point converges). Only the operating point comes
+        from a transient: the sweep that follows must still converge without
+        a transient fallback.
         """
         if not (at_trim_conditions or self.point_is_trim_conditions):
             try:
