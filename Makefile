@@ -81,7 +81,7 @@ mismatch: netlist layout
 	        --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch/$$corner || status=1; \
 	done; \
 	$(PYTHON) benches/mismatch_summary.py --samples $(MISMATCH_SAMPLES) \
-	    build/mismatch/tt/spec/ac build/mismatch/ff_hot/spec/ac > build/mismatch/summary.md || exit 1; \
+	    build/mismatch/tt/spec/ac build/mismatch/ff_hot/spec/ac > build/mismatch/summary.md || status=1; \
 	cat build/mismatch/summary.md; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges

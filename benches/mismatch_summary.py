@@ -7,8 +7,11 @@
 Each argument is a run's spec/ac folder, which holds one folder a sample
 (CORNER_sample_K, where K counts on from the seed) with its run.log. The figures
 are read from the "name = value" lines that the ac bench prints. Exactly N samples
-must be there, each with every figure, or the script fails. Sigma is the sample standard deviation (n - 1), as
-signoff's gain_spread row uses.
+must be there, each with every figure, or the script fails. A sample whose run
+found no operating point (ngspice says so, and the log holds none of the
+figures) is listed as lost under the table, the spread is taken over the rest,
+and the script still exits with 1. Sigma is the sample standard deviation
+(n - 1), as signoff's gain_spread row uses.
 """
 
 import argparse
@@ -18,6 +21,7 @@ import sys
 from pathlib import Path
 
 FIGURES = ("fl_hz", "gain_db")
+NO_OP = "The operating point could not be simulated successfully"
 COLUMNS = ("mean", "sigma", "sigma/mean", "min", "max", "mean+3sigma")
 
 
@@ -43,17 +47,23 @@ def read_samples(folder, samples):
     if len(corners) != 1:
         raise ValueError(f"{folder}: samples of several corners {sorted(corners)}")
     values = {name: [] for name in FIGURES}
+    lost = []
     for k in sorted(runs):
         log_path = runs[k][1]
         if not log_path.is_file():
             raise ValueError(f"{log_path}: no log")
         log = log_path.read_text(errors="replace")
+        if NO_OP in log and not any(re.search(rf"^{name}\s*=", log, re.M) for name in FIGURES):
+            lost.append(k)
+            continue
         for name in FIGURES:
             try:
                 values[name].append(read_figure(log, name))
             except ValueError as error:
                 raise ValueError(f"{log_path}: {error}") from None
-    return corners.pop(), values
+    if len(lost) > samples - 2:
+        raise ValueError(f"{folder}: {len(lost)} of {samples} samples found no operating point")
+    return corners.pop(), values, lost
 
 
 def spread(values):
@@ -72,9 +82,10 @@ def main():
         parser.error("at least 2 samples")
     lines = ["| corner | figure | samples | " + " | ".join(COLUMNS) + " |",
              "|---" * (3 + len(COLUMNS)) + "|"]
+    notes = []
     for folder in args.folders:
         try:
-            corner, values = read_samples(folder, args.samples)
+            corner, values, lost = read_samples(folder, args.samples)
         except ValueError as error:
             print(f"mismatch_summary: {error}", file=sys.stderr)
             return 1
@@ -82,9 +93,14 @@ def main():
             mean, sigma, ratio, low, high, top = spread(values[name])
             cells = [f"{mean:.4g}", f"{sigma:.3g}", f"{100 * ratio:.2f} %", f"{low:.4g}", f"{high:.4g}",
                      f"{top:.4g}"]
-            lines.append(f"| {corner} | {name} | {args.samples} | " + " | ".join(cells) + " |")
-    print("\n".join(lines))
-    return 0
+            count = len(values[name])
+            lines.append(f"| {corner} | {name} | {count} of {args.samples} | " + " | ".join(cells) + " |")
+        if lost:
+            notes.append(f"Lost at {corner}: sample " + ", ".join(map(str, lost)) + " found no operating point.")
+    print("\n".join(lines + [""] * bool(notes) + notes))
+    if notes:
+        print("mismatch_summary: " + " ".join(notes), file=sys.stderr)
+    return 1 if notes else 0
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ def test_known_spread_in_both_orders(tmp_path, order):
     result = run("--samples", 4, folder)
     assert result.returncode == 0, result.stderr
     cells = row(result.stdout, "tt", "fl_hz")
-    assert cells[2] == "4"
+    assert cells[2] == "4 of 4"
     assert float(cells[3]) == pytest.approx(105.0)
     assert float(cells[4]) == pytest.approx(12.91, abs=0.01)
     assert float(cells[5].rstrip(" %")) == pytest.approx(12.30, abs=0.01)
@@ -80,3 +80,22 @@ def test_garbled_log_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert run("--samples", 4, tmp_path / "none").returncode != 0
+
+
+def test_lost_sample_listed_and_fails(tmp_path):
+    folder = write_samples(tmp_path / "ac", FL + [130.0], GAIN + [60.0])
+    (folder / "tt_sample_5/run.log").write_text(
+        "Error: The operating point could not be simulated successfully.\nError: RHS \"vdb(out)\" invalid\n")
+    result = run("--samples", 5, folder)
+    assert result.returncode == 1
+    assert row(result.stdout, "tt", "fl_hz")[2] == "4 of 5"
+    assert float(row(result.stdout, "tt", "fl_hz")[3]) == pytest.approx(105.0)
+    assert "Lost at tt: sample 5 found no operating point." in result.stdout
+
+
+def test_lost_sample_with_a_figure_is_garbled(tmp_path):
+    folder = write_samples(tmp_path / "ac", FL, GAIN)
+    (folder / "tt_sample_4/run.log").write_text(
+        "Error: The operating point could not be simulated successfully.\ngain_db = 60.0\n")
+    result = run("--samples", 4, folder)
+    assert result.returncode == 1 and "Lost" not in result.stdout

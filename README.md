@@ -35,7 +35,7 @@ The channel holds four blocks and no devices of its own (spice/channel.spice).
 | Block | Schematic | Ports | Contents |
 |---|---|---|---|
 | channel | spice/channel.spice | vdd vss in vcm out t4 t3 t2 t1 t0 | the four blocks, wired |
-| lna | spice/lna.spice over xschem/lna_core.sch | vdd vss in vcm ib out | cascoded current-mirror OTA with a PMOS input pair; C1 = 100 and C2 = 1 unit of 100 fF with a dummy ring; 6 replica-biased pseudo-resistor elements across C2; drawn (layout/lna_core.py) |
+| lna | spice/lna.spice over xschem/lna_core.sch | vdd vss in vcm ib out | cascoded current-mirror OTA with a PMOS input pair; C1 = 100 and C2 = 1 unit of 100 fF with a dummy ring; 6 replica-biased pseudo-resistor elements across C2; a diode clamp each way across C2 for overload; drawn (layout/lna_core.py) |
 | stage2 | xschem/stage2.sch | vdd vss in vcm ib out | Miller two-stage OTA with an NMOS pair of the bias core's type and L; C3 = 10 and C4 = 1 unit of 48.7 fF; 8 replica-biased pseudo-resistor elements across C4 |
 | bias | xschem/bias.sch | vdd vss t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf | NMOS beta multiplier, K = 4, on rppd, cascoded PMOS mirror, start-up; binary-weighted 5-bit DAC of one unit device (14 + code units) into a cascoded ib_s2 |
 | buffer | xschem/buffer.sch | vdd vss in ib out | rail-to-rail input, class-AB output, unity gain |
@@ -164,8 +164,9 @@ third slower than its schematic. The trim row alone is 27 points of a 5-run sear
 The first stage's amplifier cell, lna_core, is drawn by layout/lna_core.py, a KLayout script that
 places the kit's PCells one at a time and wires them in Metal2 straps, Metal3 tracks and Metal4
 trunks (`make layout` writes build/layout/lna_core.gds). Its out and fb are separate ports, so
-that loop_lna breaks the loop on the extraction; spice/lna.spice joins them. The cell is 516 by
-160 um, 82,362 um2, with 2,241 fF of extracted wiring capacitance (signoff/lna.toml, same CI run).
+that loop_lna breaks the loop on the extraction; spice/lna.spice joins them. The cell is 518 by
+161 um, 83,501 um2, with 2,262 fF of extracted wiring capacitance, 2.4 fF of it between fb and inn
+across C2 (`signoff run signoff/lna.toml`, same CI run).
 The matching is as follows.
 
 | Devices | Arrangement |
@@ -175,6 +176,7 @@ The matching is as follows.
 | loads and mirror outputs M3 to M6 | D M5 M3 M4 M6 D, cascode and mirror pairs side by side |
 | tail (12 units) and the ib diode | six units, the diode, six units |
 | pseudo-resistor elements | one column each, MA and MB in line with m between them; each MN and MS a unit of the shared MNY and MPX, drawn the same way round |
+| overload clamp MCA, MCB (0.6/2 each) | side by side in one ring at the end of the nmos row, next to the fb and inn trunks; fb and inn on the channel's outer tracks |
 | every group | its own guard ring, and a substrate ring round the transistors |
 
 ![Layout of lna_core](doc/lna_core_layout.png)
