@@ -9,13 +9,15 @@ The sign-off corners pair slow silicon with the cold, low-supply and high-value
 passive extreme, and fast silicon with the hot, high-supply and low-value one.
 The specification's ranges allow other pairings, and each block's shortest bench
 was run once at three of them, outside CI. The overload steps were run at tt in
-the same target. Every figure below is from one run of ``make crossings JOBS=4``
-on the commit that made the mismatch and crossings targets draw the first stage's
-layout first, with the first stage extracted and the other blocks on their schematics. It runs::
+the same target. Every figure below is from the two commands of ``make
+crossings``, run one after the other (blocks with -j 3, overload with -j 2) on
+the commit that made the starting guesses the operating points of the three
+sign-off corners, with the first stage extracted (its overload clamp drawn) and
+the other blocks on their schematics::
 
     signoff sim benches/crossings.toml loop_lna loop_stage2 loop_buffer startup ac \
-        --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs --samples 0 -j 4 --out build/crossings/blocks
-    signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j 4 \
+        --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs --samples 0 -j 3 --out build/crossings/blocks
+    signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j 2 \
         --out build/crossings/overload
 
 benches/crossings.toml includes the sign-off configuration and adds these corners.
@@ -68,15 +70,15 @@ feeds no row here.
      - Verdict
    * - loop_lna
      - phase margin, deg (lna_stability, at least 60)
-     - 84.2
+     - 84.3
      - 74.0
-     - 80.3
+     - 80.4
      - met
    * - loop_stage2
      - phase margin, deg (stage2_stability, at least 60)
-     - 99.6
-     - 98.5
-     - 97.1
+     - 99.5
+     - 98.4
+     - 97.0
      - met
    * - loop_buffer
      - phase margin, deg (buffer_stability, at least 60)
@@ -98,34 +100,40 @@ feeds no row here.
      - met
    * - ac
      - gain at 1 kHz, dB (gain, 59.5 to 60.5)
-     - no operating point
-     - 60.03
-     - 60.05
-     - met at two; see below
+     - 59.87
+     - 59.88
+     - 59.92
+     - met
    * - ac
      - lower corner, Hz (lower_corner, at most 200)
-     - no operating point
-     - 105.1
-     - 65.9
-     - met at two; see below
+     - 153.5
+     - 106.8
+     - 66.5
+     - met
    * - ac
      - lower corner, Hz (lower_corner_band, stretch, 70 to 140)
-     - no operating point
-     - 105.1
-     - 65.9
-     - missed at ff_hot_wcs
+     - 153.5
+     - 106.8
+     - 66.5
+     - missed at ss_cold_bcs and ff_hot_wcs
    * - ac
      - first stage's pole, kHz (lna_pole, at least 150)
-     - no operating point
-     - 731
-     - 551
-     - met at two; see below
+     - 733
+     - 725
+     - 543
+     - met
    * - ac
      - upper corner at code 11, kHz (no row)
-     - no operating point
+     - 60.4
      - 58.4
-     - 41.2
+     - 41.3
      -
+
+Every bench found its operating point at every crossing by Newton from the
+starting guesses. Before the guesses became the operating points of the three
+sign-off corners (Design failures, Channel, note 11), the ac bench found none at
+ss_cold_bcs and the three loop benches none at ff_hot_wcs, from the operating
+point at tt alone.
 
 At ss_cold_bcs the ac bench found no operating point: dynamic and true gmin
 stepping, source stepping and ngspice's transient operating point all failed from
@@ -138,62 +146,65 @@ guesses are shared by every bench, and changing them needs every corner and
 mismatch sample run again. It stays listed in the pending list.
 
 The lower corner follows the pseudo-resistor current, which comes from the rppd
-bias, over C2, so it moves as 1/(R C) with the passives and spans 0.66 to 1.52
-times its tt value at these crossings (65.9 Hz at ff_hot_wcs, 151.6 Hz at
-ss_cold_bcs by hand). That is wider than the stretch band allows (0.7 to 1.4),
-and the band is missed at both passive extremes. The binding row holds, but at
-ss_cold_bcs the nominal 152 Hz leaves less room for mismatch than the sign-off
-corners do: with the spread of the mismatch runs (sigma/mean about 8 %,
-``make mismatch``), mean plus three sigma there comes to about 190 Hz. No
-mismatch run was made at the crossings.
+bias, over C2, so it moves as 1/(R C) with the passives and spans 0.66 to 1.51
+times its tt value at these crossings (66.5 Hz at ff_hot_wcs, 153.5 Hz at
+ss_cold_bcs). That is wider than the stretch band allows (0.7 to 1.4), and the
+band is missed at both passive extremes. The binding row holds, but at
+ss_cold_bcs the nominal 153 Hz leaves less room for mismatch than the sign-off
+corners do: with the spread of the mismatch runs (sigma/mean 9.9 % at ff_hot
+and 11.2 % at tt, ``make mismatch``), mean plus three sigma there comes to 199
+to 205 Hz, at the 200 Hz limit. No mismatch run was made at the crossings, so
+this is an estimate, and no row binds there.
 
 2. Overload
 -----------
 
 The overload bench steps the bath by 10 mV or 1 V as a 200 us ramp, 1 ms after
-the operating point, with the sampler held in track. The output counts as back
-at rest once it stays within 10 mV of its value before the step, which is 10 uV
-at the electrode (about twice the input-referred noise) and 1 % of the output
-swing. Both runs go to 100 ms. The table's extremes and end values are from
-this run; the first stage's timings and the extrapolated recovery times are
-from earlier probing runs of 40 ms and 30 ms on the first stage's schematic,
-which gave the same extremes.
+the operating point, with the sampler held in track, and runs to 300 ms. The
+output counts as back at rest once it stays within 10 mV of its value before
+the step, which is 10 uV at the electrode (about twice the input-referred noise)
+and 1 % of the output swing. The first stage's and stage 2's timings are read
+from the same runs' waveforms (overload.txt in each run folder).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 20 20 48
+   :widths: 10 18 18 54
 
    * - Step
      - Output, min to max
-     - Output at 100 ms
-     - Result
+     - Back within 10 mV of rest
+     - Course
    * - 10 mV
-     - 0.00 to 3.28 V
-     - 0.00 V (1650 mV from rest)
-     - not recovered within 100 ms. The first stage is within 3 mV of rest
-       by 12 ms and at rest by 20 ms. Stage 2 sits at the bottom rail from 2.5 ms, and its
-       input returns at 0.6 V/s, which puts recovery at about 1.1 s
-       (extrapolated from a 40 ms run).
+     - 1.566 to 3.274 V
+     - 123 ms after the step
+     - the first stage's output reaches 0.974 V and is back within 3 mV of
+       rest after 9.3 ms; stage 2 leaves the top rail after 3.1 ms, swings
+       85 mV below rest and returns with its own high-pass time constant.
    * - 1 V
-     - 1.16 to 3.28 V
-     - 1.51 V (145 mV from rest)
-     - not recovered. The first stage's output sits at the bottom rail, and its
-       input returns at 1.9 V/s (about 19 pA into C1), so the first stage
-       alone needs about 0.45 s (extrapolated from a 30 ms run). Stage 2 then
-       meets the same fault as in the 10 mV case.
+     - 1.332 to 3.275 V
+     - 209 ms after the step
+     - the first stage's clamp holds its output at 0.819 V, within its range,
+       and it is back within 3 mV of rest after 10.8 ms; stage 2 leaves the top
+       rail after 3.9 ms, swings 318 mV below rest and returns the same way.
 
-Both misses have one cause. At the top rail, each stage 2 element near the
-output runs out of follower headroom (p stops at vdd, q falls below m), its gate
-falls far below m, and the stack conducts nanoamperes. Stage 2's input is then
-re-centred within 0.5 ms while the first stage is still displaced, and when the
-first stage recovers, stage 2 is thrown to the bottom rail. There the elements
-are in control and carry only their design current (about 0.3 pA in stage 2,
-19 pA in the first stage), so the pseudo-resistors slew on picoamperes. The
-buffer follows stage 2 to within 1 mV at both rails and stays in control, and
-the sampler plays no part. This is not mended yet (Design failures, Channel,
-note 8).
+The buffer follows stage 2 at both rails and stays in control, and the sampler
+plays no part. The last part of each recovery is stage 2's high-pass decay, a
+time constant of 43 ms (an exponential fitted to the 1 V run's output from 80 to
+280 ms); after the 1 V step the output is back within 10 mV of rest 3.7 of
+those time constants after its deepest swing.
+
+Two faults held the channel at a rail for about a second before (Design
+failures, Channel, note 8). At the top rail each stage 2 element lost its
+follower and the stack conducted nanoamperes, which re-centred stage 2's input
+while the first stage was still displaced; it was mended by turning the
+follower chain over (Stage 2, note 6). After a 1 V step the first stage sat at
+the bottom rail while its elements recharged C1 on about 19 pA, about 0.45 s;
+two diode-connected NMOS across C2 now recharge it on the stage's output
+current (First stage, note 9).
 
 The first runs stopped 16.8 us into the ramp ("Timestep too small ... node
 vcm"). That stop came from the simulator's default tolerances, which are larger
-than the stacks' currents and charges, and the bench now sets abstol 1e-14 and
-chgtol 1e-16 and a 2 us maximum step (Design failures, Channel, note 7).
+than the stacks' currents and charges: the bench sets abstol 1e-14, chgtol
+1e-16 and a 2 us maximum step (Design failures, Channel, note 7). With the clamp
+the 1 V step stopped again 2 to 12 us into its ramp as the clamp turned on, at
+vntol 1 uV and 0.1 uV; the bench sets vntol 10 nV.

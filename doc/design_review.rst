@@ -118,7 +118,7 @@ landing.
        elements now hold at the top rail, and two diode-connected NMOS across
        the first stage's C2 recharge C1 after a large step (Design failures,
        First stage, note 9, and Stage 2, note 6). The output is back within
-       10 mV of rest 129 ms after a 10 mV step and 211 ms after a 1 V step
+       10 mV of rest 123 ms after a 10 mV step and 209 ms after a 1 V step
        (overload bench at tt).
      - The overload bench (10 mV and 1 V steps) in ``make crossings``,
        recorded in the crossings document.

@@ -64,9 +64,11 @@ First stage
    inn. With a source near vcm their threshold is about 1 V, while in use
    fb - inn stays within about 50 mV, so they are off; after a large step one
    of them recharges C1 on the stage's output current. The first stage is
-   now back within 15 mV of rest 9 ms after a 1 V step, and the channel's
-   output within 10 mV of rest after 211 ms (overload bench at tt, Corner
-   crossings, section 2).
+   now back within 3 mV of rest 10.8 ms after a 1 V step, and the channel's
+   output within 10 mV of rest after 209 ms (overload bench at tt, Corner
+   crossings, section 2). The clamp's first drawing ran its fb and inn tracks
+   side by side for 150 um, which added 17 fF to C2 and cost 1.2 dB of gain
+   (First stage layout, note 5).
 
 Channel
 -------
@@ -142,7 +144,7 @@ Channel
    carries about I1/625. Run: overload bench at tt (benches/crossings.toml).
    Fix: stage 2's elements hold at the top rail (Stage 2, note 6), and a clamp
    across the first stage's C2 (First stage, note 9). The output is back
-   within 10 mV of rest 129 ms after a 10 mV step and 211 ms after a 1 V step
+   within 10 mV of rest 123 ms after a 10 mV step and 209 ms after a 1 V step
    (overload bench at tt, Corner crossings, section 2).
 9. **Benches over their CPU budget** (open). The plan allows 60 CPU minutes
    of benches at every corner, drawn block and faults included. A clean-clone
@@ -334,3 +336,12 @@ First stage layout
    down to g left 0.26 um notches on both sides. Fix: the strap spans the top
    plate's whole height; `signoff run signoff/lna.toml --only drc`: no
    violation.
+5. **Gain 58.77 dB at tt with the clamp first drawn** (``make mismatch``,
+   tt). The clamp sat in the nmos row 150 um from the trunks, and its fb and
+   inn tracks took the channel's two last tracks, side by side, which added
+   17 fF to C2's 100 fF. Fix: the clamp at the row's end next to the trunks,
+   and fb and inn on the channel's outer tracks (fb at the top, inn at the
+   bottom); 2.4 fF of fb to inn remains in the extraction, where the same
+   drawing without the clamp listed none, and the gain at tt is 59.92 dB against
+   60.06 dB before the clamp (``signoff sim signoff/channel.toml ac --corner
+   tt``).

@@ -105,32 +105,35 @@ code 11); `make sim` draws it again.
 
 ### 3.1 Mismatch
 
-The lower corner's spread under mismatch is recorded outside CI by `make mismatch JOBS=4`: 100
+The lower corner's spread under mismatch is recorded outside CI by `make mismatch JOBS=3`: 100
 samples of the ac bench at tt and at ff_hot with seed 1, first stage extracted, summarised in
-build/mismatch/summary.md. The table is from that run on the commit that made the target draw the
-layout first. Before the first stage's pseudo-resistor references were sized for matching, 16
-samples spread the corner from 51 to 191 Hz at tt (sigma 37 % of the mean) and from 67 to 220 Hz at
-ff_hot.
+build/mismatch/summary.md. The table is from that run on the commit that made the starting guesses
+the operating points of the three sign-off corners. At ff_hot one sample of the 100 (sample 10027)
+found no operating point: gmin stepping, source stepping and the transient fallback failed, and
+by hand so did guesses 10 mV off, tighter tolerances and more gmin steps. The summary lists it and
+the target fails; the ff_hot figures are over the other 99. Before the first stage's
+pseudo-resistor references were sized for matching, 16 samples spread the corner from 51 to 191 Hz
+at tt (sigma 37 % of the mean) and from 67 to 220 Hz at ff_hot.
 
-| Corner | Mean | Sigma | Sigma/mean | Min | Max | Mean + 3 sigma | Gain sigma |
-|---|---|---|---|---|---|---|---|
-| tt | 98.6 Hz | 8.3 Hz | 8.5 % | 78.9 Hz | 117.5 Hz | 123.6 Hz | 0.025 dB |
-| ff_hot | 106.9 Hz | 8.0 Hz | 7.5 % | 88.0 Hz | 124.9 Hz | 130.8 Hz | 0.027 dB |
+| Corner | Samples | Mean | Sigma | Sigma/mean | Min | Max | Mean + 3 sigma | Gain sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 of 100 | 98.7 Hz | 11.0 Hz | 11.2 % | 70.5 Hz | 129.6 Hz | 131.7 Hz | 0.025 dB |
+| ff_hot | 99 of 100 | 107.5 Hz | 10.7 Hz | 9.9 % | 79.2 Hz | 137.7 Hz | 139.5 Hz | 0.025 dB |
 
-In the same tt draw the untrimmed upper corner ranged from 46.6 to 53.5 kHz, which no row bounds.
+In the same tt draw the untrimmed upper corner ranged from 45.7 to 53.0 kHz, which no row bounds.
 
 ### 3.2 Corner crossings and overload
 
 `make crossings` runs each block's shortest bench at three crossings of the specification's ranges
 (slow and cold with the passives at bcs, fast and hot at 3.0 V, fast and hot with the passives at
 wcs) and the overload steps at tt; its record is the document "Corner crossings" in doc/. Every
-stability and start-up row holds at the crossings. At the slow, cold, low-passive crossing the ac
-bench found no operating point from the fixture's guesses (by hand, guesses 10 mV off converge and
-give 60.02 dB and 151.6 Hz), and the lower corner's stretch band is missed at both passive extremes
-(65.9 and 151.6 Hz). The channel runs through a 10 mV and a 1 V step at the electrode, with the
-buffer in control at both rails, but it does not recover within a few high-pass time constants:
-stage 2 is left at the bottom rail for about 1.1 s after the 10 mV step, and the 1 V step holds the
-first stage there for about 0.45 s. Both stay in signoff/pending.
+bench found its operating point at every crossing, and every stability, start-up, gain and lower
+corner row holds there; the lower corner's stretch band is missed at both passive extremes (66.5
+and 153.5 Hz). The channel runs through a 10 mV and a 1 V step at the electrode and recovers: its
+output is back within 10 mV of rest 123 ms after the 10 mV step and 209 ms after the 1 V step, the
+first stage within 3 mV of rest after 9.3 and 10.8 ms. The last part of each recovery is stage 2's
+high-pass decay (a 43 ms time constant). A diode clamp each way across the first stage's C2
+recharges C1 after a large step, which its pseudo-resistor elements alone took about 0.45 s to do.
 
 ### 3.3 CPU time
 
@@ -201,7 +204,13 @@ make layout     # the drawn first stage: build/layout/lna_core.gds
 make check      # what CI runs: netlists, layout, tests, then signoff run on each configuration in signoff/
 make mismatch   # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot
 make crossings  # outside CI: each block's shortest bench at the corner crossings, overload steps
+make guesses    # after a change to any cell: the benches' starting guesses (benches/guesses*.inc)
 ```
+
+The benches start Newton from the channel's operating points at tt, ss_cold and ff_hot, each node
+linear in vdd between the three supplies (benches/guesses.inc, written by `make guesses`): the
+pseudo-resistor stacks carry femtosiemens, and from ngspice's own starting point, or from one
+corner's operating point at another, the operating point is lost or found latched at a rail.
 
 `make netlist` writes the leaf cells' netlists from xschem into build/netlist/. One bench at one
 corner runs with `signoff sim signoff/channel.toml BENCH --corner tt --samples 0`.
@@ -209,8 +218,8 @@ corner runs with `signoff sim signoff/channel.toml BENCH --corner tt --samples 0
 ## 7. Open items
 
 Every open item is listed in signoff/pending, which CI prints: the Verilog-A model, its agreement
-row and the planted fault that must move one of its figures; recovery after an electrode step; the
-ac bench's operating point at one crossing; the benches' CPU time; and the datasheet.
+row and the planted fault that must move one of its figures; the benches' CPU time; one mismatch
+sample at ff_hot without an operating point; and the datasheet.
 
 ## 8. Repository
 
