@@ -38,7 +38,10 @@ xdut vdd 0 in vcm out t4 t3 t2 t1 t0 channel
 
 .save v(t4) v(t3) v(t2) v(t1) v(t0) @n.xdut.xs2.x1.xmb0.nsg13_hv_nmos[ids]
 
-.options method=gear reltol=1e-4
+* abstol and chgtol as in the overload bench: with the first stage's clamp the
+* run stopped in the supply ramp at tt ("Timestep too small", node vcm), since
+* the defaults (1 pA, 10 fC) leave the picoampere stack nodes free.
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 .csparam slot = {slot}
 .csparam start = {tstart}
 .csparam supply = {vdd}
