@@ -128,10 +128,12 @@ landing.
      - THD from the output with the sampler held in track; the clocked
        function bench fits its last signal period after 4 ms in track; power
        over 200 us once clocked; the trim search interpolates in the DAC
-       current (5 .ac runs, not 9 to 11). Still open: a clean-clone CI run
-       took 109.5 CPU minutes, since the drawn first stage's extraction
-       slowed every run and the operating point's gmin stepping is most of
-       each .ac run (Design failures, Channel, note 9).
+       current (5 .ac runs, not 9 to 11); the starting guesses are the
+       operating points of the three sign-off corners, which took gmin
+       stepping out of most runs. Still open: a clean-clone CI run took
+       87.5 CPU minutes, 49 of them in the trim bench, whose search at the ss
+       and ff process corners still needs gmin stepping (Design failures,
+       Channel, note 9).
      - The CPU table in the README.
    * - The trim DAC spanned 0.55 to 1.9 times nominal, because its 1 um units
        carried more current per width than the wide base device.

@@ -162,7 +162,12 @@ Channel
    stepping first) gave no gain or lost the operating point. Cause: about
    70 % of every .ac run is the operating point's dynamic gmin stepping,
    which the femtosiemens pseudo-resistor nodes need, and the trim row
-   alone is 27 points of 7 runs.
+   alone is 27 points of 7 runs. The guesses at the three sign-off corners
+   (note 11), made for the operating points' sake, took the gmin stepping out
+   of the ac, noise and loop runs: the next clean-clone CI run took 87.5 CPU
+   minutes (5,249 s user time, 14.0 minutes on 8 cores), 49 of them in the
+   trim bench, whose search runs at the ss and ff process corners at 3.3 V,
+   where the guesses are tt's, and 18 in the function bench. Still open.
 10. **Operating points lost at ff_hot.** A clean-clone CI run of the commit
     that made stage 2's elements hold at the top rail failed at ff_hot: thd
     and function found no operating point at reltol 1e-4, and the trim point
@@ -253,6 +258,14 @@ Bias
    operating point failed at code 0 (and at code 26 with the trim bits
    reversed). Fix: the bench starts from 0 V with a supply ramp (uic) and
    steps the code in a transient, 5 us a code.
+4. **DAC bench stopped in its supply ramp at tt** ("Timestep too small",
+   node vcm, 13 us into the run) in the clean-clone CI run after the first
+   stage's clamp was drawn; at ss_cold and ff_hot it ran. Cause: the default
+   abstol (1 pA) and chgtol (10 fC), as in Channel, note 7. Fix: abstol 1e-14
+   and chgtol 1e-16, as the overload, thd and function benches have; the
+   rows read the same at the three corners (span 0.560 to 1.799, steps 0.997
+   to 1.008 LSB, ``signoff sim signoff/channel.toml dac --corner
+   tt,ss_cold,ff_hot``).
 
 Stage 2
 -------

@@ -58,48 +58,49 @@ The pins of `channel` are listed below.
 The table below gives the worst figure of each row of the specification over the three corners
 (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C, rppd and cmim wcs; ff_hot: ff, 3.6 V, 70 C, bcs). Every
 figure is from one run of `bash .ci/run` (so `signoff run` on signoff/channel.toml and
-signoff/lna.toml) on a clean clone of the commit that listed the crossing's operating point as
-open, with an empty HOME. In every channel row the first stage is its drawn layout, extracted by
-Magic (capacitance only); stage 2, the bias cell and the buffer are their schematics. signoff's
-table words each channel row "on the schematic", since three of the four blocks are. The upper
-corner is after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C at each process corner;
-every other row is at trim code 11. That run ended SIGNOFF OPEN for the channel (the model's
-agreement is the one failing item, listed in signoff/pending) and SIGNOFF PASS for the drawn first
-stage; each CI run prints its own tables in build/signoff/NAME/spec/table.md.
+signoff/lna.toml) on a clean clone of the commit that gave the dac bench tight abstol and chgtol,
+with an empty HOME. In every channel row the first stage is its drawn layout, extracted by Magic
+(capacitance only); stage 2, the bias cell and the buffer are their schematics. signoff's table
+words each channel row "on the schematic", since three of the four blocks are. The upper corner is
+after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C at each process corner; every other
+row is at trim code 11. That run ended SIGNOFF OPEN for the channel (the model's agreement is the
+one failing item, listed in signoff/pending) and SIGNOFF PASS for the drawn first stage; each CI
+run prints its own tables in build/signoff/NAME/spec/table.md.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| midband gain at 1 kHz | 59.5 to 60.5 dB | 60.06 dB (60.04 to 60.06) | tt | met |
-| upper corner after trim | 45 to 55 kHz | 46.49 kHz (46.49 to 53.10) | ss_cold process, 70 C, 3.0 V | met |
-| upper corner at code 11 (stretch) | 45 to 55 kHz | 65.0 kHz (38.2 to 65.0) | ff_hot process, 0 C, 3.6 V | missed, stretch |
-| lower corner | at most 200 Hz | 108 Hz (93 to 108) | ff_hot | met |
-| lower corner band (stretch) | 70 to 140 Hz | 93 Hz | ss_cold | met |
-| input-referred noise, 100 Hz to 50 kHz, electrode included, first stage extracted | at most 12 uVrms | 5.99 uVrms (5.18 to 5.99) | ff_hot | met |
-| noise (stretch) | at most 8 uVrms | 5.99 uVrms | ff_hot | met |
-| THD, 0.5 mV peak at 1 kHz, output with the sampler in track | at most 1 % | 0.050 % (0.040 to 0.050) | ss_cold | met |
-| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.024 dB | tt | met |
-| supply power | at most 150 uW | 131.3 uW | tt | met |
-| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.96 dB | tt | met |
-| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.93 dB (59.93 to 59.96) | ss_cold | met |
-| first stage's closed-loop pole, in the channel | at least 150 kHz | 498 kHz | ss_cold | met |
+| midband gain at 1 kHz | 59.5 to 60.5 dB | 59.89 dB (59.89 to 59.93) | ff_hot | met |
+| upper corner after trim | 45 to 55 kHz | 46.09 kHz (46.09 to 52.58) | ss_cold process, 70 C, 3.0 V | met |
+| upper corner at code 11 (stretch) | 45 to 55 kHz | 65.1 kHz (38.3 to 65.1) | ff_hot process, 0 C, 3.6 V | missed, stretch |
+| lower corner | at most 200 Hz | 110 Hz (94 to 110) | ff_hot | met |
+| lower corner band (stretch) | 70 to 140 Hz | 94 Hz | ss_cold | met |
+| input-referred noise, 100 Hz to 50 kHz, electrode included, first stage extracted | at most 12 uVrms | 5.98 uVrms (5.18 to 5.98) | ff_hot | met |
+| noise (stretch) | at most 8 uVrms | 5.98 uVrms | ff_hot | met |
+| THD, 0.5 mV peak at 1 kHz, output with the sampler in track | at most 1 % | 0.049 % (0.040 to 0.049) | ss_cold | met |
+| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.021 dB | tt | met |
+| supply power | at most 150 uW | 131.4 uW | tt | met |
+| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.82 dB | tt | met |
+| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.80 dB (59.80 to 59.82) | ss_cold | met |
+| first stage's closed-loop pole, in the channel | at least 150 kHz | 492 kHz | ss_cold | met |
 | first stage phase margin, in the channel | at least 60 deg | 73.5 deg | ff_hot | met |
 | first stage phase margin, signoff/lna.toml | at least 60 deg | 73.5 deg | ff_hot | met |
-| stage 2 phase margin | at least 60 deg | 97.2 deg | ff_hot | met |
-| buffer phase margin, 2 pF load | at least 60 deg | 69.0 deg | ff_hot | met |
+| stage 2 phase margin | at least 60 deg | 97.1 deg | ff_hot | met |
+| buffer phase margin, 2 pF load | at least 60 deg | 68.9 deg | ff_hot | met |
 | bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.55 us | ss_cold, 10 us ramp | met |
 | core current after start-up | at least 0.1 uA | 0.84 uA | ss_cold | met |
 | model's upper corner against the transistors | at most 5 % | not built | | open |
 
 The project's own rows on the trim DAC (dac bench, ib_s2 at every code) were met at every corner in
 the same run: code 0 gives 0.560 and code 31 gives 1.799 times the code-11 current (rows 0.53 to
-0.57 and 1.78 to 1.82), every step lies between 0.997 and 1.000 of the nominal LSB (rows 0.5 to
-1.5), and the codes are monotonic. The trim search chose code 11 at tt, 26 at ss_cold and 2 at
-ff_hot. After trim the corner moves by -4 to -5 % from 27 C to 70 C and +3 to +3.5 % to 0 C, and by
--3 to +2 % over 3.0 to 3.6 V. In the same run the buffer settled each 0.5 V step on 2 pF to within
-0.55 mV of its input at the end of the track phase (settle_err_mv, function bench, ss_cold). The
-frequency response at tt (doc/response.png) is from `signoff sim signoff/channel.toml ac --corner
-tt --samples 0` on the same design, first stage extracted (60.06 dB, 100.2 Hz and 49.9 kHz at
-code 11); `make sim` draws it again.
+0.57 and 1.78 to 1.82), every step lies between 0.997 and 1.008 of the nominal LSB (rows 0.5 to
+1.5), and the codes are monotonic. The trim search chose code 11 at tt, 25 at ss_cold and 2 at
+ff_hot. After trim the corner moves by -3.9 to -4.6 % from 27 C to 70 C and +2.9 to +3.5 % to 0 C,
+and by -2.9 to +2.1 % over 3.0 to 3.6 V. In the same run the buffer settled each 0.5 V step on 2 pF
+to within 0.54 mV of its input at the end of the track phase (settle_err_mv, function bench,
+ss_cold). The frequency response at tt (doc/response.png) is the same run's ac bench at tt, first
+stage extracted (59.92 dB, 101.4 Hz and 49.9 kHz at code 11); `make sim` draws it again. The drawn
+first stage's overload clamp (section 3.2) lowered the gain by 0.14 dB from the 60.06 dB of the
+landing before it, through 2.4 fF of wiring between fb and inn.
 
 ![Frequency response at tt](doc/response.png)
 
@@ -139,28 +140,30 @@ recharges C1 after a large step, which its pseudo-resistor elements alone took a
 
 The table gives each bench's elapsed seconds a run in the same clean-clone CI run, from its run
 folder's file times. The runs shared 8 cores, eight at a time, and were CPU-bound, so these are
-close to CPU seconds; the whole `bash .ci/run` took 6,570 s of user time (109.5 CPU minutes) and
-18.2 minutes on 8 cores. ngspice runs single-threaded.
+close to CPU seconds; the whole `bash .ci/run` took 5,249 s of user time (87.5 CPU minutes) and
+14.0 minutes on 8 cores. ngspice runs single-threaded.
 
 | Bench | Runs in CI | Seconds a run | CI total, CPU minutes |
 |---|---|---|---|
-| ac | 3 corners + 50 mismatch samples | 15 (11 to 21) | 13.0 |
-| trim | 27 points of 7 .ac runs | 113 (78 to 283) | 51.0 |
-| noise | 3 | 29 | 1.5 |
-| thd | 3 | 27 (3 ms, sampler in track) | 1.3 |
-| function | 3 | 408 (4 ms in track, 1.05 ms clocked) | 20.4 |
-| power | 1 | 134 (250 us clocked) | 2.2 |
-| startup | 6 | 22 to 30 (10 us ramp), 84 to 98 (1 ms ramp) | 5.8 |
-| dac | 3 | 47 | 2.3 |
-| loop_lna, loop_stage2, loop_buffer | 3 each | 46, 43, 52 | 7.1 |
-| fault trim_bits_reversed (dac bench again) | 3 | about 47 | 2.3 (52 s on 8 cores) |
-| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 11, LVS 5, extraction 5, loop_lna about 46, fault 8 | 2.8 (78 s on 8 cores) |
+| ac | 3 corners + 50 mismatch samples | 2 (1.6 to 22) | 2.7 |
+| trim | 27 points, each a 5-run search and 2 to 6 runs at the point | 104 (49 to 323) | 49.3 |
+| noise | 3 | 2 | 0.1 |
+| thd | 3 | 14 (3 ms, sampler in track) | 0.7 |
+| function | 3 | 357 (4 ms in track, 1.05 ms clocked) | 17.9 |
+| power | 1 | 86 (250 us clocked) | 1.4 |
+| startup | 6 | 20 to 30 (10 us ramp), 73 to 81 (1 ms ramp) | 5.1 |
+| dac | 3 | 89 | 4.3 |
+| loop_lna, loop_stage2, loop_buffer | 3 each | 2.4, 2.4, 3.0 | 0.4 |
+| fault trim_bits_reversed (dac bench again) | 3 | 95 | 4.7 (104 s on 8 cores) |
+| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 10, LVS 6, extraction 6, loop_lna about 3, fault 7 | about 0.6 |
 
-The benches exceed the plan's 60 CPU minutes by about 80 %, and this is open in signoff/pending.
-About 70 % of each .ac run is the operating point's dynamic gmin stepping, which the
-femtosiemens pseudo-resistor nodes need, and the extracted first stage made each run about a
-third slower than its schematic. The trim row alone is 27 points of a 5-run search at 27 C and
-3.3 V and 2 runs at the point.
+The benches exceed the plan's 60 CPU minutes by about 45 %, and this is open in signoff/pending.
+Since the starting guesses became the operating points of the three sign-off corners, the ac,
+noise and loop runs converge by Newton alone, with no gmin stepping, and take 2 to 3 s where they
+took 15 to 52. The trim row is now most of the time: its search at 27 C and 3.3 V runs at the ss
+and ff process corners, where the guesses, which follow the supply alone, are tt's and every run
+needs gmin stepping, and the 9 points of a process corner each repeat the same search. Then come
+the function bench's 5 ms transient and the dac bench's supply ramp and 32 codes.
 
 ## 4. Layout of the first stage
 
