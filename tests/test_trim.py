@@ -139,3 +139,22 @@ def test_bits():
     assert trim.bits(16) == (1, 0, 0, 0, 0)
     with pytest.raises(trim.TrimError):
         trim.bits(32)
+
+
+def test_trim_conditions_runs_shared_within_a_process_corner(tmp_path):
+    """The trim bench shares a run at the trim conditions between points that
+    differ only in temperature and supply, and not between process corners."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
+    import bench  # noqa: E402
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt x a\n.ends\n")
+
+    def key(process, temp, vdd):
+        header = tmp_path / f"{process}_{temp}_{vdd}.spice"
+        header.write_text(f"* {process} temp={temp} vdd={vdd}\n.lib models.lib mos_{process}\n"
+                          f".temp {temp}\n.param vdd={vdd}\n")
+        return bench.Simulator(tmp_path, header, netlist, temp, vdd)._shared_key(11, "", "", bench.SWEEP, False)
+
+    assert key("ss", 0, 3.0) == key("ss", 70, 3.6)
+    assert key("ss", 0, 3.0) != key("ff", 0, 3.0)

@@ -11,8 +11,11 @@ fh_khz, fh_untrimmed_khz and code. Reads the sign-off environment:
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -49,6 +52,11 @@ Vsig bath vcm dc 0 ac 1
 .end
 """
 SWEEP = "ac dec 40 1k 1meg\nwrdata {data} vdb(out)"
+# Runs at the trim conditions are the same for every point of one process corner
+# (the header differs only in its temperature and supply, which the trim
+# conditions override): they are made once, in this folder beside the points'
+# folders, and the other points of the corner copy them.
+SHARED = "trim_conditions"
 
 
 class Simulator:
@@ -153,7 +161,56 @@ class Simulator:
         return TRIM_CONDITIONS if at_trim_conditions else ""
 
     def _simulate(self, code, conditions, guesses, suffix, analysis, transient_op=False):
-        """Run one deck under conditions and return the path of the data file that it writes."""
+        """Run one deck under conditions and return the path of the data file that it writes.
+
+        A run at the trim conditions is made once for all points of a process
+        corner (SHARED): the first point to need it runs it under a lock, and
+        the others wait for it and copy its data and log, or its failure.
+        """
+        at_trim_conditions = conditions == TRIM_CONDITIONS
+        if not at_trim_conditions:
+            return self._simulate_here(code, conditions, guesses, suffix, analysis, transient_op)
+        shared = self.folder.parent / SHARED
+        shared.mkdir(exist_ok=True)
+        key = self._shared_key(code, guesses, suffix, analysis, transient_op)
+        with open(shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            failed = shared / f"{key}.failed"
+            if failed.is_file():
+                raise trim.TrimError(failed.read_text())
+            if not (shared / f"{key}.log").is_file():
+                try:
+                    data = self._simulate_here(code, conditions, guesses, suffix, analysis, transient_op)
+                except trim.TrimError as error:
+                    failed.write_text(str(error))
+                    raise
+                if data.is_file():
+                    shutil.copyfile(data, shared / f"{key}.txt")
+                shutil.copyfile(data.with_suffix(".log"), shared / f"{key}.log")
+                return data
+        name = f"trim_{code:02d}" + f"_{suffix}" * bool(suffix)
+        data, log = self.folder / f"{name}.txt", self.folder / f"{name}.log"
+        data.unlink(missing_ok=True)
+        if (shared / f"{key}.txt").is_file():
+            shutil.copyfile(shared / f"{key}.txt", data)
+        log.write_text(f"* the same run as {shared / key}.log, made for another point of this process corner\n"
+                       + (shared / f"{key}.log").read_text())
+        return data
+
+    def _shared_key(self, code, guesses, suffix, analysis, transient_op):
+        """What makes a run at the trim conditions: the header without its
+        comments, temperature and supply, the netlist, and the run's own
+        inputs."""
+        header = [line for line in self.header.read_text().splitlines()
+                  if not line.startswith(("*", ".temp", ".param vdd="))]
+        digest = hashlib.sha256()
+        for part in ("\n".join(header), self.netlist.read_text(), str(ROOT), str(code), guesses, suffix, analysis,
+                     str(transient_op)):
+            digest.update(part.encode() + b"\0")
+        return digest.hexdigest()[:20]
+
+    def _simulate_here(self, code, conditions, guesses, suffix, analysis, transient_op):
+        """Run one deck in this point's folder."""
         at_trim_conditions = conditions == TRIM_CONDITIONS
         name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{suffix}" * bool(suffix)
         deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
