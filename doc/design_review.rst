@@ -130,10 +130,10 @@ landing.
        over 200 us once clocked; the trim search interpolates in the DAC
        current (5 .ac runs, not 9 to 11); the starting guesses are the
        operating points of the three sign-off corners, which took gmin
-       stepping out of most runs. Still open: a clean-clone CI run took
-       87.5 CPU minutes, 49 of them in the trim bench, whose search at the ss
-       and ff process corners still needs gmin stepping (Design failures,
-       Channel, note 9).
+       stepping out of most runs; the trim bench's runs at 27 C and 3.3 V
+       are made once for the 9 points of each process corner. A clean-clone
+       CI run took 58.2 CPU minutes, tools and tests included (Design
+       failures, Channel, note 9).
      - The CPU table in the README.
    * - The trim DAC spanned 0.55 to 1.9 times nominal, because its 1 um units
        carried more current per width than the wide base device.

@@ -146,7 +146,7 @@ Channel
    across the first stage's C2 (First stage, note 9). The output is back
    within 10 mV of rest 123 ms after a 10 mV step and 209 ms after a 1 V step
    (overload bench at tt, Corner crossings, section 2).
-9. **Benches over their CPU budget** (open). The plan allows 60 CPU minutes
+9. **Benches over their CPU budget.** The plan allows 60 CPU minutes
    of benches at every corner, drawn block and faults included. A clean-clone
    ``bash .ci/run`` took 109.5 CPU minutes (6,570 s user time, 18.2 minutes on
    8 cores), 51 of them in the trim bench. Three attempts are recorded. First:
@@ -167,7 +167,12 @@ Channel
    of the ac, noise and loop runs: the next clean-clone CI run took 87.5 CPU
    minutes (5,249 s user time, 14.0 minutes on 8 cores), 49 of them in the
    trim bench, whose search runs at the ss and ff process corners at 3.3 V,
-   where the guesses are tt's, and 18 in the function bench. Still open.
+   where the guesses are tt's, and 18 in the function bench. Fix: the trim
+   bench's runs at 27 C and 3.3 V, the same for every point of a process
+   corner, are made once and shared between its 9 points; the trim bench
+   alone then took 19.2 CPU minutes with the same figures, and the next
+   clean-clone CI run 58.2 CPU minutes in all (3,489 s user time, 12.4
+   minutes on 8 cores), tools and tests included (README, CPU time).
 10. **Operating points lost at ff_hot.** A clean-clone CI run of the commit
     that made stage 2's elements hold at the top rail failed at ff_hot: thd
     and function found no operating point at reltol 1e-4, and the trim point

@@ -6,9 +6,10 @@
 
 The search runs at 27 C and 3.3 V at the point's process corner; the chosen
 code and the nominal code 11 are then measured at the point's own supply and
-temperature, which at 27 C and 3.3 V are the search's own runs. Prints
-fh_khz, fh_untrimmed_khz and code. Reads the sign-off environment:
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+temperature, which at 27 C and 3.3 V are the search's own runs. The runs at
+27 C and 3.3 V are the same for every point of a process corner, and are made
+once for them all (SHARED). Prints fh_khz, fh_untrimmed_khz and code. Reads
+the sign-off environment: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
 import fcntl

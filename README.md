@@ -58,8 +58,8 @@ The pins of `channel` are listed below.
 The table below gives the worst figure of each row of the specification over the three corners
 (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C, rppd and cmim wcs; ff_hot: ff, 3.6 V, 70 C, bcs). Every
 figure is from one run of `bash .ci/run` (so `signoff run` on signoff/channel.toml and
-signoff/lna.toml) on a clean clone of the commit that gave the dac bench tight abstol and chgtol,
-with an empty HOME. In every channel row the first stage is its drawn layout, extracted by Magic
+signoff/lna.toml) on a clean clone of the commit that made the trim bench share its runs at the
+trim conditions, with an empty HOME. In every channel row the first stage is its drawn layout, extracted by Magic
 (capacitance only); stage 2, the bias cell and the buffer are their schematics. signoff's table
 words each channel row "on the schematic", since three of the four blocks are. The upper corner is
 after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C at each process corner; every other
@@ -140,30 +140,33 @@ recharges C1 after a large step, which its pseudo-resistor elements alone took a
 
 The table gives each bench's elapsed seconds a run in the same clean-clone CI run, from its run
 folder's file times. The runs shared 8 cores, eight at a time, and were CPU-bound, so these are
-close to CPU seconds; the whole `bash .ci/run` took 5,249 s of user time (87.5 CPU minutes) and
-14.0 minutes on 8 cores. ngspice runs single-threaded.
+close to CPU seconds, except for trim (below). The whole `bash .ci/run` took 3,489 s of user time
+(58.2 CPU minutes, the tools and tests included) and 12.4 minutes on 8 cores. ngspice runs
+single-threaded.
 
 | Bench | Runs in CI | Seconds a run | CI total, CPU minutes |
 |---|---|---|---|
-| ac | 3 corners + 50 mismatch samples | 2 (1.6 to 22) | 2.7 |
-| trim | 27 points, each a 5-run search and 2 to 6 runs at the point | 104 (49 to 323) | 49.3 |
-| noise | 3 | 2 | 0.1 |
-| thd | 3 | 14 (3 ms, sampler in track) | 0.7 |
-| function | 3 | 357 (4 ms in track, 1.05 ms clocked) | 17.9 |
-| power | 1 | 86 (250 us clocked) | 1.4 |
-| startup | 6 | 20 to 30 (10 us ramp), 73 to 81 (1 ms ramp) | 5.1 |
-| dac | 3 | 89 | 4.3 |
-| loop_lna, loop_stage2, loop_buffer | 3 each | 2.4, 2.4, 3.0 | 0.4 |
-| fault trim_bits_reversed (dac bench again) | 3 | 95 | 4.7 (104 s on 8 cores) |
-| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 10, LVS 6, extraction 6, loop_lna about 3, fault 7 | about 0.6 |
+| ac | 3 corners + 50 mismatch samples | 1.7 (1.6 to 21) | 2.4 |
+| trim | 27 points; one 5-run search at 27 C and 3.3 V a process corner, and 2 to 6 runs at each point | see below | 19.2 |
+| noise | 3 | 1.8 | 0.1 |
+| thd | 3 | 9 (3 ms, sampler in track) | 0.5 |
+| function | 3 | 334 (310 to 352; 4 ms in track, 1.05 ms clocked) | 16.6 |
+| power | 1 | 85 (250 us clocked) | 1.4 |
+| startup | 6 | 25 to 32 (10 us ramp), 75 to 88 (1 ms ramp) | 5.7 |
+| dac | 3 | 82 (82 to 90) | 4.2 |
+| loop_lna, loop_stage2, loop_buffer | 3 each | 2.3, 2.5, 2.2 | 0.3 |
+| fault trim_bits_reversed (dac bench again) | 3 | 86 (83 to 100) | 4.5 (104 s on 8 cores) |
+| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 15, LVS 6, extraction 6, loop_lna about 3, fault 9 | about 0.7 |
 
-The benches exceed the plan's 60 CPU minutes by about 45 %, and this is open in signoff/pending.
-Since the starting guesses became the operating points of the three sign-off corners, the ac,
-noise and loop runs converge by Newton alone, with no gmin stepping, and take 2 to 3 s where they
-took 15 to 52. The trim row is now most of the time: its search at 27 C and 3.3 V runs at the ss
-and ff process corners, where the guesses, which follow the supply alone, are tt's and every run
-needs gmin stepping, and the 9 points of a process corner each repeat the same search. Then come
-the function bench's 5 ms transient and the dac bench's supply ramp and 32 codes.
+The trim bench's points of one process corner share its runs at 27 C and 3.3 V, and wait for the
+point that makes each of them, so their folder times count that wait and are no measure of CPU
+time. Its figure is the user time of the trim bench alone on the same design, 27 points with 8
+jobs (`signoff sim signoff/channel.toml trim --corner tt,ss_cold,ff_hot -j 8`: 19.2 CPU minutes,
+6.5 minutes on 8 cores, the same figures as CI's). The benches come to about 56 CPU minutes,
+within the plan's 60. Since the starting guesses became the operating points of the three
+sign-off corners, the ac, noise and loop runs converge by Newton alone, with no gmin stepping, and
+take 2 to 3 s where they took 15 to 52. The function bench's 5 ms transient is now the largest
+single run.
 
 ## 4. Layout of the first stage
 
@@ -221,8 +224,8 @@ corner runs with `signoff sim signoff/channel.toml BENCH --corner tt --samples 0
 ## 7. Open items
 
 Every open item is listed in signoff/pending, which CI prints: the Verilog-A model, its agreement
-row and the planted fault that must move one of its figures; the benches' CPU time; one mismatch
-sample at ff_hot without an operating point; and the datasheet.
+row and the planted fault that must move one of its figures; one mismatch sample at ff_hot without
+an operating point; and the datasheet.
 
 ## 8. Repository
 
