@@ -129,21 +129,12 @@ feeds no row here.
      - 41.3
      -
 
-Every bench found its operating point at every crossing by Newton from the
-starting guesses. Before the guesses became the operating points of the three
+Every ac and loop run found its operating point at every crossing by Newton
+from the starting guesses, with no gmin stepping (the startup runs start from
+0 V and solve none). Before the guesses became the operating points of the three
 sign-off corners (Design failures, Channel, note 11), the ac bench found none at
 ss_cold_bcs and the three loop benches none at ff_hot_wcs, from the operating
 point at tt alone.
-
-At ss_cold_bcs the ac bench found no operating point: dynamic and true gmin
-stepping, source stepping and ngspice's transient operating point all failed from
-the fixture's mid-supply guesses on the two pseudo-resistor inputs. The same
-deck run by hand with those guesses 10 mV above or below mid-supply converged
-by Newton alone and gave 60.02 dB and a lower corner of 151.6 Hz, so the circuit
-works there and the miss is the operating point's search, the fragility noted
-in the design failures (Channel, note 3). It is not mended: the fixture's
-guesses are shared by every bench, and changing them needs every corner and
-mismatch sample run again. It stays listed in the pending list.
 
 The lower corner follows the pseudo-resistor current, which comes from the rppd
 bias, over C2, so it moves as 1/(R C) with the passives and spans 0.66 to 1.51

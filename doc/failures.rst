@@ -63,7 +63,9 @@ First stage
    sg13_hv_nmos of 0.6/2 across C2, MCA from inn onto fb and MCB from fb onto
    inn. With a source near vcm their threshold is about 1 V, while in use
    fb - inn stays within about 50 mV, so they are off; after a large step one
-   of them recharges C1 on the stage's output current. The first stage is
+   of them recharges C1 on the stage's output current. Unlike the diodes of
+   note 2 they do not leak into the lower corner: 109.9 Hz at ff_hot against
+   111.8 Hz before them (ac bench, clean-clone CI run). The first stage is
    now back within 3 mV of rest 10.8 ms after a 1 V step, and the channel's
    output within 10 mV of rest after 209 ms (overload bench at tt, Corner
    crossings, section 2). The clamp's first drawing ran its fb and inn tracks
