@@ -169,7 +169,7 @@ def drop_plates(path):
     """Rewrite a guesses file without its capacitor plate nodes."""
     with open(path) as handle:
         lines = handle.read().splitlines()
-    kept = [line for line in lines if not (NODESET.match(line) and is_plate(NODESET.match(line).group(1)))]
+    kept = [line for line in lines if not ((match := NODESET.match(line)) and is_plate(match.group(1)))]
     with open(path, "w") as handle:
         handle.write("\n".join(kept) + "\n")
 

@@ -229,7 +229,7 @@ def amp_rows(y2, y3, y4, y5):
         N("1u", "4u", 1, "vss", "nr", "nr"), N("1u", "4u", 1, "vss", "vbp", "nr")])
     # overload clamp across C2: MCA (inn diode onto fb) and MCB (fb diode onto
     # inn), at the row's right end under element 5, a short hop from the fb and
-    # inn trunks: its tracks, drawn from the row's far end, added 3 fF to C2
+    # inn trunks: 2.4 fF of fb to inn here, 3.0 fF next to the bias group
     xc = 2.0 + 6 * E_PITCH - 16.0
     assert x + GGAP <= xc, ("clamp overlaps the bias group", x - xc)
     x, _ = group(xc, y2, "R2", None, [

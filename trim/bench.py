@@ -71,6 +71,12 @@ class Simulator:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise trim.TrimError(f"{path} does not exist")
+        # what makes this point's process corner for a run at the trim
+        # conditions: the header without its comments, temperature and supply,
+        # and the netlist
+        header = [line for line in self.header.read_text().splitlines()
+                  if not line.startswith(("*", ".temp", ".param vdd="))]
+        self.corner_digest = hashlib.sha256(("\n".join(header) + "\0" + self.netlist.read_text()).encode()).hexdigest()
 
     def response(self, code, at_trim_conditions):
         """(frequency, gain_db) of the channel set to a code; a code is simulated once a condition in this run."""
@@ -189,8 +195,7 @@ class Simulator:
                     shutil.copyfile(data, shared / f"{key}.txt")
                 shutil.copyfile(data.with_suffix(".log"), shared / f"{key}.log")
                 return data
-        name = f"trim_{code:02d}" + f"_{suffix}" * bool(suffix)
-        data, log = self.folder / f"{name}.txt", self.folder / f"{name}.log"
+        _, data, log = self._paths(code, at_trim_conditions, suffix)
         data.unlink(missing_ok=True)
         if (shared / f"{key}.txt").is_file():
             shutil.copyfile(shared / f"{key}.txt", data)
@@ -199,22 +204,22 @@ class Simulator:
         return data
 
     def _shared_key(self, code, guesses, suffix, analysis, transient_op):
-        """What makes a run at the trim conditions: the header without its
-        comments, temperature and supply, the netlist, and the run's own
-        inputs."""
-        header = [line for line in self.header.read_text().splitlines()
-                  if not line.startswith(("*", ".temp", ".param vdd="))]
+        """What makes a run at the trim conditions: the process corner and the
+        run's own inputs."""
         digest = hashlib.sha256()
-        for part in ("\n".join(header), self.netlist.read_text(), str(ROOT), str(code), guesses, suffix, analysis,
-                     str(transient_op)):
+        for part in (self.corner_digest, str(ROOT), str(code), guesses, suffix, analysis, str(transient_op)):
             digest.update(part.encode() + b"\0")
         return digest.hexdigest()[:20]
+
+    def _paths(self, code, at_trim_conditions, suffix):
+        """The deck, data and log of one run in this point's folder."""
+        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{suffix}" * bool(suffix)
+        return tuple(self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
 
     def _simulate_here(self, code, conditions, guesses, suffix, analysis, transient_op):
         """Run one deck in this point's folder."""
         at_trim_conditions = conditions == TRIM_CONDITIONS
-        name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{suffix}" * bool(suffix)
-        deck, data, log = (self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
+        deck, data, log = self._paths(code, at_trim_conditions, suffix)
         data.unlink(missing_ok=True)
         deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, guesses=guesses,
                                     conditions=conditions,
