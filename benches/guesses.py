@@ -25,6 +25,11 @@ mismatch samples lost their operating point changed with every small edit.
 An operating point with a stage output more than 0.1 V from vdd/2 is a latched
 channel, not a guess, and is refused.
 
+The trim DAC's switch nodes (the bias cell's d0 to d4 and t0b to t4b) are left
+out: they follow the code, and a run at another code than the guesses' held
+them at the wrong level and needed gmin stepping (25 s a run where Newton
+takes 2).
+
 Usage: python3 benches/guesses.py OUT.inc VDD:RUN.ic [VDD:RUN.ic ...] [FROM=TO ...]
        python3 benches/guesses.py --drop-plates GUESSES.inc
 
@@ -48,6 +53,7 @@ import sys
 
 LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
 NODESET = re.compile(r"^\.nodeset\s+v\(([^)\s]+)\)")
+TRIM_SWITCH = re.compile(r"\.xbias\.(d\d|t\db)$")
 SIGNAL = re.compile(r"[._](inn|n\d|r\d|m|q|p|g|fb)$|^xdut\.(o1|o2|out)$|\.x[^.]*\.1$")
 OUTPUTS = ("xdut.o1", "xdut.o2")
 LATCHED = 0.1       # V from vdd/2 at a stage output
@@ -121,7 +127,7 @@ def voltages(text, vdd):
         volts = float(value)
         if volts != volts or abs(volts) > 10:
             raise ValueError(f"line {number}: {node} = {value} is not a supply-range voltage")
-        if node.startswith("xdut."):
+        if node.startswith("xdut.") and not TRIM_SWITCH.search(node):
             found[node] = volts
     if not found:
         raise ValueError("no node voltage of the channel")

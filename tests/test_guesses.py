@@ -35,6 +35,13 @@ def test_bench_nodes_left_out():
     assert not any("vcms" in line for line in guesses.nodesets(RUN))
 
 
+def test_trim_switches_left_out():
+    run = RUN + ".ic v(xdut.xbias.d3) = 3.0308\n.ic v(xdut.xbias.t3b) = 0\n.ic v(xdut.xs2.x1.d1) = 2.2703\n"
+    nodes = [line.split("(")[1].split(")")[0] for line in guesses.nodesets(run)]
+    assert "xdut.xs2.x1.d1" in nodes
+    assert not {"xdut.xbias.d3", "xdut.xbias.t3b"} & set(nodes)
+
+
 def test_renames_and_drops():
     lines = guesses.nodesets(RUN, [("xdut.xs2.x1.", "xs2."), ("xdut.o1", "lout")])
     assert lines == [".nodeset v(xs2.inn)={vdd/2+0.0001}", ".nodeset v(xs2.xe1.p)={vdd/2-0.6851}",
