@@ -365,3 +365,46 @@ First stage layout
    drawing without the clamp listed none, and the gain at tt is 59.92 dB against
    60.06 dB before the clamp (``signoff sim signoff/channel.toml ac --corner
    tt``).
+
+Model
+-----
+
+1. **Block fits over the whole sweep missed the band.** The first model bench
+   fitted each stage's transfer from 0.3 Hz (stage 2) or 10 Hz (first stage)
+   to 1 MHz with one high-pass, one pole and one zero. Stage 2's midband gain
+   came out 10.33 against 9.99 measured, and the fit was 0.9 dB off near
+   10 Hz, where stage 2's gain rises up to 0.8 dB above its midband value; the
+   first stage's fit put its single pole at 595 kHz to absorb the response
+   above 500 kHz. Cause: a first-order form cannot follow either stage over
+   the whole sweep, and the least squares traded the band for the ends. Fix:
+   both fits stop at 200 kHz, four times the upper corner; stage 2's high-pass
+   corner is its measured -3 dB point and its gain, pole and zero are fitted
+   from 100 Hz up. Stage 2's fit is then within 0.03 dB at 50 kHz at codes 0,
+   11 and 31, and the model's corner within 1 % of the channel's at tt
+   (`signoff sim signoff/channel.toml model --corner tt`).
+2. **Corner 14 % high without the first stage's shelf.** In the channel the
+   first stage's gain falls slowly above a few kilohertz, 0.56 dB at 50 kHz and
+   1.1 dB at 200 kHz at tt (extracted), although its -3 dB point lies at
+   929 kHz (blocks run of the model bench at tt). A single pole there loses
+   only 0.01 dB at 50 kHz, and with stage 2's pole at 58.1 kHz the corner
+   comes out near 57 kHz against the channel's 49.9 kHz (an estimate from the
+   two stages' measured transfers, not a model run).
+   Fix: the model's first stage carries a shelf (a pole and a zero near
+   30 kHz, fitted with the stage's gain, high-pass and pole); the cause of the
+   shelf in the circuit was not traced here, and the extraction deepens it by
+   0.2 to 0.3 dB against the schematic.
+3. **Output swing from an open loop took 5.5 minutes and failed.** The first
+   swing run held stage 2's feedback node at vcm and swept it by 0.1 V each
+   way, with the buffer on its load: the operating point took gmin stepping
+   and the sweep ended without a solution. Fix: the buffer alone, driven from
+   a source on its input and swept from vdd/2 to each rail on the sampling
+   load. The model's swing is then the buffer's alone, within 1.2 mV of each
+   rail at the three corners; stage 2's own output limits are not measured.
+4. **Every code but 11 needed gmin stepping.** The model bench's runs at codes
+   0, 4, 25 and 31 took 10 to 35 s against 2 s at code 11, with gmin stepping
+   in the log. Starting from the code-11 operating point of the same bench did not help.
+   Cause: the starting guesses held the trim DAC's switch nodes (the bias
+   cell's d0 to d4 and t0b to t4b) at code 11's levels, so every other code
+   started with some switches the wrong way. Fix: ``make guesses`` leaves those
+   nodes out, and Newton sets them from the pins; the model bench at tt then
+   takes 29 CPU seconds, every run converging by Newton.
