@@ -26,8 +26,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "trim"))
-import trim  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from trim import trim  # noqa: E402
 
 FIT_CODES = (0, 11, 31)
 COMPARE_CODES = (4, 11, 25)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
-import trim  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from trim import trim  # noqa: E402
 
 FREQUENCY = np.logspace(3, 6, 121)
 
@@ -144,8 +144,7 @@ def test_bits():
 def test_trim_conditions_runs_shared_within_a_process_corner(tmp_path):
     """The trim bench shares a run at the trim conditions between points that
     differ only in temperature and supply, and not between process corners."""
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
-    import bench  # noqa: E402
+    from trim import bench
 
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt x a\n.ends\n")

@@ -2,14 +2,19 @@
 # ----------------------------------------------------------------------------
 # bench.py: trim search and upper corner of the simulated channel
 # ----------------------------------------------------------------------------
-"""The trim bench: the production search of trim.py run on the transistors.
+"""The trim bench: the production procedure run on the transistors.
 
-The search runs at 27 C and 3.3 V at the point's process corner; the chosen
-code and the nominal code 11 are then measured at the point's own supply and
+The simulated tester (SimulatedTester) is the channel in its fixture, whose
+.ac is read at the sweep plan's points. The procedure (trim/procedure.py)
+searches the code at 27 C and 3.3 V at the point's process corner and writes
+its record and sweeps in the run's folder (record/, sweeps/); the chosen code
+and the nominal code 11 are then measured at the point's own supply and
 temperature, which at 27 C and 3.3 V are the search's own runs. The runs at
 27 C and 3.3 V are the same for every point of a process corner, and are made
 once for them all (SHARED). Prints fh_khz, fh_untrimmed_khz and code. Reads
-the sign-off environment: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+the sign-off environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_TEMP and SIGNOFF_VDD. Runs as python3 trim/bench.py or python3 -m
+trim.bench from the project's root.
 """
 
 import fcntl
@@ -23,13 +28,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import guesses as channel_guesses  # noqa: E402
-import trim  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
-TRIM_TEMP, TRIM_VDD = 27.0, 3.3
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import guesses as channel_guesses  # noqa: E402
+from trim import plan, procedure, tester, trim  # noqa: E402
+
+TRIM_TEMP, TRIM_VDD = plan.TEMP_C, plan.VDD_V
 TRIM_CONDITIONS = f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}\n"
 # the point's own temperature at the trim supply: a step between the two
 TRIM_SUPPLY = f".param vdd={TRIM_VDD:g}\n"
@@ -52,7 +57,12 @@ Vsig bath vcm dc 0 ac 1
 .endc
 .end
 """
-SWEEP = "ac dec 40 1k 1meg\nwrdata {data} vdb(out)"
+# The plan's points lie on the decade grid from the reference. ngspice spreads
+# its points evenly from start to stop, so the stop is the plan's last point,
+# raised by 1e-9 so that rounding keeps it in the count.
+SWEEP_STOP_HZ = plan.FREQUENCIES_HZ[-1] * (1 + 1e-9)
+SWEEP = (f"ac dec {plan.POINTS_PER_DECADE} {plan.FREQUENCIES_HZ[0]:.12g} {SWEEP_STOP_HZ:.12g}\n"
+         "wrdata {data} vdb(out)")
 # Runs at the trim conditions are the same for every point of one process corner
 # (the header differs only in its temperature and supply, which the trim
 # conditions override): they are made once, in this folder beside the points'
@@ -161,7 +171,7 @@ class Simulator:
             rows = np.loadtxt(data, ndmin=2)
         except (OSError, ValueError) as error:
             raise trim.TrimError(f"no sweep from code {code}: {error}") from None
-        return rows[:, 0], rows[:, 1]
+        return plan.pick(rows[:, 0], rows[:, 1])
 
     @staticmethod
     def _conditions(at_trim_conditions):
@@ -234,12 +244,57 @@ class Simulator:
         return data
 
 
+class SimulatedTester:
+    """The tester of trim/tester.py on the simulated channel at the trim conditions.
+
+    The .ac is taken at the operating point, so the waits are already over.
+    """
+
+    def __init__(self, simulator):
+        self.simulator = simulator
+        self.code = None
+
+    def conditions(self):
+        return TRIM_TEMP, TRIM_VDD
+
+    def set_trim(self, bits):
+        self.code = tester.code_of(bits)
+
+    def wait(self, seconds):
+        pass
+
+    def measure_gain(self, frequencies):
+        if list(frequencies) != list(plan.FREQUENCIES_HZ):
+            raise trim.TrimError("the simulated tester measures at the plan's points only")
+        return self.simulator.response(self.code, True)
+
+
+def process_corner(header):
+    """The kit's sections that make the process corner, as a part id: sim_mos_tt_res_typ_cap_typ."""
+    sections = {}
+    for line in Path(header).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib":
+            sections[Path(fields[1]).name] = fields[2]
+    names = [sections.get(f"corner{kind}.lib") for kind in ("MOShv", "RES", "CAP")]
+    if None in names:
+        raise trim.TrimError(f"{header} does not load the corner libraries of the hv MOS, rppd and cmim")
+    return "sim_" + "_".join(names)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         simulator = Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-        code, _ = trim.search(lambda one: simulator.response(one, True))
+        record = procedure.trim_part(SimulatedTester(simulator), process_corner(os.environ["SIGNOFF_HEADER"]))
+        procedure.write_record(record, Path(folder) / "record", replace=True)
+        sweeps = Path(folder) / "sweeps"
+        sweeps.mkdir(exist_ok=True)
+        for sweep in record["sweeps"]:
+            tester.write_sweep(tester.sweep_path(sweeps, sweep["code"]), record["part"], sweep["code"],
+                               sweep["temp_c"], sweep["vdd_v"], sweep["frequency_hz"], sweep["gain_db"])
+        code = record["code"]
         trimmed = trim.upper_corner(*simulator.response(code, False))
         untrimmed = trim.upper_corner(*simulator.response(trim.NOMINAL_CODE, False))
     except KeyError as error:

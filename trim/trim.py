@@ -4,14 +4,15 @@
 """Pick the 5-bit trim code that puts the upper corner nearest 50 kHz.
 
 The tester sets a code on t4..t0, measures the channel's frequency response
-(frequency in Hz, gain in dB) and hands it to `search` through a callable. The
-upper corner rises with the code, since a larger code gives stage 2 more bias
-current and so more gm. The search checks that direction at both ends of the
-range and at the middle code, where the DAC's largest bit switches, then
-narrows the bracket. The DAC current is DAC_BASE + code units and the corner
-follows a power of it, so each later step interpolates the logarithm of the
-corner in the logarithm of the current between the bracket's ends; if two such
-steps have not closed the bracket, the search bisects. Trim is done once per part at 27 C and 3.3 V.
+(frequency in Hz, gain in dB) and hands it to `search` through a callable
+(trim/procedure.py). The upper corner rises with the code, since a larger code
+gives stage 2 more bias current and so more gm. The search checks that
+direction at both ends of the range and at the middle code, where the DAC's
+largest bit switches, then narrows the bracket. The DAC current is DAC_BASE +
+code units and the corner follows a power of it, so each later step
+interpolates the logarithm of the corner in the logarithm of the current
+between the bracket's ends; if two such steps have not closed the bracket, the
+search bisects. Trim is done once per part at 27 C and 3.3 V.
 """
 
 import math

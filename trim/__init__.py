@@ -1,0 +1,4 @@
+# ----------------------------------------------------------------------------
+# __init__.py: production trim of the channel's upper corner
+# ----------------------------------------------------------------------------
+"""Production trim of the channel's upper corner, run as python3 -m trim."""
