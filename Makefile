@@ -12,7 +12,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
 
-.PHONY: all netlist layout sim plots check test signoff mismatch crossings guesses clean
+.PHONY: all netlist layout sim plots check test signoff mismatch crossings guesses settle trim records clean
 
 all: netlist
 
@@ -96,6 +96,41 @@ crossings: netlist layout
 	signoff sim benches/crossings.toml overload --corner tt --at step=0.01,1 -j $(JOBS) \
 	    --out build/crossings/overload || status=1; \
 	exit $$status
+
+# The model's long records at the three sign-off corners (upper corner at every
+# trim code, noise spectrum, THD against amplitude) in doc/model_records.rst and
+# doc/model_fh_code.png. A corner or a run that fails is written down as
+# failed, and the target fails at the end.
+RECORDS_DIR   ?= build/records
+RECORDS_BENCH := signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0 \
+                 -j $(JOBS) --out $(RECORDS_DIR)/model
+
+records: netlist layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@status=0; \
+	$(RECORDS_BENCH) || status=1; \
+	rm -rf $(RECORDS_DIR)/runs; \
+	$(PYTHON) model/records.py $(RECORDS_DIR)/model --work $(RECORDS_DIR)/runs -j $(JOBS) \
+	    --bench-command '$(RECORDS_BENCH)' || status=1; \
+	exit $$status
+
+# The trim procedure's waits: power-up at the three process corners at 27 C and
+# 3.3 V, and a code change at tt. Recorded in the datasheet, failures too.
+settle: netlist layout
+	@status=0; \
+	signoff sim benches/settle.toml settle_power --corner tt,ss_trim,ff_trim --samples 0 -j $(JOBS) \
+	    --out build/settle/power || status=1; \
+	signoff sim benches/settle.toml settle_code --corner tt --at to=2,25 --samples 0 -j $(JOBS) \
+	    --out build/settle/code || status=1; \
+	exit $$status
+
+# One part's trim from the sweeps that a tester recorded:
+# make trim PART=tests/cases/trim/typical writes build/trim/typical.json
+PART ?= tests/cases/trim/typical
+
+trim:
+	rm -f build/trim/$(notdir $(PART)).json
+	$(PYTHON) -m trim --replay $(PART) --records build/trim
 
 # The channel's operating points at the sign-off corners, kept as the benches'
 # starting guesses, each node linear in vdd between the corners' supplies. Run

@@ -5,6 +5,10 @@
 // and the trim pins are read through a smooth threshold, so there is no event.
 // Signal voltages are taken against vcm. The parameters are fitted per corner
 // from block simulations (benches/model.py).
+//
+// Each internal node's equation is written as a current through GNODE: at 1 S
+// the high-pass states carried ddt() terms of up to 0.06 F, whose rounding
+// stopped every transient at ngspice's default abstol ("Timestep too small").
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -50,6 +54,8 @@ module channel(vdd, vss, in, vcm, out, t4, t3, t2, t1, t0);
 
     real code, ratio, w2, lo, hi, v;
 
+    localparam real GNODE = 1e-9;
+
     // smooth 0 or 1 of a static trim pin
     analog function real pin;
         input level, supply;
@@ -77,23 +83,23 @@ module channel(vdd, vss, in, vcm, out, t4, t3, t2, t1, t0);
         I(vdd, vss) <+ idd;
 
         // input-referred noise in series with the input
-        I(x, vcm) <+ V(x, vcm) - V(in, vcm);
-        I(x, vcm) <+ white_noise(vn_white * vn_white, "amplifier");
-        I(x, vcm) <+ flicker_noise(vn_flicker, 1, "amplifier_flicker");
+        I(x, vcm) <+ GNODE * (V(x, vcm) - V(in, vcm));
+        I(x, vcm) <+ white_noise(GNODE * GNODE * vn_white * vn_white, "amplifier");
+        I(x, vcm) <+ flicker_noise(GNODE * GNODE * vn_flicker, 1, "amplifier_flicker");
 
         // first stage: high-pass, shelf, closed-loop pole, inverting gain g1
-        I(l1, vcm) <+ V(l1, vcm) - V(x, vcm) + ddt(V(l1, vcm)) / (`M_TWO_PI * fl1);
-        I(y1, vcm) <+ V(y1, vcm) + ddt(V(y1, vcm)) / (`M_TWO_PI * shelf_pole)
-                    - V(x, l1) - ddt(V(x, l1)) / (`M_TWO_PI * shelf_zero);
-        I(o1, vcm) <+ V(o1, vcm) + ddt(V(o1, vcm)) / (`M_TWO_PI * f1) + g1 * V(y1, vcm);
+        I(l1, vcm) <+ GNODE * (V(l1, vcm) - V(x, vcm) + ddt(V(l1, vcm)) / (`M_TWO_PI * fl1));
+        I(y1, vcm) <+ GNODE * (V(y1, vcm) + ddt(V(y1, vcm)) / (`M_TWO_PI * shelf_pole)
+                             - V(x, l1) - ddt(V(x, l1)) / (`M_TWO_PI * shelf_zero));
+        I(o1, vcm) <+ GNODE * (V(o1, vcm) + ddt(V(o1, vcm)) / (`M_TWO_PI * f1) + g1 * V(y1, vcm));
 
         // second stage: high-pass, closed-loop pole w2 with its zero, inverting gain g2
-        I(l2, vcm) <+ V(l2, vcm) - V(o1, vcm) + ddt(V(l2, vcm)) / (`M_TWO_PI * fl2);
-        I(o2, vcm) <+ V(o2, vcm) + ddt(V(o2, vcm)) / w2
-                    + g2 * (V(o1, l2) + ddt(V(o1, l2)) / (`M_TWO_PI * fz2));
+        I(l2, vcm) <+ GNODE * (V(l2, vcm) - V(o1, vcm) + ddt(V(l2, vcm)) / (`M_TWO_PI * fl2));
+        I(o2, vcm) <+ GNODE * (V(o2, vcm) + ddt(V(o2, vcm)) / w2
+                             + g2 * (V(o1, l2) + ddt(V(o1, l2)) / (`M_TWO_PI * fz2)));
 
         // buffer
-        I(o3, vcm) <+ V(o3, vcm) + ddt(V(o3, vcm)) / (`M_TWO_PI * fb) - V(o2, vcm);
+        I(o3, vcm) <+ GNODE * (V(o3, vcm) + ddt(V(o3, vcm)) / (`M_TWO_PI * fb) - V(o2, vcm));
 
         // output within its swing
         lo = swing_low;
