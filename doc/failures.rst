@@ -214,6 +214,19 @@ Channel
     than 0.1 V from vdd/2. The ac bench then converged by Newton alone, with no
     gmin stepping, at the three corners and in all 12 of those ff_hot samples.
 
+12. **Two seconds at the bottom rail after power-up.** After a 10 us supply
+    ramp at 27 C and 3.3 V, stage 2's output sits at the bottom rail for 1.6
+    to 1.9 s, and the channel's output is within 10 mV of rest only after
+    2.1 s, at tt and at ss with the passives at wcs (``make settle``,
+    settle_power bench). The startup bench watches the bias core for 300 us
+    and never showed it. Cause: the supply ramp leaves stage 2's input node
+    1.1 to 1.5 V above vcm, and its pseudo-resistor stack discharges it at
+    about 0.4 pA, the stack's current at a large voltage. Fix: none in this
+    release. The trim procedure waits 3 s after power-up, and the datasheet
+    states the wait; a reset of stage 2's input node during start-up is the
+    candidate fix. At ff with the passives at bcs the same deck stops in the
+    supply ramp ("Timestep too small", node vcm).
+
 Buffer
 ------
 
@@ -408,3 +421,14 @@ Model
    started with some switches the wrong way. Fix: ``make guesses`` leaves those
    nodes out, and Newton sets them from the pins; the model bench at tt then
    takes 29 CPU seconds, every run converging by Newton.
+5. **The model's transient stopped at its first step.** With the cards of the
+   model bench, every transient of the model stopped with "Timestep too small"
+   at node vcm, even with no input; ``.options abstol=1e-6`` let it run. The
+   model bench runs only .ac and .noise and never showed it. Cause: each
+   internal node's equation was a 1 S current, and the high-pass states
+   carried ddt() terms of up to 0.06 F, whose rounding at a 1.65 V node gave
+   currents far above the 1 pA abstol. Fix: every internal equation is
+   written as a current through 1 nS (the noise current scaled by its
+   square); the transient then runs at ngspice's default tolerances and the
+   model bench's figures are unchanged (``signoff sim signoff/channel.toml
+   model --corner tt``: fh_error_pct 0.90 before and after).
