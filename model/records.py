@@ -523,13 +523,13 @@ def main(argv=None):
     failures, corners = [], {}
     for name in CORNERS:
         try:
-            corners[name] = Corner(args.run, name)
+            corners[name] = Corner(Path(args.run).resolve(), name)
         except RecordError as error:
             failures.append(f"{name}: {error}")
 
     jobs = []
     for name, corner in corners.items():
-        runner = Runner(corner, Path(args.work) / name)
+        runner = Runner(corner, Path(args.work).resolve() / name)
         jobs += [("fh", (name, code), f"{name}, upper corner at code {code}", measure_code, (runner, code))
                  for code in CODES]
         jobs += [("noise", name, f"{name}, noise", measure_noise, (runner,))]
