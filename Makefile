@@ -12,7 +12,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
 
-.PHONY: all netlist layout sim plots check test signoff mismatch crossings guesses settle trim records clean
+.PHONY: all netlist layout sim plots check test signoff mismatch crossings guesses settle trim records datasheet clean
 
 all: netlist
 
@@ -97,6 +97,24 @@ crossings: netlist layout
 	    --out build/crossings/overload || status=1; \
 	exit $$status
 
+# The datasheet's records and plots: supply rejection, noise density, and the
+# ac bench at every trim code. TRIM_CODES are the codes that the trim bench
+# chose at 27 C and 3.3 V in the last CI run; the plots mark them.
+DATASHEET  := build/datasheet
+TRIM_CODES := tt=11 ss_cold=25 ff_hot=2
+ALL_CODES  := $(shell seq -s, 0 31)
+
+datasheet: netlist layout
+	rm -rf $(DATASHEET)
+	signoff sim benches/datasheet.toml psrr noise_density --corner tt,ss_cold,ff_hot --samples 0 \
+	    -j $(JOBS) --out $(DATASHEET)/records
+	signoff sim signoff/channel.toml ac --corner tt,ss_cold,ff_hot --samples 0 --at code=$(ALL_CODES) \
+	    -j $(JOBS) --out $(DATASHEET)/codes
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plot_corners.py $(DATASHEET)/codes/spec/ac doc/response_corners.png $(TRIM_CODES)
+	$(PYTHON) doc/plot_trim.py $(DATASHEET)/codes/spec/ac doc/trim_codes.png $(TRIM_CODES)
+	$(PYTHON) doc/plot_noise.py $(DATASHEET)/records/spec/noise_density doc/noise_density.png tt ss_cold ff_hot
+
 # The model's long records at the three sign-off corners (upper corner at every
 # trim code, noise spectrum, THD against amplitude) in doc/model_records.rst and
 # doc/model_fh_code.png. A corner or a run that fails is written down as
@@ -115,13 +133,16 @@ records: netlist layout
 	exit $$status
 
 # The trim procedure's waits: power-up at the three process corners at 27 C and
-# 3.3 V, and a code change at tt. Recorded in the datasheet, failures too.
+# 3.3 V, and a code change at tt, with the tone and without it (the output's
+# return to rest). Recorded in the datasheet, failures too.
 settle: netlist layout
 	@status=0; \
 	signoff sim benches/settle.toml settle_power --corner tt,ss_trim,ff_trim --samples 0 -j $(JOBS) \
 	    --out build/settle/power || status=1; \
 	signoff sim benches/settle.toml settle_code --corner tt --at to=2,25 --samples 0 -j $(JOBS) \
 	    --out build/settle/code || status=1; \
+	signoff sim benches/settle.toml settle_code --corner tt --at to=2,25 --at amp=0 --at tstop=300m \
+	    --at tmax=100u --samples 0 -j $(JOBS) --out build/settle/code_quiet || status=1; \
 	exit $$status
 
 # One part's trim from the sweeps that a tester recorded:

@@ -1,0 +1,1008 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst: recording channel datasheet, IHP SG13G2
+.. --------------------------------------------------------------------------
+
+Recording channel for a CMOS microelectrode array
+=================================================
+
+1. Design
+---------
+
+The channel amplifies the signal of one platinum-black electrode of a CMOS
+microelectrode array, on which cardiomyocytes and neurons are cultured, by
+60 dB in a band from about 100 Hz to 50 kHz. It drives the column ADC, which
+samples it at 200 kS/s on 2 pF. It is built from the sg13_hv MOS devices,
+cap_cmim capacitors and rppd resistors of IHP SG13G2, for 3.3 V (3.0 to 3.6 V)
+and 0 to 70 C.
+
+Two capacitive-feedback stages set the gain. The first stage has a gain of
+C1/C2 = 100 and its feedback pseudo-resistors set the lower corner. The second
+stage has a gain of C3/C4 = 10, and its closed-loop pole is the upper corner,
+fh = beta2 gm2 / (2 pi Cc). Its transconductance comes from a constant-gm bias
+on rppd, so gm2 goes as 1/R and the corner moves only with the product of the
+rppd and cap_cmim corners. A 5-bit current DAC on stage 2's bias takes that
+spread out once per part, at 27 C and 3.3 V. The first stage's own closed-loop
+pole stays at least three times higher at every corner. A class-AB buffer
+drives the sampling load.
+
+The channel carries over the two-stage band-pass of "CMOS microelectrode
+array for the monitoring of electrogenic cells" (Biosensors and
+Bioelectronics, 2004).
+There the first stage amplified by 100 and its internally compensated op-amp's
+dominant pole set the upper corner, which was expected to vary between 20 and
+100 kHz with the process (section 2.5). A switched-capacitor second stage
+set the 100 Hz high-pass at a gain of 10. The measured channel had 95 ± 5 Hz,
+72 ± 10 kHz and 59.2 ± 0.3 dB (section 3.3). The table below lists what was
+changed here and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Item
+     - 2004 channel
+     - This channel
+   * - Upper corner
+     - dominant pole of the first op-amp, set by its bias and compensation,
+       72 ± 10 kHz against 50 kHz
+     - closed-loop pole of stage 2 on a constant-gm bias, so it follows
+       1/(R C) of the kit's passives only, trimmed once at 27 C and 3.3 V to
+       46.1 to 52.6 kHz over supply, temperature and process (section 5.2)
+   * - Lower corner
+     - switched-capacitor high-pass in the second stage
+     - pseudo-resistors across C2 in the first stage, each element
+       replica-biased from the bias cell so that its conductance follows a
+       current rather than a threshold, and stage 2's own corner lies below
+       it. The channel has no clock of its own.
+   * - Electrode coupling
+     - electrode on the gate of the first op-amp
+     - electrode on C1 (100 units of 100 fF) into the first stage's
+       summing node, so that the electrode's DC potential does not reach the
+       amplifier
+   * - First stage's pole
+     - the upper corner itself
+     - kept at least three times above 50 kHz (433 kHz or more at every
+       trim code and corner), so that it does not spread the upper corner
+   * - Output
+     - buffer into an analog multiplexer
+     - class-AB buffer settling a 0.5 V step on 2 pF within each 2.45 us
+       track phase (section 5.2)
+
+The channel holds four blocks and no devices of its own. Their contents are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Contents
+   * - lna
+     - Cascoded current-mirror OTA with a PMOS input pair. C1 = 100 and
+       C2 = 1 unit of 100 fF in a common-centroid array with a dummy ring, 6
+       replica-biased pseudo-resistor elements across C2 and a diode clamp
+       each way across C2 for overload. Drawn (section 11).
+   * - stage2
+     - Miller two-stage OTA with an NMOS pair of the bias core's type and
+       length. C3 = 10 and C4 = 1 unit of 48.7 fF, and 8 replica-biased
+       pseudo-resistor elements across C4.
+   * - bias
+     - NMOS beta multiplier, K = 4, on rppd, with a cascoded PMOS mirror and
+       start-up. A binary-weighted 5-bit DAC of one unit device (14 + code
+       units) feeds a cascoded ib_s2 output.
+   * - buffer
+     - Rail-to-rail input and class-AB output at unity gain.
+
+2. Pins
+-------
+
+The pins of the channel are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 10 62
+
+   * - Pin
+     - Type
+     - Direction
+     - Range
+   * - vdd
+     - power
+     - in
+     - 3.0 to 3.6 V
+   * - vss
+     - ground
+     - in
+     - 0 V
+   * - in
+     - signal
+     - in
+     - the electrode, AC-coupled, with its DC level set by the first stage
+   * - vcm
+     - signal
+     - in
+     - vdd/2, held by the tile, with the bath at the same potential
+   * - out
+     - signal
+     - out
+     - vcm ± 0.5 V into the sampling switch and 2 pF
+   * - t4..t0
+     - digital, static
+     - in
+     - trim word, 0 or vdd, nominal code 01011 (11)
+
+3. Operating conditions
+-----------------------
+
+Every figure in this datasheet is taken under the conditions below unless its
+section says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Typical
+     - Range
+   * - Supply vdd
+     - 3.3 V
+     - 3.0 to 3.6 V
+   * - Temperature
+     - 27 C
+     - 0 to 70 C
+   * - vcm and the bath
+     - vdd/2
+     - one source through 1 kohm
+   * - Source
+     - the electrode of section 4
+     -
+   * - Load
+     - sg13_hv transmission gate and 2 pF cap_cmim
+     - held in track for small-signal figures, and clocked at 200 kHz with
+       5 ns edges for sampled ones, the capacitor reset to vcm in each hold
+       phase
+   * - Trim pins
+     - code 11
+     - driven through 1 kohm, code set by the trim procedure (section 9)
+   * - Signal at the electrode
+     - 0.5 mV peak
+     - output swing vcm ± 0.5 V
+
+The three sign-off corners pair the process with the supply, the temperature
+and the passives as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 14 48
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - rppd, cap_cmim
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - 0 C
+     - wcs (high resistance and capacitance)
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 70 C
+     - bcs
+
+4. Electrode model
+------------------
+
+The source is a 900 um2 platinum-black electrode. It is modelled as a
+constant-phase element of exponent 0.8, shunted by a 300 kohm charge-transfer
+resistance, in series with a 5 kohm solution resistance. The element is fitted
+to 48.4 kohm at 1 kHz, the modulus measured on 900 um2 platinum-black
+electrodes in "CMOS microelectrode array for the monitoring of electrogenic
+cells" (section 3.2). The benches hold it as an R-C ladder, written by
+benches/electrode_fit.py, that matches the constant-phase element within
+1.11 % from 10 Hz to 1 MHz, and its resistors make the electrode's thermal
+noise in every noise figure. The impedance of the whole model at three
+frequencies, computed from its elements, is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Frequency
+     - abs(Z)
+     - Re(Z)
+   * - 100 Hz
+     - 191 kohm
+     - 157 kohm
+   * - 1 kHz
+     - 48.0 kohm
+     - 25.2 kohm
+   * - 50 kHz
+     - 6.0 kohm
+     - 5.7 kohm
+
+The bath is driven from vcm through the electrode, so every gain in this
+datasheet is from the source behind the electrode to the channel's output.
+
+5. Results
+----------
+
+5.1 Runs
+~~~~~~~~
+
+Each figure below names the run that made it. In every channel figure the
+first stage is its drawn layout, extracted by Magic (capacitance only), and
+stage 2, the bias cell and the buffer are their schematics with estimated wire
+loads. The runs are listed below. The circuits did not change between the CI
+run and runs R1 to R6. Since the CI run the benches' starting guesses leave out
+the trim DAC's switch nodes, which changes how Newton reaches an operating
+point and not the figures at code 11 (R1 gives the CI run's worst figures to
+the digits printed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - Command
+     - Gives
+   * - CI
+     - ``bash .ci/run`` on a clean clone of the commit that made the trim
+       bench share its runs at the trim conditions, with an empty HOME, so
+       ``signoff run`` on signoff/channel.toml and signoff/lna.toml
+     - the worst figure of each row, and the verdicts
+   * - R1
+     - ``signoff sim signoff/channel.toml ac noise thd loop_lna loop_stage2
+       loop_buffer --corner tt,ss_cold,ff_hot --samples 0 -j 2``
+     - the short benches at each corner
+   * - R2
+     - ``signoff sim signoff/channel.toml trim --corner tt,ss_cold,ff_hot
+       -j 8``, on the CI run's design
+     - the trim bench at its 27 points, the same figures as CI's
+   * - R3
+     - ``signoff sim signoff/channel.toml function startup power --corner
+       tt,ss_cold,ff_hot --samples 0 -j 2``
+     - the long benches at each corner
+   * - R4
+     - ``signoff sim signoff/channel.toml ac --corner tt,ss_cold,ff_hot
+       --samples 0 --at code=0,1,...,31 -j 2``
+     - the ac bench at every trim code (sections 5.3 and 5.4)
+   * - R5
+     - ``signoff sim signoff/channel.toml psrr noise_density --corner
+       tt,ss_cold,ff_hot --samples 0 -j 2``
+     - the datasheet's own records (sections 5.5 and 8)
+   * - R6
+     - ``signoff sim signoff/channel.toml dac --corner tt,ss_cold,ff_hot
+       --samples 0 -j 2``
+     - the trim DAC's rows at each corner
+
+5.2 Specification
+~~~~~~~~~~~~~~~~~
+
+The table gives every row of the specification, and the project's rows beside
+them, at each corner. The specification's seven binding rows carry their
+numbers in parentheses. The upper corner is after trim at 27 C and 3.3 V, over
+3.0, 3.3 and 3.6 V and 0, 27 and 70 C at each process corner, so its cells give
+the range of nine points. Every other row is at trim code 11. Stretch rows gate
+nothing and are printed for information.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 13 12 12 12 10 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+     - Status
+   * - Midband gain at 1 kHz, dB (1)
+     - 59.5 to 60.5 dB
+     - 59.92
+     - 59.93
+     - 59.89
+     - R1, CI
+     - met
+   * - Upper corner after trim, kHz (2)
+     - 45 to 55 kHz
+     - 46.87 to 52.39 (code 11)
+     - 46.09 to 52.58 (code 25)
+     - 47.38 to 52.34 (code 2)
+     - R2, CI
+     - met
+   * - Upper corner at code 11, kHz (stretch)
+     - 45 to 55 kHz
+     - 46.87 to 52.39
+     - 38.28 to 42.91
+     - 58.42 to 65.09
+     - R2, CI
+     - missed at ss_cold and ff_hot
+   * - Lower corner, Hz (3)
+     - at most 200 Hz
+     - 101.4
+     - 94.2
+     - 109.8
+     - R1, CI
+     - met
+   * - Lower corner band, Hz (stretch)
+     - 70 to 140 Hz
+     - 101.4
+     - 94.2
+     - 109.8
+     - R1, CI
+     - met
+   * - Input-referred noise, 100 Hz to 50 kHz, electrode included, uVrms (4)
+     - at most 12 uVrms
+     - 5.49
+     - 5.18
+     - 5.98
+     - R1, CI
+     - met
+   * - Noise, uVrms (stretch)
+     - at most 8 uVrms
+     - 5.49
+     - 5.18
+     - 5.98
+     - R1, CI
+     - met
+   * - THD, 0.5 mV peak at 1 kHz, sampler in track, % (5)
+     - at most 1 %
+     - 0.043
+     - 0.049
+     - 0.040
+     - R1, CI
+     - met
+   * - Gain spread under mismatch, one sigma of 50 samples, dB (6)
+     - at most 0.1 dB (3 sigma at most 0.3 dB)
+     - 0.021
+     -
+     -
+     - CI
+     - met
+   * - Supply power, sampler clocked, uW (7)
+     - at most 150 uW at tt
+     - 131.4
+     - 97.5
+     - 185.3
+     - R3, CI (tt)
+     - met at tt, the only corner that the row bounds
+   * - Sampled gain, whole channel, dB
+     - 59.5 to 60.5 dB
+     - 59.82
+     - 59.80
+     - 59.81
+     - R3, CI
+     - met
+   * - First stage's closed-loop pole, in the channel, kHz
+     - at least 150 kHz
+     - 612
+     - 492
+     - 761
+     - R1, CI
+     - met
+   * - First stage phase margin, in the channel, deg
+     - at least 60 deg
+     - 84.8
+     - 87.3
+     - 73.5
+     - R1, CI
+     - met
+   * - Stage 2 phase margin, deg
+     - at least 60 deg
+     - 97.5
+     - 98.7
+     - 97.1
+     - R1, CI
+     - met
+   * - Buffer phase margin, 2 pF load, deg
+     - at least 60 deg
+     - 73.0
+     - 75.3
+     - 68.9
+     - R1, CI
+     - met
+   * - Bias settled after a 10 us and a 1 ms supply ramp, us
+     - at most 100 us
+     - 0, 0
+     - 0.55, 0
+     - 0, 0
+     - R3, CI
+     - met
+   * - Core current after start-up, uA
+     - at least 0.1 uA
+     - 1.03
+     - 0.84
+     - 1.34
+     - R3, CI
+     - met
+   * - Model's upper corner against the transistors, %
+     - at most 5 %
+     - section 10
+     - section 10
+     - section 10
+     - section 10
+     - section 10
+   * - Trim DAC, code 0 over code 11
+     - 0.53 to 0.57
+     - 0.560
+     - 0.560
+     - 0.560
+     - R6, CI
+     - met
+   * - Trim DAC, code 31 over code 11
+     - 1.78 to 1.82
+     - 1.799
+     - 1.799
+     - 1.799
+     - R6, CI
+     - met
+   * - Trim DAC, steps against the nominal LSB
+     - 0.5 to 1.5 LSB
+     - 0.998 to 1.000
+     - 0.997 to 1.008
+     - 0.998 to 1.000
+     - R6, CI
+     - met, monotonic
+
+A run named with CI gave the same worst figure as the CI run, which printed
+only the worst. The CI run judged the gain spread, the first stage's phase
+margin on the drawn first stage alone (signoff/lna.toml, the same loop_lna
+bench on the extraction, 73.5 deg worst at ff_hot), and every row above at the
+corners that the row names. Its channel configuration ended SIGNOFF OPEN, the
+model's agreement being its one open item at the time, and the drawn first
+stage's configuration ended SIGNOFF PASS. Supply power is bounded at tt only.
+At ff_hot the channel draws 185.3 uW (51.5 uA at 3.6 V, R3), and no row bounds
+it there. With the sampler clocked the buffer settles each 0.5 V step on 2 pF
+to within 0.44, 0.54 and 0.34 mV of its input at the end of the track phase at
+tt, ss_cold and ff_hot (function bench, R3).
+
+5.3 Frequency response
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plot shows the gain from the source behind the electrode to the output at
+each corner, at the code that the trim bench chose for that process corner at
+27 C and 3.3 V in the CI run (tt 11, ss_cold 25, ff_hot 2). The curves are
+runs of R4 at the corner's own supply and temperature. The grey band is the
+upper corner's 45 to 55 kHz.
+
+.. image:: response_corners.png
+   :alt: Frequency response at tt, ss_cold and ff_hot after trim
+
+At these codes R4 gives a gain of 59.92, 59.93 and 59.89 dB at 1 kHz, a lower
+corner of 101.4, 90.6 and 110.5 Hz and an upper corner of 49.93, 50.05 and
+48.89 kHz at tt, ss_cold and ff_hot. Above the upper corner the gain falls at
+about 20 dB a decade up to the first stage's pole and faster beyond it.
+
+5.4 Upper corner and trim code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plot gives the upper corner at each of the 32 codes at each corner, from
+R4. The circles mark the code that the trim chose for that process corner.
+Each corner's curve is at its own supply and temperature, while the trim is
+made at 27 C and 3.3 V, so a circle need not sit on 50 kHz.
+
+.. image:: trim_codes.png
+   :alt: Upper corner against trim code at tt, ss_cold and ff_hot
+
+Over the 32 codes the corner spans 37.75 to 64.64 kHz at tt, 31.28 to
+52.96 kHz at ss_cold and 45.71 to 78.69 kHz at ff_hot, 0.76 to 1.30 times its
+value at code 11 (R4). It rises with every code. A step is 3.5 to 3.6 % of the
+corner at code 0 and 0.9 % at code 31, because gm2 goes as the square root of
+the DAC current of 14 + code units, so the trim's quantisation is largest at
+the fast corner's low codes. The first stage's pole stays at 433 kHz or more at
+every code and corner.
+
+After trim the corner moves by -3.9 to -4.6 % from 27 C to 70 C and by +2.9 to
++3.5 % from 27 C to 0 C, and by -2.9 to +2.1 % over 3.0 to 3.6 V (R2, CI).
+
+5.5 Noise
+~~~~~~~~~
+
+The plot gives the input-referred noise density, electrode included, at each
+corner at code 11 (noise_density bench, R5). The output noise of .noise is
+referred to the source behind the electrode, so that the electrode's own
+thermal noise is part of it. The grey band is the specification's 100 Hz to
+50 kHz.
+
+.. image:: noise_density.png
+   :alt: Input-referred noise density at tt, ss_cold and ff_hot
+
+The density is 56.1, 53.0 and 61.6 nV/sqrt(Hz) at 1 kHz and 24.9, 24.2 and
+26.5 nV/sqrt(Hz) at 10 kHz at tt, ss_cold and ff_hot (R5). The same runs give
+the noise bench's band figures, 5.49, 5.18 and 5.98 uVrms, which equal R1's.
+Above the upper corner the input-referred density stays flat, because the first
+stage's noise and the signal pass through the same stage 2 pole. ngspice has no
+periodic noise analysis, so every noise figure is from .noise with the sampler
+held in track, and the sampler's own kT/C noise is not in it.
+
+6. Corner crossings and mismatch
+--------------------------------
+
+6.1 Mismatch
+~~~~~~~~~~~~
+
+The lower corner's spread under mismatch was recorded outside CI by ``make
+mismatch JOBS=3``, which runs 100 samples of the ac bench at tt and at ff_hot
+with seed 1, first stage extracted. The run was made on the commit that made
+the starting guesses the operating points of the three sign-off corners. The
+table gives the result. At ff_hot one sample of the 100 (sample 10027) found no
+operating point, so the ff_hot figures are over the other 99, and the target
+fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 11 10 12 11 11 13 10
+
+   * - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Sigma/mean
+     - Min
+     - Max
+     - Mean + 3 sigma
+     - Gain sigma
+   * - tt
+     - 100 of 100
+     - 98.7 Hz
+     - 11.0 Hz
+     - 11.2 %
+     - 70.5 Hz
+     - 129.6 Hz
+     - 131.7 Hz
+     - 0.025 dB
+   * - ff_hot
+     - 99 of 100
+     - 107.5 Hz
+     - 10.7 Hz
+     - 9.9 %
+     - 79.2 Hz
+     - 137.7 Hz
+     - 139.5 Hz
+     - 0.025 dB
+
+In the same tt draw the untrimmed upper corner ranged from 45.7 to 53.0 kHz.
+The trim takes mismatch out with the process corner, since it is made on each
+part. The CI run's 50 samples at tt gave a gain sigma of 0.021 dB (binding
+row 6).
+
+6.2 Corner crossings
+~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once, outside CI, at three crossings of the
+specification's ranges that the sign-off corners do not pair: ss at 3.0 V and
+0 C with the passives at bcs (ss_cold_bcs), ff at 3.0 V and 70 C with bcs
+(ff_hot_3v0), and ff at 3.6 V and 70 C with wcs (ff_hot_wcs). The figures are
+recorded in "Corner crossings" (section 1), from ``make crossings``. Every
+bench found its operating point at every crossing, and every stability,
+start-up, gain and lower-corner row holds there. The table summarises them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold_bcs
+     - ff_hot_3v0
+     - ff_hot_wcs
+   * - Phase margin, first stage, stage 2, buffer, deg
+     - 84.3, 99.5, 70.4
+     - 74.0, 98.4, 68.9
+     - 80.4, 97.0, 74.6
+   * - Gain at 1 kHz, dB
+     - 59.87
+     - 59.88
+     - 59.92
+   * - Lower corner, Hz
+     - 153.5
+     - 106.8
+     - 66.5
+   * - First stage's pole, kHz
+     - 733
+     - 725
+     - 543
+   * - Upper corner at code 11, kHz (no row)
+     - 60.4
+     - 58.4
+     - 41.3
+
+The lower corner's stretch band of 70 to 140 Hz is missed at both passive
+extremes, since the corner follows 1/(R C) of the passives. With the spread of
+section 6.1, mean plus three sigma at ss_cold_bcs is estimated at 199 to 205
+Hz, at the 200 Hz limit. No mismatch run was made at the crossings.
+
+7. Power-up and overload recovery
+---------------------------------
+
+The channel is slow to come up. After a 10 us supply ramp at 27 C and 3.3 V,
+the supply ramp leaves stage 2's input node 1.1 to 1.5 V above vcm, and its
+pseudo-resistor stack discharges it at about 0.4 pA. Until then stage 2's
+output, and the channel's, sit at the bottom rail and the channel passes no
+signal (gain from the bath to the output below -60 dB). The table gives the
+settle_power bench (``make settle``), which applies 50 kHz bursts at the bath
+from 0.5 ms to 3 s after the ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Process at 27 C and 3.3 V
+     - tt
+     - ss, passives wcs
+     - ff, passives bcs
+   * - Output leaves the bottom rail
+     - 1.7 to 1.8 s
+     - 1.6 to 1.7 s
+     - no figure
+   * - Output within 10 mV of rest
+     - 2.1 s
+     - 2.1 s
+     - no figure
+
+At ff with the passives at bcs the deck stops in the supply ramp, 26 us in
+("Timestep too small", node vcm), so that corner has no figure. The bursts'
+gain, once the channel is up, lies 0.3 to 0.8 dB from the .ac gain at these
+tolerances, so the bench cannot say when the gain is within 0.1 dB; the trim
+procedure waits 3 s. The startup bench watches the bias core alone, over
+300 us, and no row of the specification bounds the signal path's power-up.
+A reset of stage 2's input node during start-up is the fix that this release
+lacks (Design failures, Channel, note 12).
+
+The bias core itself settles within 0.55 us of the end of a 10 us or 1 ms
+supply ramp at every corner, with a core current of at least 0.84 uA (startup
+bench, R3 and CI).
+
+The channel recovers from a step at the electrode. The overload bench steps the
+bath by 10 mV or 1 V as a 200 us ramp, with the sampler held in track, at tt
+(``make crossings``, recorded in "Corner crossings", section 2). The output
+counts as back at rest once it stays within 10 mV of its value before the
+step, which is 10 uV at the electrode. The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 30
+
+   * - Step
+     - Output, min to max
+     - Output back within 10 mV
+     - First stage back within 3 mV
+   * - 10 mV
+     - 1.566 to 3.274 V
+     - 123 ms after the step
+     - 9.3 ms
+   * - 1 V
+     - 1.332 to 3.275 V
+     - 209 ms after the step
+     - 10.8 ms
+
+The last part of each recovery is stage 2's high-pass decay, with a time
+constant of 43 ms. A diode clamp each way across the first stage's C2 recharges
+C1 after a large step, which its pseudo-resistor elements alone took about
+0.45 s to do. The buffer stays in control while stage 2 is at either rail.
+
+8. Supply rejection
+-------------------
+
+The psrr bench (R5) gives the gain from the source behind the electrode to the
+output over the gain from a source on vdd to the output, at code 11 with the
+sampler held in track. vcm, the bath, the trim pins and the sampler's gates are
+driven from their own quiet sources, so the ripple is on the channel's vdd pin
+alone. The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PSRR at 1 kHz, dB
+     - 26.1
+     - 26.8
+     - 25.3
+   * - PSRR at 50 kHz, dB
+     - 26.1
+     - 26.8
+     - 25.2
+   * - vdd to out at 1 kHz, dB
+     - 33.8
+     - 33.1
+     - 34.6
+
+The rejection is flat over the band, so 1 mV of ripple on vdd appears as
+about 50 uV at the input, several times the channel's noise. It is set by the
+first stage's input pair, whose n-well sits on vdd. The pair's gate-to-well
+capacitance couples the supply into the high-impedance summing node, and the
+loop turns that charge into an output through C2 as it does the signal's
+charge through C1. With the pair's n-well moved to a quiet source in a copy of
+the extracted netlist, the bench gave 45 dB at 1 kHz at tt (a diagnostic run
+on R5's tt deck, not a design change). The tile must therefore keep
+the channel's supply quiet in the band.
+
+9. Trim procedure
+-----------------
+
+Trim sets the upper corner once per part, at 27 C and 3.3 V, and the code is
+then held on t4..t0. The procedure is product code in trim/, run as
+``python3 -m trim``. It drives a tester through a small interface (the tester's
+conditions, the trim pins, a wait, and the gain at a list of frequencies) or
+replays the sweeps that a tester recorded, one file a code (the format is given
+in trim/tester.py). It writes one record a part, PART.json, with the part, the
+chosen code, the trimmed corner, the corner at code 11, the conditions and
+every sweep measured. A failed search writes no record and exits with status
+1; a record is never overwritten. ``make trim PART=FOLDER`` trims one part from
+its recorded sweeps.
+
+The steps are as follows.
+
+1. Power the part at 3.3 V and 27 C, with vcm and the trim pins at code 11,
+   and wait 3 s. The channel's output needs 2.1 s after a 10 us supply ramp to
+   come within 10 mV of rest (section 7).
+2. For each code that the search asks for, set t4..t0, wait 0.1 ms and sweep.
+   After a step from code 11 to code 2 or 25, stage 2's bias current is within
+   0.1 % of its final value in 3.2 us and the 50 kHz gain within 0.1 dB in its
+   first 20 us period (``make settle``, settle_code bench at tt). The output
+   steps by about 80 mV for a few microseconds, is back within 10 mV of rest
+   within 7 us, and within 1 mV after 63 ms (to code 25) and 138 ms (to code 2)
+   with stage 2's high-pass (``make settle``, the same bench with no tone).
+   That offset does not affect the gain.
+3. Each sweep drives 0.3 mV peak at the bath, at 1 kHz and then at the 18
+   points 10^(k/20) Hz for k = 86 to 104 without k = 100 (19.95 to 158.5 kHz,
+   leaving out 100 kHz, the column ADC's Nyquist frequency). The tester settles
+   8 ms and integrates 10 ms at 1 kHz, and settles 0.1 ms and integrates 5 ms at
+   each other point, so a sweep takes about 110 ms. The 5 ms window holds the
+   output's noise of about 6 mVrms to 0.3 % of the corner, one sigma.
+4. The corner is the -3 dB point against the 1 kHz gain, interpolated in log
+   frequency. The search checks the trim direction at codes 0 and 31, bisects
+   at code 15, then interpolates on the DAC current and takes the code nearest
+   50 kHz. Code 11 is measured too where the search passed it by, and the part
+   is left at the chosen code.
+5. Trim fails, and writes no record, where a sweep is missing, lacks points, is
+   out of order or holds a value that is not a finite number; where it was taken
+   away from 27 +- 1 C or 3.3 +- 0.01 V; where its 1 kHz gain lies outside 59.5
+   to 60.5 dB (a channel that is not up or not settled); where the corner does
+   not rise with the code or is not monotonic, or lies below the sweep's first
+   point above 1 kHz; where 50 kHz lies outside the range of codes 0 to 31;
+   and where the trimmed corner lies outside 45 to 55 kHz.
+
+A part takes 5 or 6 sweeps, 0.55 to 0.66 s after the 3 s wait, so about 3.7 s
+on the tester. On the transistors the trim bench, which is the procedure run on
+a simulated tester (trim/bench.py), chose code 11 at tt, 25 at ss_cold and 2
+at ff_hot, measuring codes 31, 0, 15, 11 and 12 at tt (CI run of section 5).
+
+The procedure's tests (tests/test_trim.py, tests/test_trim_procedure.py) feed
+known responses and recorded sweeps, written by tests/cases/trim/write.py, and
+must pick the right code. They catch a corner off by a factor of 2, a trim
+that runs the wrong way, and a missing, truncated, unsorted, NaN or flat
+sweep, each of which fails with its own message and no record. One case
+replays the trim bench's own sweeps at tt.
+
+10. Verilog-A model
+-------------------
+
+model/channel.va is a behavioural model of the channel for OpenVAF, with the
+channel's own pins (vdd vss in vcm out t4 t3 t2 t1 t0). It is continuous-time
+only: each filter is a ddt() on an internal node, and the trim pins are read
+through a smooth threshold. Signal voltages are taken against vcm, and the
+model follows these equations.
+
+- Input: a capacitance cin from in to vcm, and the input-referred noise
+  vn_white^2 + vn_flicker/f in series with the input.
+- First stage: -g1 s/(s + wl1) (1 + s/wz1)/(1 + s/wp1) 1/(1 + s/w1), a
+  high-pass at fl1, a gain shelf (pole shelf_pole, zero shelf_zero) and the
+  closed-loop pole f1.
+- Stage 2: -g2 s/(s + wl2) (1 + s/wz2)/(1 + s/w2), with its closed-loop pole
+  w2 = 2 pi f2 ((n0 + code)/(n0 + 11))^alpha, the upper corner as a power of
+  the trim current of n0 + code DAC units.
+- Buffer: 1/(1 + s/wb).
+- Output: held between swing_low and vdd - swing_high by a soft limiter with a
+  10 mV knee. The supply draws idd.
+
+The model bench (``model`` in signoff/channel.toml, run in CI at every corner)
+fits the parameters from block runs at the point's corner, and never from the
+channel figure that it compares. The block runs wire the four blocks as the
+channel does, with the electrode at the input and the sampler on the output,
+and probe each block's own transfer:
+
+- .op and .ac at codes 0, 11 and 31. The first stage's in to o1 gives g1,
+  fl1, the shelf and f1 (fitted from 10 Hz to 200 kHz, four times the upper
+  corner). Stage 2's o1 to o2 gives g2, f2 and fz2 (fitted from 100 Hz to
+  200 kHz) and fl2 (its -3 dB point). The buffer's o2 to out gives fb, and the
+  input current gives cin. The DAC current into stage 2 at the three codes
+  gives n0, and stage 2's pole against that current gives alpha.
+- .noise of the first stage at code 11, with a noiseless copy of the
+  electrode, gives vn_white and vn_flicker (fitted from 100 Hz to 50 kHz).
+- The buffer, driven from a source and swept from vdd/2 to each rail on the
+  sampling load, gives the swing.
+
+The compiled model then runs in the same surroundings, and its upper corner is
+compared with the transistor channel's own .ac at codes 4, 11 and 25, which no
+fit reads. The table gives the fitted parameters and the comparison at each
+corner (``make records``, which runs the model bench at the three corners on
+the design of section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - g1, first stage's midband gain
+     - 99.62
+     - 99.78
+     - 99.26
+   * - fl1, Hz
+     - 102.8
+     - 95.8
+     - 111.3
+   * - shelf_pole, shelf_zero, kHz
+     - 30.0, 32.9
+     - 25.9, 28.5
+     - 26.6, 28.5
+   * - f1, kHz
+     - 608
+     - 524
+     - 635
+   * - g2, stage 2's midband gain
+     - 9.995
+     - 9.994
+     - 9.995
+   * - fl2, Hz
+     - 2.88
+     - 2.61
+     - 3.16
+   * - f2 at code 11, kHz
+     - 57.87
+     - 47.62
+     - 69.47
+   * - alpha; n0
+     - 0.517; 14.03
+     - 0.501; 14.03
+     - 0.523; 14.03
+   * - fz2, MHz
+     - 4.4
+     - 1.6
+     - 9.0
+   * - fb, MHz
+     - 2.85
+     - 1.94
+     - 6.06
+   * - cin, pF
+     - 10.33
+     - 11.32
+     - 9.32
+   * - vn_white, nV/sqrt(Hz); sqrt(vn_flicker), nV at 1 Hz
+     - 15.3; 1638
+     - 15.5; 1536
+     - 15.6; 1814
+   * - idd, uA
+     - 39.5
+     - 32.2
+     - 51.2
+   * - Upper corner at codes 4, 11, 25, transistors, kHz
+     - 42.70, 49.92, 60.88
+     - 35.36, 41.24, 50.05
+     - 51.76, 60.56, 74.03
+   * - The same, model, kHz
+     - 42.83, 49.91, 61.42
+     - 35.44, 41.05, 50.20
+     - 51.78, 60.77, 75.52
+   * - fh_error_pct, worst of the three codes (row model_agreement, at most 5 %)
+     - 0.90
+     - 0.46
+     - 2.01
+   * - Noise, 100 Hz to 50 kHz, model and transistors, uVrms
+     - 5.38, 5.49
+     - 5.08, 5.18
+     - 5.85, 5.98
+
+Over all 32 codes the model's upper corner ("Channel model records") lies
+within -0.2 to +1.7 % of the transistors' (section 5.4) at tt, -0.6 to +1.2 %
+at ss_cold and -0.1 to +2.9 % at ff_hot, the largest at code 31, where the
+power law in the DAC current is least exact. The model's corner at code 0 lies
+below 50 kHz and at code 31 above it at every corner, which the project's rows
+trim_reach_low and trim_reach_high check in CI: the trim's range holds its
+target.
+
+The longer records go through the model, outside CI: ``make records`` writes
+"Channel model records", with the upper corner at every code at each corner,
+the input-referred noise spectrum from 1 Hz to 1 MHz, and THD against input
+amplitude up to clipping. The plot gives the first of them.
+
+.. image:: model_fh_code.png
+   :alt: Model's upper corner against trim code at tt, ss_cold and ff_hot
+
+In those records the model clips from about 1.6 mV peak at the electrode at
+tt (1.5 mV at ss_cold, 1.8 mV at ff_hot), where a run of the thd bench's deck
+on the transistors at tt, with its amplitude edited to 1.5 and 2 mV and run
+once outside any target, gave 0.13 % and 7.9 %. The model
+has no weak nonlinearity below its limiter, so its THD below clipping is no
+prediction; the transistors' THD at 0.5 mV is the thd bench's (section 5.2).
+Its noise spectrum below 100 Hz and above 50 kHz is the fitted white and 1/f
+terms extrapolated. Stage 2's gain rises up to 0.8 dB above its midband value
+around 10 Hz, below the first stage's corner, which the model's first-order
+high-pass leaves out. The model has no power-up or overload behaviour.
+
+A planted circuit fault moves the model's figures: tests/faults/miller_doubled.patch
+draws stage 2's Miller capacitor at twice its area. Stage 2's pole at code 11
+then falls from 57.9 to 29.0 kHz in the model bench at tt, the model's corner
+at code 31 falls to 35.3 kHz, and the row trim_reach_high fails. CI applies
+the patch to a copy and requires that failure.
+
+11. Layout
+----------
+
+The first stage's amplifier cell, lna_core, is drawn by a KLayout script that
+places the kit's PCells one at a time and wires them in Metal2 straps, Metal3
+tracks and Metal4 trunks. It is 518 by 161 um, 83,501 um2, with 2,262 fF of
+extracted wiring capacitance, 2.4 fF of it between fb and inn across C2
+(``signoff run signoff/lna.toml``, CI). It passes DRC and LVS in that run, and
+every channel figure in this datasheet simulates its extraction. Its out and fb
+are separate ports, so that the loop bench can break the loop on the
+extraction. The lna level joins them.
+
+.. image:: lna_core_layout.png
+   :alt: Layout of lna_core
+
+The matching is arranged as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Devices
+     - Arrangement
+   * - C1 (100 units), C2 (1 unit), 100 fF cap_cmim
+     - 13 x 12 array, an 11 x 10 core in a ring of 46 dummies. C2 sits in
+       the middle column with the core's 9 dummies, so that C1's centroid is
+       the array's centre. Top plates on in and fb, bottom plates on inn.
+   * - Input pair M1, M2 (4 x 100/1 each)
+     - one row D A B B A A B B A D in its own n-well on vdd, dummies on vdd
+   * - Loads and mirror outputs M3 to M6
+     - D M5 M3 M4 M6 D, cascode and mirror pairs side by side
+   * - Tail (12 units) and the ib diode
+     - six units, the diode, six units
+   * - Pseudo-resistor elements
+     - one column each, MA and MB in line with m between them, each MN and
+       MS a unit of the shared MNY and MPX, drawn the same way round
+   * - Overload clamp MCA, MCB (0.6/2 each)
+     - side by side in one ring at the end of the NMOS row, next to the fb and
+       inn trunks
+   * - Every group
+     - its own guard ring, and a substrate ring round the transistors
+
+12. Logic
+---------
+
+The channel contains no logic. The trim word t4..t0 is a set of static pins,
+held by the tile after trim, and the channel has no clock of its own. It
+therefore has no logic bench, no digital flow and no planted logic fault.
+
+13. Not covered
+---------------
+
+The following are not covered by this datasheet or by its runs.
+
+- Stage 2, the bias cell and the buffer are not drawn. Their figures are from
+  schematics with estimated wire loads, and the channel has no total area.
+- Extraction is capacitance only.
+- Noise is from .noise with the sampler in track. The sampler's kT/C noise
+  and any noise folded by sampling are not included.
+- Mismatch was run on the ac bench only, at tt and ff_hot, and one ff_hot
+  sample of 100 found no operating point. No mismatch run was made at the
+  crossings.
+- Supply rejection has no row in the specification and is recorded at code 11
+  only, with vcm, the bath and the trim pins quiet.
+- Only the one electrode model of section 4 was simulated.
+- The stimulation buffer and the 4 by 4 tile with its multiplexer are later
+  work.
