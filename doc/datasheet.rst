@@ -646,8 +646,9 @@ from 0.5 ms to 3 s after the ramp.
      - 2.1 s
      - no figure
 
-At ff with the passives at bcs the deck stops in the supply ramp, 26 us in
-("Timestep too small", node vcm), so that corner has no figure. The bursts'
+At ff with the passives at bcs the deck stops 26 us after the start of its
+10 us supply ramp ("Timestep too small", node vcm), so that corner has no
+figure. The bursts'
 gain, once the channel is up, lies 0.3 to 0.8 dB from the .ac gain at these
 tolerances, so the bench cannot say when the gain is within 0.1 dB; the trim
 procedure waits 3 s. The startup bench watches the bias core alone, over
