@@ -18,7 +18,6 @@ Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; writes model.inc there.
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,16 +26,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import decks  # noqa: E402
 from trim import trim  # noqa: E402
 
 FIT_CODES = (0, 11, 31)
 COMPARE_CODES = (4, 11, 25)
 NOMINAL_CODE = 11
 FIT_TOP = 200e3
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
 
-class BenchError(Exception):
+class BenchError(decks.DeckError):
     """A run failed or its output cannot be fitted."""
 
 
@@ -174,26 +174,13 @@ class Runner:
 
     def run(self, name, code, body, expect=()):
         deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
         data = self.folder / f"{name}.txt"
         for old in self.folder.glob(f"{name}.txt*"):
             old.unlink()
         text = HEAD.format(title=f"model bench: {name}", header=self.header, netlist=self.netlist, code=code)
         text += body.format(root=ROOT, data=data, quiet=self.quiet, guesses=self.guesses,
                             electrode="electrode", stage2="stage2")
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
-        output = done.stdout + done.stderr
-        log.write_text(output)
-        if done.returncode != 0 or ERRORS.search(output) or "Transient op" in output:
-            raise BenchError(f"{name} failed, or its operating point fell back to a transient one; see {log}")
-        values = {}
-        for key in expect:
-            found = re.search(rf"^{key} = (\S+)", done.stdout, re.M)
-            if not found:
-                raise BenchError(f"{name} printed no {key}; see {log}")
-            values[key] = float(found.group(1))
-        return data, values
+        return data, decks.run(deck, text, expect)
 
 
 def load(path, columns):
@@ -420,7 +407,7 @@ def main():
     except KeyError as error:
         print(f"error: {error} is not set", file=sys.stderr)
         return 1
-    except (BenchError, trim.TrimError) as error:
+    except (decks.DeckError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

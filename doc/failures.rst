@@ -72,17 +72,16 @@ First stage
    side by side for 150 um, which added 17 fF to C2 and cost 1.2 dB of gain
    (First stage layout, note 5).
 
-10. **Supply rejection 26 dB.** The psrr bench (``make datasheet``) gives
-    25.3 to 26.8 dB at 1 kHz and 50 kHz over the three corners: 1 mV on vdd
-    is about 50 uV at the input. Cause: the input pair's n-well sits on vdd
-    (note 6), and its gate-to-well capacitance (about 0.5 pF, as the coupling
-    implies) couples the
-    supply into the summing node, which the loop turns into an output through
-    C2. With the well moved to a quiet source in a copy of the extracted
-    netlist, the bench gave 45 dB at tt. Fix: none in this release, since the
-    well on the tail brought the bias cell's noise back (note 6); a filtered
-    supply for the well is the candidate. No row of the specification bounds
-    supply rejection, and the datasheet states it.
+10. **Supply rejection 26 dB.** The psrr bench (``make datasheet``) gives 25.3
+    to 26.8 dB at 1 kHz and 50 kHz over the three corners: 1 mV on vdd is
+    about 50 uV at the input. Cause: the input pair's n-well sits on vdd (note
+    6), and its gate-to-well capacitance (about 0.5 pF, as the coupling
+    implies) couples the supply into the summing node, which the loop turns
+    into an output through C2. With the well moved to a quiet source in a copy
+    of the extracted netlist, the bench gave 45 dB at tt. Fix: none in this
+    release, since the well on the tail brought the bias cell's noise back
+    (note 6); a filtered supply for the well is the candidate. No row of the
+    specification bounds supply rejection, and the datasheet states it.
 
 Channel
 -------

@@ -19,13 +19,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-
-
-def conditions(run):
-    """The corner's process, supply, temperature and passives from the deck's title."""
-    title = (run / "run.sp").read_text().splitlines()[0]
-    words = title.removeprefix("* run at ").split(", ")
-    return ", ".join(word for word in words if not word.startswith("hbt"))
+from plot_corners import conditions  # noqa: E402
 
 
 def main(folder, target, corners):

@@ -21,16 +21,10 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plot_corners import conditions  # noqa: E402
 
 CODES = range(32)
 FIGURE = re.compile(r"^fh_khz\s*=\s*(\S+)\s*$", re.M)
-
-
-def conditions(run):
-    """The corner's process, supply, temperature and passives from the deck's title."""
-    title = (run / "run.sp").read_text().splitlines()[0]
-    words = title.removeprefix("* run at ").split(", ")
-    return ", ".join(word for word in words if not word.startswith("hbt"))
 
 
 def upper_corner(run):

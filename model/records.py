@@ -19,7 +19,6 @@ failed in the record, and the script then exits with status 1.
 
 import argparse
 import math
-import os
 import re
 import shlex
 import subprocess
@@ -31,6 +30,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import decks  # noqa: E402
 import sampled  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -45,7 +45,6 @@ THD_PERIODS = 5            # whole periods at the end of the run, stage 2's slow
 THD_POINTS = 200           # samples a period in the fit
 MIN_FUNDAMENTAL = 1e-6     # V peak at the output: below it there is no signal to refer to
 CHECK_TOLERANCE = 0.005    # relative, against the model bench's own figures of the same card
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
 
 class RecordError(Exception):
@@ -243,28 +242,15 @@ class Runner:
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def run(self, name, analysis, code=NOMINAL_CODE, source="dc 0 ac 1", options="", expect=()):
-        deck, log, data = (self.folder / f"{name}{ext}" for ext in (".sp", ".log", ".txt"))
+        deck, data = self.folder / f"{name}.sp", self.folder / f"{name}.txt"
         data.unlink(missing_ok=True)
         c = self.corner
-        deck.write_text(DECK.format(title=f"{name} at {c.name}", header=c.header, code=code, root=ROOT, card=c.card,
-                                    source=source, options=options, osdi=c.osdi, analysis=analysis.format(data=data, stop=THD_STOP)))
-        env = dict(os.environ, OMP_NUM_THREADS="1")
+        text = DECK.format(title=f"{name} at {c.name}", header=c.header, code=code, root=ROOT, card=c.card,
+                           source=source, options=options, osdi=c.osdi, analysis=analysis.format(data=data, stop=THD_STOP))
         try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
-                                  env=env, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise RecordError(f"{name}: ngspice did not run: {error}") from None
-        output = done.stdout + done.stderr
-        log.write_text(output)
-        if done.returncode != 0 or ERRORS.search(output) or "Transient op" in output:
-            raise RecordError(f"{name} failed, or its operating point fell back to a transient one; see {log}")
-        values = {}
-        for key in expect:
-            found = re.search(rf"^{key} = (\S+)$", done.stdout, re.M)
-            if not found:
-                raise RecordError(f"{name} printed no {key}; see {log}")
-            values[key] = float(found.group(1))
-        return data, values
+            return data, decks.run(deck, text, expect, timeout=600)
+        except decks.DeckError as error:
+            raise RecordError(str(error)) from None
 
 
 def measure_code(runner, code):
