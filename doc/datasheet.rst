@@ -47,7 +47,7 @@ changed here and why.
        72 ± 10 kHz against 50 kHz
      - closed-loop pole of stage 2 on a constant-gm bias, so it follows
        1/(R C) of the kit's passives only, trimmed once at 27 C and 3.3 V to
-       46.1 to 52.6 kHz over supply, temperature and process (section 5.2)
+       46.0 to 52.5 kHz over supply, temperature and process (section 5.2)
    * - Lower corner
      - switched-capacitor high-pass in the second stage
      - pseudo-resistors across C2 in the first stage, each element
@@ -68,8 +68,21 @@ changed here and why.
      - class-AB buffer settling a 0.5 V step on 2 pF within each 2.45 us
        track phase (section 5.2)
 
-The channel holds four blocks and no devices of its own. Their contents are
-listed below.
+The channel holds four blocks and no devices of its own (spice/channel.spice).
+The block diagram shows them.
+
+::
+
+                             C2 || 6 pseudo-R          C4 || 8 pseudo-R
+                              +----||----+              +----||----+
+                              |          |              |          |
+    bath --[electrode]-- in --+--C1--+---[lna]--- o1 ---+--C3--+---[stage2]--- o2 ---[buffer]--- out --> switch + 2 pF
+    (vcm)                  x100      |  + at vcm         x10   |  + at vcm        unity gain
+                                     |                         |                      |
+                             ib_lna  +----------[bias]---------+ ib_s2       ib_buf --+
+                                                t4..t0 (trim)
+
+The blocks' contents are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -239,11 +252,9 @@ datasheet is from the source behind the electrode to the channel's output.
 Each figure below names the run that made it. In every channel figure the
 first stage is its drawn layout, extracted by Magic (capacitance only), and
 stage 2, the bias cell and the buffer are their schematics with estimated wire
-loads. The runs are listed below. The circuits did not change between the CI
-run and runs R1 to R6. Since the CI run the benches' starting guesses leave out
-the trim DAC's switch nodes, which changes how Newton reaches an operating
-point and not the figures at code 11 (R1 gives the CI run's worst figures to
-the digits printed).
+loads. The runs are listed below. CI is the sign-off itself, and its
+spec/values.csv gives every row at every corner; the other runs are records
+made outside CI on the same circuits and benches.
 
 .. list-table::
    :header-rows: 1
@@ -253,34 +264,21 @@ the digits printed).
      - Command
      - Gives
    * - CI
-     - ``bash .ci/run`` on a clean clone of the commit that made the trim
-       bench share its runs at the trim conditions, with an empty HOME, so
-       ``signoff run`` on signoff/channel.toml and signoff/lna.toml
-     - the worst figure of each row, and the verdicts
-   * - R1
-     - ``signoff sim signoff/channel.toml ac noise thd loop_lna loop_stage2
-       loop_buffer --corner tt,ss_cold,ff_hot --samples 0 -j 2``
-     - the short benches at each corner
-   * - R2
-     - ``signoff sim signoff/channel.toml trim --corner tt,ss_cold,ff_hot
-       -j 8``, on the CI run's design
-     - the trim bench at its 27 points, the same figures as CI's
+     - ``bash .ci/run`` on a clean clone of commit 1c83eff, with an empty
+       HOME, so ``signoff run`` on signoff/channel.toml and signoff/lna.toml
+       (3,268 s of user time, 11.2 minutes on 8 cores)
+     - every row at every corner, the faults and the verdicts: SIGNOFF PASS
+       for both configurations
    * - R3
      - ``signoff sim signoff/channel.toml function startup power --corner
        tt,ss_cold,ff_hot --samples 0 -j 2``
-     - the long benches at each corner
+     - supply power at ss_cold and ff_hot, which no row bounds
    * - R4
-     - ``signoff sim signoff/channel.toml ac --corner tt,ss_cold,ff_hot
-       --samples 0 --at code=0,1,...,31 -j 2``
-     - the ac bench at every trim code (sections 5.3 and 5.4)
+     - ``make datasheet JOBS=3``, its ac bench at every trim code
+     - sections 5.3 and 5.4
    * - R5
-     - ``signoff sim signoff/channel.toml psrr noise_density --corner
-       tt,ss_cold,ff_hot --samples 0 -j 2``
-     - the datasheet's own records (sections 5.5 and 8)
-   * - R6
-     - ``signoff sim signoff/channel.toml dac --corner tt,ss_cold,ff_hot
-       --samples 0 -j 2``
-     - the trim DAC's rows at each corner
+     - ``make datasheet JOBS=3``, its psrr and noise_density benches
+     - sections 5.5 and 8
 
 5.2 Specification
 ~~~~~~~~~~~~~~~~~
@@ -308,56 +306,56 @@ nothing and are printed for information.
      - 59.92
      - 59.93
      - 59.89
-     - R1, CI
+     - CI
      - met
    * - Upper corner after trim, kHz (2)
      - 45 to 55 kHz
-     - 46.87 to 52.39 (code 11)
-     - 46.09 to 52.58 (code 25)
-     - 47.38 to 52.34 (code 2)
-     - R2, CI
+     - 46.80 to 52.32 (code 11)
+     - 46.05 to 52.51 (code 25)
+     - 47.30 to 52.28 (code 2)
+     - CI
      - met
    * - Upper corner at code 11, kHz (stretch)
      - 45 to 55 kHz
-     - 46.87 to 52.39
-     - 38.28 to 42.91
-     - 58.42 to 65.09
-     - R2, CI
+     - 46.80 to 52.32
+     - 38.24 to 42.86
+     - 58.35 to 65.03
+     - CI
      - missed at ss_cold and ff_hot
    * - Lower corner, Hz (3)
      - at most 200 Hz
      - 101.4
      - 94.2
      - 109.8
-     - R1, CI
+     - CI
      - met
    * - Lower corner band, Hz (stretch)
      - 70 to 140 Hz
      - 101.4
      - 94.2
      - 109.8
-     - R1, CI
+     - CI
      - met
    * - Input-referred noise, 100 Hz to 50 kHz, electrode included, uVrms (4)
      - at most 12 uVrms
      - 5.49
      - 5.18
      - 5.98
-     - R1, CI
+     - CI
      - met
    * - Noise, uVrms (stretch)
      - at most 8 uVrms
      - 5.49
      - 5.18
      - 5.98
-     - R1, CI
+     - CI
      - met
    * - THD, 0.5 mV peak at 1 kHz, sampler in track, % (5)
      - at most 1 %
      - 0.043
      - 0.049
      - 0.040
-     - R1, CI
+     - CI
      - met
    * - Gain spread under mismatch, one sigma of 50 samples, dB (6)
      - at most 0.1 dB (3 sigma at most 0.3 dB)
@@ -371,97 +369,109 @@ nothing and are printed for information.
      - 131.4
      - 97.5
      - 185.3
-     - R3, CI (tt)
+     - CI (tt), R3
      - met at tt, the only corner that the row bounds
    * - Sampled gain, whole channel, dB
      - 59.5 to 60.5 dB
      - 59.82
      - 59.80
      - 59.81
-     - R3, CI
+     - CI
      - met
    * - First stage's closed-loop pole, in the channel, kHz
      - at least 150 kHz
      - 612
      - 492
      - 761
-     - R1, CI
+     - CI
      - met
    * - First stage phase margin, in the channel, deg
      - at least 60 deg
      - 84.8
      - 87.3
      - 73.5
-     - R1, CI
+     - CI
      - met
    * - Stage 2 phase margin, deg
      - at least 60 deg
      - 97.5
      - 98.7
      - 97.1
-     - R1, CI
+     - CI
      - met
    * - Buffer phase margin, 2 pF load, deg
      - at least 60 deg
      - 73.0
      - 75.3
      - 68.9
-     - R1, CI
+     - CI
      - met
    * - Bias settled after a 10 us and a 1 ms supply ramp, us
      - at most 100 us
      - 0, 0
      - 0.55, 0
      - 0, 0
-     - R3, CI
+     - CI
      - met
    * - Core current after start-up, uA
      - at least 0.1 uA
      - 1.03
      - 0.84
      - 1.34
-     - R3, CI
+     - CI
      - met
-   * - Model's upper corner against the transistors, %
+   * - Model's upper corner against the transistors, % (section 10)
      - at most 5 %
-     - section 10
-     - section 10
-     - section 10
-     - section 10
-     - section 10
+     - 0.90
+     - 0.46
+     - 2.01
+     - CI
+     - met
+   * - Model's upper corner at code 0, kHz (section 10)
+     - at most 50 kHz
+     - 38.12
+     - 31.66
+     - 45.84
+     - CI
+     - met
+   * - Model's upper corner at code 31, kHz (section 10)
+     - at least 50 kHz
+     - 65.69
+     - 53.56
+     - 80.96
+     - CI
+     - met
    * - Trim DAC, code 0 over code 11
      - 0.53 to 0.57
      - 0.560
      - 0.560
      - 0.560
-     - R6, CI
+     - CI
      - met
    * - Trim DAC, code 31 over code 11
      - 1.78 to 1.82
      - 1.799
      - 1.799
      - 1.799
-     - R6, CI
+     - CI
      - met
    * - Trim DAC, steps against the nominal LSB
      - 0.5 to 1.5 LSB
      - 0.998 to 1.000
      - 0.997 to 1.008
      - 0.998 to 1.000
-     - R6, CI
+     - CI
      - met, monotonic
 
-A run named with CI gave the same worst figure as the CI run, which printed
-only the worst. The CI run judged the gain spread, the first stage's phase
-margin on the drawn first stage alone (signoff/lna.toml, the same loop_lna
-bench on the extraction, 73.5 deg worst at ff_hot), and every row above at the
-corners that the row names. Its channel configuration ended SIGNOFF OPEN, the
-model's agreement being its one open item at the time, and the drawn first
-stage's configuration ended SIGNOFF PASS. Supply power is bounded at tt only.
-At ff_hot the channel draws 185.3 uW (51.5 uA at 3.6 V, R3), and no row bounds
-it there. With the sampler clocked the buffer settles each 0.5 V step on 2 pF
-to within 0.44, 0.54 and 0.34 mV of its input at the end of the track phase at
-tt, ss_cold and ff_hot (function bench, R3).
+The CI run judged every row above at the corners that the row names, the gain
+spread on 50 mismatch samples at tt, and the first stage's phase margin once
+more on the drawn first stage alone (signoff/lna.toml, the same loop_lna bench
+on the extraction, 73.5 deg worst at ff_hot), and it ended SIGNOFF PASS for
+both configurations. Supply power is bounded at tt only. At ss_cold and ff_hot
+the channel draws 97.5 and 185.3 uW (51.5 uA at 3.6 V, R3), which no row
+bounds. With the sampler clocked the buffer settles each 0.5 V step on 2 pF to
+within 0.44, 0.54 and 0.34 mV of its input at the end of the track phase at
+tt, ss_cold and ff_hot (settle_err_mv of the function bench, CI).
 
 5.3 Frequency response
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -499,8 +509,9 @@ the DAC current of 14 + code units, so the trim's quantisation is largest at
 the fast corner's low codes. The first stage's pole stays at 433 kHz or more at
 every code and corner.
 
-After trim the corner moves by -3.9 to -4.6 % from 27 C to 70 C and by +2.9 to
-+3.5 % from 27 C to 0 C, and by -2.9 to +2.1 % over 3.0 to 3.6 V (R2, CI).
+After trim the corner moves by -3.9 to -4.7 % from 27 C to 70 C and by +2.8 to
++3.6 % from 27 C to 0 C, and by -3.0 to +2.2 % over 3.0 to 3.6 V (trim bench,
+CI).
 
 5.5 Noise
 ~~~~~~~~~
@@ -516,7 +527,7 @@ thermal noise is part of it. The grey band is the specification's 100 Hz to
 
 The density is 56.1, 53.0 and 61.6 nV/sqrt(Hz) at 1 kHz and 24.9, 24.2 and
 26.5 nV/sqrt(Hz) at 10 kHz at tt, ss_cold and ff_hot (R5). The same runs give
-the noise bench's band figures, 5.49, 5.18 and 5.98 uVrms, which equal R1's.
+the noise bench's band figures, 5.49, 5.18 and 5.98 uVrms, which equal CI's.
 Above the upper corner the input-referred density stays flat, because the first
 stage's noise and the signal pass through the same stage 2 pole. ngspice has no
 periodic noise analysis, so every noise figure is from .noise with the sampler
@@ -658,7 +669,7 @@ lacks (Design failures, Channel, note 12).
 
 The bias core itself settles within 0.55 us of the end of a 10 us or 1 ms
 supply ramp at every corner, with a core current of at least 0.84 uA (startup
-bench, R3 and CI).
+bench, CI).
 
 The channel recovers from a step at the electrode. The overload bench steps the
 bath by 10 mV or 1 V as a 200 us ramp, with the sampler held in track, at tt
@@ -828,7 +839,7 @@ The compiled model then runs in the same surroundings, and its upper corner is
 compared with the transistor channel's own .ac at codes 4, 11 and 25, which no
 fit reads. The table gives the fitted parameters and the comparison at each
 corner (``make records``, which runs the model bench at the three corners on
-the design of section 5).
+the design of section 5; CI's model bench printed the same figures).
 
 .. list-table::
    :header-rows: 1
@@ -1004,6 +1015,10 @@ The following are not covered by this datasheet or by its runs.
   crossings.
 - Supply rejection has no row in the specification and is recorded at code 11
   only, with vcm, the bath and the trim pins quiet.
+- The signal path's power-up has no row in the specification. It was run at
+  tt and ss at 27 C and 3.3 V; the run at ff stops early (section 7).
+- The model has no weak nonlinearity, power-up or overload behaviour
+  (section 10).
 - Only the one electrode model of section 4 was simulated.
 - The stimulation buffer and the 4 by 4 tile with its multiplexer are later
   work.

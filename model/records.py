@@ -419,7 +419,7 @@ def write_record(path, args, corners, results, failures):
               "clipping its THD is the numerical floor of the run and the fit, not a",
               "prediction of the transistors'. The transistor figure at 0.5 mV peak is",
               "the thd bench's, about 0.05 % (0.040 to 0.049 % over the three corners",
-              "in the ``bash .ci/run`` that README.md section 3 quotes).", ""]
+              "in the CI run of the datasheet's results, section 5).", ""]
     header = ["Amplitude, mV peak"]
     for name in names:
         header += [f"{name}, THD %", f"{name}, out V"]
