@@ -297,7 +297,8 @@ def show(value, form):
     return "failed" if value is None else format(value, form)
 
 
-def git_state():
+def git_state(outputs=()):
+    """The commit, and whether files other than this script's own outputs differ from it."""
     try:
         head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
         dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain"], capture_output=True, text=True)
@@ -305,7 +306,9 @@ def git_state():
         return "an unknown commit"
     if head.returncode != 0:
         return "an unknown commit"
-    return f"commit {head.stdout.strip()}" + (" with local changes" if dirty.stdout.strip() else "")
+    own = {str(Path(output).resolve()) for output in outputs}
+    changed = [line[3:] for line in dirty.stdout.splitlines() if str((ROOT / line[3:]).resolve()) not in own]
+    return f"commit {head.stdout.strip()}" + (" with local changes" if changed else "")
 
 
 def write_record(path, args, corners, results, failures):
@@ -326,7 +329,7 @@ def write_record(path, args, corners, results, failures):
         "Every figure below is from the behavioural model (model/channel.va), not",
         "from the transistors, unless it says otherwise. Each corner's card was",
         f"fitted by benches/model.py in the run ``{bench}``",
-        f"(folder {args.run}, {git_state()}), and model/records.py ran the model",
+        f"(folder {args.run}, {git_state((args.rst, args.plot))}), and model/records.py ran the model",
         "with that card in ngspice, the electrode of benches/electrode.inc at its",
         "input and the trim pins of benches/trim_pins.inc, at the corner's own",
         "temperature and supply:",
