@@ -284,7 +284,9 @@ made outside CI on the same circuits and benches.
 ~~~~~~~~~~~~~~~~~
 
 The table gives every row of the specification, and the project's rows beside
-them, at each corner. The specification's seven binding rows carry their
+them, at each corner. Every figure is from the transistors (the first stage
+extracted, the other blocks schematic), except the model's rows, which compare
+the model with the transistors or give the model's own figure. The specification's seven binding rows carry their
 numbers in parentheses. The upper corner is after trim at 27 C and 3.3 V, over
 3.0, 3.3 and 3.6 V and 0, 27 and 70 C at each process corner, so its cells give
 the range of nine points. Every other row is at trim code 11. Stretch rows gate

@@ -227,7 +227,7 @@ Channel
 
 12. **Two seconds at the bottom rail after power-up.** After a 10 us supply
     ramp at 27 C and 3.3 V, stage 2's output sits at the bottom rail for 1.6
-    to 1.9 s, and the channel's output is within 10 mV of rest only after
+    to 1.8 s, and the channel's output is within 10 mV of rest only after
     2.1 s, at tt and at ss with the passives at wcs (``make settle``,
     settle_power bench). The startup bench watches the bias core for 300 us
     and never showed it. Cause: the supply ramp leaves stage 2's input node

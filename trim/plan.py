@@ -37,7 +37,8 @@ RELATIVE_TOLERANCE = 1e-6   # a measured point's frequency against the plan's
 
 # Tester timing. After power-up stage 2 holds its output at the bottom rail
 # until its input has discharged at about 0.4 pA; the output leaves the rail
-# 1.6 to 1.9 s after a 10 us supply ramp (benches/settle_power.sp).
+# 1.6 to 1.8 s after a 10 us supply ramp and is at rest by 2.1 s, at tt and ss
+# (benches/settle_power.sp).
 POWER_UP_WAIT_S = 3.0
 CODE_CHANGE_WAIT_S = 0.1e-3      # ib_s2 within 0.1 % in 3.3 us, the 50 kHz gain within 0.1 dB in 20 us
 REFERENCE_SETTLE_S = 8e-3        # 5 time constants of the 100 Hz high-pass
