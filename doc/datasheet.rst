@@ -268,7 +268,8 @@ made outside CI on the same circuits and benches.
        HOME, so ``signoff run`` on signoff/channel.toml and signoff/lna.toml
        (3,268 s of user time, 11.2 minutes on 8 cores)
      - every row at every corner, the faults and the verdicts: SIGNOFF PASS
-       for both configurations
+       for both configurations. The same run of commit 72c363d gave the same
+       figures and verdicts.
    * - R3
      - ``signoff sim signoff/channel.toml function startup power --corner
        tt,ss_cold,ff_hot --samples 0 -j 2``
