@@ -8,6 +8,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
 
 
@@ -41,3 +43,14 @@ def run(deck, text, expect=(), timeout=None):
             raise DeckError(f"{deck.stem} printed no {key}; see {log}")
         values[key] = float(found.group(1))
     return values
+
+
+def load(path, columns, least_rows):
+    """Rows of a wrdata file: the expected number of columns, at least least_rows rows, all finite."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise DeckError(f"cannot read {path}: {error}") from None
+    if rows.shape[1] != columns or len(rows) < least_rows or not np.all(np.isfinite(rows)):
+        raise DeckError(f"{path} holds {rows.shape} values, not {columns} finite columns")
+    return rows

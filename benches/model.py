@@ -185,13 +185,7 @@ class Runner:
 
 def load(path, columns):
     """Rows of a wrdata file, with the expected number of columns."""
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if rows.shape[1] != columns or len(rows) < 10 or not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path} holds {rows.shape} values, not {columns} finite columns")
-    return rows
+    return decks.load(path, columns, least_rows=10)
 
 
 # ----------------------------------------------------------------------------

@@ -129,12 +129,9 @@ def thd_pct(time, value, f_signal=F_SIGNAL, periods=THD_PERIODS):
 def load(path, columns):
     """Rows of a wrdata file with the expected number of columns, all finite."""
     try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"cannot read {path}: {error}") from None
-    if rows.shape[1] != columns or len(rows) < 3 or not np.all(np.isfinite(rows)):
-        raise RecordError(f"{path} holds {rows.shape} values, not {columns} finite columns")
-    return rows
+        return decks.load(path, columns, least_rows=3)
+    except decks.DeckError as error:
+        raise RecordError(str(error)) from None
 
 
 def conditions(header):
