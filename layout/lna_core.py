@@ -9,8 +9,9 @@
 #   trunks    one Metal4 trunk per net between the rows and the capacitor array
 #   array     C1/C2 common centroid in a ring of dummies, Metal5 and TopMetal1/2
 # Floor plan, bottom to top: pseudo-resistor rows D (MN), C (MS), B (MR CG MF
-# MD1) and A (MA MB), one column an element; nmos loads and bias, input pair,
-# tail, pmos mirror with MPX and MNY; trunks, then the capacitor array on the right.
+# MD1) and A (MA MB), one column an element; nmos loads, bias and clamp; input
+# pair with the tail filter's capacitors CF; tail with the filter's MFD and MFR;
+# pmos mirror with MPX, MNY and MFN; trunks, then the capacitor array on the right.
 import os
 import re
 import pya
@@ -25,6 +26,10 @@ MR = ("10u", "1u")
 MS = ("0.4u", "20u")
 MN = ("1u", "40u")
 CG = ("3.6u", "3.6u")    # cmim w, l
+MFD = ("10u", "1u", 10)   # tail gate filter (lna_core.sch): replica diode,
+MFR = ("0.4u", "40u")     # the filter's pseudo-resistor,
+MFN = ("1u", "40u")       # the replica's current (unit of MNY)
+CF = ("80u", "9u")        # and each of its two capacitors, tg to vdd
 MPX = ("0.8u", "20u", 2)  # fingers: units of MS
 MNY = ("4u", "40u", 4)    # fingers: units of MN
 
@@ -155,14 +160,14 @@ def N(w, l, ng, s, d, g):
 E_PITCH = 60.0      # pseudo-resistor element column: MA and MB of 25 um in line
 
 
-def gate_cap(x, y, g, ch):
-    """CG, the kit's cmim, drawn from (x, y): top plate (TopMetal1) out to the
-    left to a stack down to Metal2 on g, bottom plate (Metal5) out to the right
-    to a stack down on vss; both strapped down into channel ch. Returns the
-    right edge."""
-    w, l = um(CG[0]), um(CG[1])
+def gate_cap(x, y, g, ch, size=CG, bottom="vss"):
+    """A cap_cmim (CG by default) drawn from (x, y): top plate (TopMetal1) out to
+    the left to a stack down to Metal2 on g, bottom plate (Metal5) out to the
+    right to a stack down on `bottom`; both strapped into channel ch. Returns
+    the right edge."""
+    w, l = um(size[0]), um(size[1])
     xc, yc = x + 2.93 + 0.6, y + 0.6                       # MIM origin
-    pcell("cmim", {"w": CG[0], "l": CG[1]}, xc, yc)
+    pcell("cmim", {"w": size[0], "l": size[1]}, xc, yc)
     xg, yg = xc - 1.9, yc + l / 2
     box("tm1", xg, yc + 0.54, xc + w - 0.54, yc + l - 0.54)   # the plate's whole height: no notch (TM1.b)
     for v in ("tv1", "v4", "v3", "v2"):
@@ -172,7 +177,7 @@ def gate_cap(x, y, g, ch):
     box("m5", xc + w, yg - 0.5, xv + 0.2, yg + 0.5)
     for v in ("v4", "v3", "v2"):
         via(v, xv, yg)
-    ATT.append((ch, "vss", xv, yg))
+    ATT.append((ch, bottom, xv, yg))
     return xv + 0.2
 
 
@@ -235,14 +240,26 @@ def amp_rows(y2, y3, y4, y5):
     x, _ = group(xc, y2, "R2", None, [
         N("0.6u", "2u", 1, "fb", "inn", "inn"), N("0.6u", "2u", 1, "inn", "fb", "fb")])
     r2 = x
-    # input pair: 1-D common centroid D A B B A A B B A D, own n-well on vdd
+    # input pair: 1-D common centroid D A B B A A B B A D, own n-well on its
+    # source (tail), so that the gates' 0.5 pF to the well and every wire over
+    # it ride with the pair; dummies shorted to the tail
     A = P("100u", "1u", 10, "tail", "a", "inn")
     B = P("100u", "1u", 10, "tail", "b", "vcm")
-    Dp = P("100u", "1u", 10, "vdd", "vdd", "vdd")
-    r3, _ = group(2.0, y3, "R3", "vdd", [Dp, A, B, B, A, A, B, B, A, Dp])
-    # tail: 12 units of the ib diode with the diode MIB in the middle
-    T = P("4u", "4u", 4, "vdd", "tail", "ib")
+    Dp = P("100u", "1u", 10, "tail", "tail", "tail")
+    r3, _ = group(2.0, y3, "R3", "tail", [Dp, A, B, B, A, A, B, B, A, Dp])
+    # tail gate filter's capacitors beside the pair, plates strapped up into
+    # the tail's channel, away from the pair's channel where inn runs
+    xcf = r3 + GGAP
+    for _ in range(2):
+        xcf = gate_cap(xcf, y3 - 0.6, "tg", "R4", CF, "vdd") + GGAP
+    r3 = xcf
+    # tail: 12 units of the ib diode with the diode MIB in the middle, gates
+    # on the filtered tg; then the filter's replica MFD and resistor MFR in an
+    # n-well on ib
+    T = P("4u", "4u", 4, "vdd", "tail", "tg")
     r4, _ = group(2.0, y4, "R4", "vdd", [T] * 6 + [P("4u", "4u", 4, "vdd", "ib", "ib")] + [T] * 6)
+    r4, _ = group(r4 + GGAP, y4, "R4", "ib", [P(MFD[0], MFD[1], MFD[2], "ib", "vf", "vf"),
+                                              P(MFR[0], MFR[1], 1, "ib", "tg", "vf")])
     # pmos mirror M7/M8 and cascodes M7C/M8C side by side, bias pmos, MPX; then
     # MNY, the nref diode, in its own ring beside MPX (nref a short hop)
     r5, _ = group(2.0, y5, "R5", "vdd", [
@@ -251,7 +268,8 @@ def amp_rows(y2, y3, y4, y5):
         P("1u", "4u", 1, "vdd", "vbn", "ib"), P("1u", "4u", 1, "vdd", "nr", "ib"),
         P("2u", "4u", 1, "vdd", "xbp", "xbp"), P("10u", "0.5u", 1, "xbp", "vbp", "vbp"),
         P(MPX[0], MPX[1], MPX[2], "vdd", "nref", "ib")])
-    r5, _ = group(r5 + GGAP, y5, "R5", None, [N(MNY[0], MNY[1], MNY[2], "vss", "nref", "nref")])
+    r5, _ = group(r5 + GGAP, y5, "R5", None, [N(MNY[0], MNY[1], MNY[2], "vss", "nref", "nref"),
+                                              N(MFN[0], MFN[1], 1, "vss", "vf", "nref")])
     return max(r2, r3, r4, r5)
 
 
@@ -284,7 +302,7 @@ ROWS = ["D", "C", "B", "A", "R2", "R3", "R4", "R5"]
 HEIGHT = {"D": hf(MN), "C": hf(MS), "B": max(hf(MR), hf(MF), hf(MD1)),
           "A": max(hf(MA), hf(MB)), "R2": 10.0, "R3": 10.0,
           "R4": 1.0, "R5": max(20.0, hf(MPX), hf(MNY))}
-NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 13, "R3": 6, "R4": 3, "R5": 12}
+NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 13, "R3": 6, "R4": 5, "R5": 13}
 
 
 def floor_plan():

@@ -12,7 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=ib}
 C {opin.sym} -400 200 0 0 {name=p6 lab=out}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=fb}
 T {lna_core.sch: low-noise first stage, feedback node apart} -400 -200 0 0 0.4 0.4 {}
-T {ib diode and tail} 0 -80 0 0 0.3 0.3 {}
+T {ib diode and tail, gates on the filtered tg} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIB l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -21,107 +21,107 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {W/L = 4/4 ng=4: 1 uA sunk by bias, mirror unit} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MT0 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} -20 120 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} -20 120 0 0 {name=l6 lab=tg}
 C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 120 0 0 {name=MT1 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 150 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 120 120 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 120 120 0 0 {name=l10 lab=tg}
 C {lab_pin.sym} 160 90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 160 120 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 120 0 0 {name=MT2 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 150 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 260 120 0 0 {name=l14 lab=ib}
+C {lab_pin.sym} 260 120 0 0 {name=l14 lab=tg}
 C {lab_pin.sym} 300 90 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 300 120 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 120 0 0 {name=MT3 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 150 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} 400 120 0 0 {name=l18 lab=ib}
+C {lab_pin.sym} 400 120 0 0 {name=l18 lab=tg}
 C {lab_pin.sym} 440 90 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 440 120 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 120 0 0 {name=MT4 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 1 {name=l21 lab=tail}
-C {lab_pin.sym} 540 120 0 0 {name=l22 lab=ib}
+C {lab_pin.sym} 540 120 0 0 {name=l22 lab=tg}
 C {lab_pin.sym} 580 90 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 580 120 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 120 0 0 {name=MT5 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 150 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} 680 120 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} 680 120 0 0 {name=l26 lab=tg}
 C {lab_pin.sym} 720 90 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 720 120 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MT6 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l29 lab=tail}
-C {lab_pin.sym} -20 220 0 0 {name=l30 lab=ib}
+C {lab_pin.sym} -20 220 0 0 {name=l30 lab=tg}
 C {lab_pin.sym} 20 190 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 220 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 220 0 0 {name=MT7 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l33 lab=tail}
-C {lab_pin.sym} 120 220 0 0 {name=l34 lab=ib}
+C {lab_pin.sym} 120 220 0 0 {name=l34 lab=tg}
 C {lab_pin.sym} 160 190 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 160 220 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 220 0 0 {name=MT8 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 250 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} 260 220 0 0 {name=l38 lab=ib}
+C {lab_pin.sym} 260 220 0 0 {name=l38 lab=tg}
 C {lab_pin.sym} 300 190 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 300 220 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 220 0 0 {name=MT9 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 250 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} 400 220 0 0 {name=l42 lab=ib}
+C {lab_pin.sym} 400 220 0 0 {name=l42 lab=tg}
 C {lab_pin.sym} 440 190 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 440 220 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 220 0 0 {name=MT10 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 250 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 540 220 0 0 {name=l46 lab=ib}
+C {lab_pin.sym} 540 220 0 0 {name=l46 lab=tg}
 C {lab_pin.sym} 580 190 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 580 220 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 220 0 0 {name=MT11 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 250 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 680 220 0 0 {name=l50 lab=ib}
+C {lab_pin.sym} 680 220 0 0 {name=l50 lab=tg}
 C {lab_pin.sym} 720 190 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 720 220 0 1 {name=l52 lab=vdd}
 T {tail 12 x ib = 12 uA: 6 uA a side, gm1 ~ 135 uS at tt} 0 340 0 0 0.2 0.2 {}
-T {input pair, n-well on vdd} 1000 -80 0 0 0.3 0.3 {}
+T {input pair, n-well on its own source (tail)} 1000 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M1_0 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l53 lab=a}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 1020 -30 0 1 {name=l55 lab=tail}
-C {lab_pin.sym} 1020 0 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 1020 0 0 1 {name=l56 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 120 0 0 {name=M2_0 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l57 lab=b}
 C {lab_pin.sym} 980 120 0 0 {name=l58 lab=vcm}
 C {lab_pin.sym} 1020 90 0 1 {name=l59 lab=tail}
-C {lab_pin.sym} 1020 120 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1020 120 0 1 {name=l60 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=M1_1 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 30 0 1 {name=l61 lab=a}
 C {lab_pin.sym} 1120 0 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 1160 -30 0 1 {name=l63 lab=tail}
-C {lab_pin.sym} 1160 0 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 1160 0 0 1 {name=l64 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 120 0 0 {name=M2_1 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 150 0 1 {name=l65 lab=b}
 C {lab_pin.sym} 1120 120 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 1160 90 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 1160 120 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1160 120 0 1 {name=l68 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=M1_2 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l69 lab=a}
 C {lab_pin.sym} 1260 0 0 0 {name=l70 lab=inn}
 C {lab_pin.sym} 1300 -30 0 1 {name=l71 lab=tail}
-C {lab_pin.sym} 1300 0 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 1300 0 0 1 {name=l72 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 120 0 0 {name=M2_2 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 150 0 1 {name=l73 lab=b}
 C {lab_pin.sym} 1260 120 0 0 {name=l74 lab=vcm}
 C {lab_pin.sym} 1300 90 0 1 {name=l75 lab=tail}
-C {lab_pin.sym} 1300 120 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 1300 120 0 1 {name=l76 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 0 0 0 {name=M1_3 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 30 0 1 {name=l77 lab=a}
 C {lab_pin.sym} 1400 0 0 0 {name=l78 lab=inn}
 C {lab_pin.sym} 1440 -30 0 1 {name=l79 lab=tail}
-C {lab_pin.sym} 1440 0 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 1440 0 0 1 {name=l80 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 120 0 0 {name=M2_3 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 150 0 1 {name=l81 lab=b}
 C {lab_pin.sym} 1400 120 0 0 {name=l82 lab=vcm}
 C {lab_pin.sym} 1440 90 0 1 {name=l83 lab=tail}
-C {lab_pin.sym} 1440 120 0 1 {name=l84 lab=vdd}
-T {tail noise then reaches inn through Cgs only, not Cgb} 1000 225 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 120 0 1 {name=l84 lab=tail}
+T {well on tail: 0.5 pF gate-to-well rides with the gates, so vdd and vcm stay off inn} 1000 225 0 0 0.2 0.2 {}
 T {4 x 100/1 ng=10 a side: weak inversion, gm ~ 130 uS at 6 uA; 400 um2 for 1/f} 1000 200 0 0 0.2 0.2 {}
 T {nmos loads and mirrors, B = 1} 1000 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=M3 l=24u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -311,3 +311,27 @@ C {lab_pin.sym} 2320 640 0 1 {name=l308 lab=vss}
 T {0.6/2: off below 0.5 V across C2 (Vt ~1 V with the source at vcm); in use |fb - inn| < 60 mV} 2000 700 0 0 0.2 0.2 {}
 T {after an electrode step of 1 V it recharges C1 on the stage's output current, not on the elements' 19 pA} 2000 720 0 0 0.2 0.2 {}
 T {gate and overlap caps add about 0.3 fF across C2 (0.3 %), junctions load inn and fb to vss} 2000 740 0 0 0.2 0.2 {}
+T {tail gate filter: the bias cell's flicker off tg, well below the band} 0 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MFD l=1u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l401 lab=vf}
+C {lab_pin.sym} -20 1400 0 0 {name=l402 lab=vf}
+C {lab_pin.sym} 20 1370 0 1 {name=l403 lab=ib}
+C {lab_pin.sym} 20 1400 0 1 {name=l404 lab=ib}
+T {10/1, well on ib: weak inversion at I1, vf = ib - Vsg} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1550 0 0 {name=MFN l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1520 0 1 {name=l405 lab=vf}
+C {lab_pin.sym} -20 1550 0 0 {name=l406 lab=nref}
+C {lab_pin.sym} 20 1580 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 20 1550 0 1 {name=l408 lab=vss}
+T {1/40, unit of MNY: I1 ~ 10 nA through MFD} 60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=MFR l=40u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1430 0 1 {name=l409 lab=tg}
+C {lab_pin.sym} 280 1400 0 0 {name=l410 lab=vf}
+C {lab_pin.sym} 320 1370 0 1 {name=l411 lab=ib}
+C {lab_pin.sym} 320 1400 0 1 {name=l412 lab=ib}
+T {0.4/40 at MFD's Vsg: 1/1000 of MFD, ~2 GOhm at tt; well on ib, so tg leaks nothing} 360 1380 0 0 0.2 0.2 {}
+T {tg above ib (power-up) turns it hard on; no DC current, so tg = ib} 360 1405 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CF[1:0] model=cap_cmim w=80u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 1 {name=l413 lab=tg}
+C {lab_pin.sym} 600 1430 0 1 {name=l414 lab=vdd}
+T {2 x 1.08 pF, top plates on tg: fc ~ 40 Hz; tg rides on vdd above it, so the tail's Vsg holds} 630 1380 0 0 0.2 0.2 {}
