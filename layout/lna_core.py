@@ -288,13 +288,16 @@ def tracks_for(ch):
     """Track keys of a channel, top down, in order of first use; where both
     plates of C2 come into one channel, fb takes the top track and inn the
     bottom one (the clamp's row: side by side over 150 um they added 17 fF to
-    C2's 100 fF and cost 1.2 dB of gain)."""
+    C2's 100 fF and cost 1.2 dB of gain). vss runs next to inn where both are
+    present: a bias net beside it there (vbp, 2.1 fF) coupled vdd into inn."""
     keys = []
     for c, n, _, _ in ATT:
         if c == ch and key_of(n) not in keys:
             keys.append(key_of(n))
     if "fb" in keys and "inn" in keys:
         keys = ["fb"] + [k for k in keys if k not in ("fb", "inn")] + ["inn"]
+    if "inn" in keys and "vss" in keys:
+        keys = [k for k in keys if k not in ("vss", "inn")] + ["vss", "inn"]
     return keys
 
 
@@ -356,6 +359,23 @@ for ch in ROWS:
             via("v3", TX[n], yt)
             TY.setdefault(n, []).append(yt)
         box("m3", min(xs) - 0.3, yt - 0.2, max(xs) + 0.3, yt + 0.2)
+
+
+def shield(ch, net):
+    """A Metal1 plate on `net` under the whole of channel ch, tied up to that
+    net's track just right of the rows. Under the tail's channel it puts the
+    filtered tg's track over vdd rather than over the substrate: with 24 fF of
+    tg to vss, tg followed a ripple on vdd by 0.989 and the tail current moved."""
+    keys = tracks_for(ch)
+    ytop_t = ys[ch] - 3.2
+    ybot_t = ytop_t - (len(keys) - 1) * PITCH_T
+    box("m1", 2.0, ybot_t - 0.6, xr + 1.6, ytop_t + 0.6)
+    yt = ytop_t - keys.index(net) * PITCH_T
+    via("v1", xr + 1.2, yt)
+    via("v2", xr + 1.2, yt)
+
+
+shield("R4", "vdd")
 
 
 # ----------------------------------------------------------------------------
