@@ -278,8 +278,8 @@ made outside CI on the same circuits and benches.
      - ``make datasheet JOBS=3``, its ac bench at every trim code
      - sections 5.3 and 5.4
    * - R5
-     - ``make datasheet JOBS=3``, its psrr and noise_density benches
-     - sections 5.5 and 8
+     - ``make datasheet JOBS=3``, its noise_density bench
+     - section 5.5
 
 5.2 Specification
 ~~~~~~~~~~~~~~~~~
@@ -705,11 +705,15 @@ C1 after a large step, which its pseudo-resistor elements alone took about
 8. Supply rejection
 -------------------
 
-The psrr bench (R5) gives the gain from the source behind the electrode to the
-output over the gain from a source on vdd to the output, at code 11 with the
-sampler held in track. vcm, the bath, the trim pins and the sampler's gates are
-driven from their own quiet sources, so the ripple is on the channel's vdd pin
-alone. The table gives the result.
+The psrr bench (row psrr, at least 50 dB at every corner) gives the gain from
+the source behind the electrode to the output over the gain from a unit
+ripple on one pin to the output, at code 11 with the sampler held in track.
+The bath is held at vdd/2 by a source of its own, as a reference electrode
+holds it in the array; the trim pins and the sampler's gates are quiet. The
+row reads the lower of the two supply figures. The vcm rejection, with the
+ripple on the channel's vcm pin alone, is printed beside it and gates nothing.
+The table gives the result of ``signoff sim signoff/channel.toml psrr --corner
+tt,ss_cold,ff_hot --samples 0 -j 2`` on the drawn first stage.
 
 .. list-table::
    :header-rows: 1
@@ -720,27 +724,58 @@ alone. The table gives the result.
      - ss_cold
      - ff_hot
    * - PSRR at 1 kHz, dB
-     - 26.1
-     - 26.8
-     - 25.3
+     - 65.0
+     - 66.1
+     - 64.0
    * - PSRR at 50 kHz, dB
-     - 26.1
-     - 26.8
-     - 25.2
+     - 60.7
+     - 60.0
+     - 60.5
    * - vdd to out at 1 kHz, dB
-     - 33.8
-     - 33.1
-     - 34.6
+     - -5.0
+     - -6.2
+     - -4.1
+   * - vcm rejection at 1 kHz and 50 kHz, dB
+     - -0.19
+     - -0.18
+     - -0.22
 
-The rejection is flat over the band, so 1 mV of ripple on vdd appears as
-about 50 uV at the input, several times the channel's noise. It is set by the
-first stage's input pair, whose n-well sits on vdd. The pair's gate-to-well
-capacitance couples the supply into the high-impedance summing node, and the
-loop turns that charge into an output through C2 as it does the signal's
-charge through C1. With the pair's n-well moved to a quiet source in a copy of
-the extracted netlist, the bench gave 45 dB at 1 kHz at tt (a diagnostic run
-on R5's tt deck, not a design change). The tile must therefore keep
-the channel's supply quiet in the band.
+1 mV of ripple on vdd is about 1 uV at the input, a fifth of the channel's
+noise. The first stage sets the figure. Its input pair sits in an n-well on
+its own source, the tail, so the pair's gate-to-well capacitance (about
+0.5 pF against C2 = 0.1 pF) and the wiring over the well ride with the
+pair. On vdd, as the channel was first drawn, they coupled the supply into the
+summing node, which the loop turns into output through C2: 25.3 to 26.8 dB.
+A copy of that extraction with the pair's bodies on a quiet node gave 45 dB,
+because 51 fF of the coupling is the gate poly and metal over the well, which
+the extraction lists as wiring from inn to vdd rather than as part of the
+devices; with the well on the tail it becomes 64 fF from inn to the tail.
+
+With the well on the tail, whatever moves the tail reaches inn. The tail's
+mirror gates sit on tg, filtered from the ib diode by MFR, a 0.4/40 PMOS
+biased by the replica diode MFD at 1/1000 of its density (about 2 GOhm at
+tt), and held to vdd by CF, 2 x 1.08 pF. The filter keeps the bias cell's
+flicker off the tail (about 40 Hz), and above its corner tg follows a ripple
+on vdd by 0.99, so the tail current holds. What remains at 1 kHz, about
+0.05 V/V at the first stage's output at tt, is tg's remaining 1 % (its
+20 fF of wiring to the substrate) and a few femtofarads of wiring from inn
+to bias nets that follow vdd; at 50 kHz stage 2's own supply coupling adds
+to it (diagnostic runs on copies of the tt deck).
+
+The vcm rejection is about 0 dB by nature: vcm is the channel's reference,
+the input pair's second gate, so a ripple on it against a quiet bath is an
+input signal and is amplified like one. The array must keep vcm as quiet as
+the signal it records, or take it from the bath's own reference.
+
+The tail filter's corner has a cost at power-up. tg starts at vdd with CF
+and comes down through MFR; it is 162 mV above its rest 100 us after a 10 us
+supply ramp, 53 mV after 1 ms and 14 mV after 5 ms (a transient of the
+startup bench's deck at tt with the filter), so the first stage starts at a
+few percent of its tail current and comes up over several milliseconds. Its
+output's rest does not move with the tail current (0.1 uV of offset change
+from 100 % to 20 % of the current at tt), but under mismatch it would: a
+settle mode that holds the filter's two ends together while it is high
+removes this wait.
 
 9. Trim procedure
 -----------------
@@ -959,9 +994,9 @@ the patch to a copy and requires that failure.
 
 The first stage's amplifier cell, lna_core, is drawn by a KLayout script that
 places the kit's PCells one at a time and wires them in Metal2 straps, Metal3
-tracks and Metal4 trunks. It is 518 by 161 um, 83,501 um2, with 2,262 fF of
+tracks and Metal4 trunks. It is 519 by 164 um, 85,047 um2, with 2,415 fF of
 extracted wiring capacitance, 2.4 fF of it between fb and inn across C2
-(``signoff run signoff/lna.toml``, CI). It passes DRC and LVS in that run, and
+(``signoff run signoff/lna.toml -j 2``). It passes DRC and LVS in that run, and
 every channel figure in this datasheet simulates its extraction. Its out and fb
 are separate ports, so that the loop bench can break the loop on the
 extraction. The lna level joins them.
@@ -982,11 +1017,15 @@ The matching is arranged as the table below gives.
        the middle column with the core's 9 dummies, so that C1's centroid is
        the array's centre. Top plates on in and fb, bottom plates on inn.
    * - Input pair M1, M2 (4 x 100/1 each)
-     - one row D A B B A A B B A D in its own n-well on vdd, dummies on vdd
+     - one row D A B B A A B B A D in its own n-well on the tail, dummies on
+       the tail
    * - Loads and mirror outputs M3 to M6
      - D M5 M3 M4 M6 D, cascode and mirror pairs side by side
    * - Tail (12 units) and the ib diode
-     - six units, the diode, six units
+     - six units, the diode, six units; the filter's MFD and MFR beside
+       them in an n-well on ib, its CF beside the input pair, and a Metal1
+       plate on vdd under the tail's channel, so that tg's track runs over
+       vdd
    * - Pseudo-resistor elements
      - one column each, MA and MB in line with m between them, each MN and
        MS a unit of the shared MNY and MPX, drawn the same way round
@@ -1016,8 +1055,8 @@ The following are not covered by this datasheet or by its runs.
 - Mismatch was run on the ac bench only, at tt and ff_hot, and one ff_hot
   sample of 100 found no operating point. No mismatch run was made at the
   crossings.
-- Supply rejection has no row in the specification and is recorded at code 11
-  only, with vcm, the bath and the trim pins quiet.
+- Supply rejection is a project row, not one of the specification's, and is
+  simulated at code 11 only, with the bath and the trim pins quiet.
 - The signal path's power-up has no row in the specification. It was run at
   tt and ss at 27 C and 3.3 V; the run at ff stops early (section 7).
 - The model has no weak nonlinearity, power-up or overload behaviour

@@ -82,6 +82,52 @@ First stage
     release, since the well on the tail brought the bias cell's noise back
     (note 6); a filtered supply for the well is the candidate. No row of the
     specification bounds supply rejection, and the datasheet states it.
+    Later fixed by notes 11 and 12.
+11. **Supply rejection 45 dB with a quiet well: a second path.** A copy of the
+    extraction with the pair's bodies on a quiet node still coupled 0.55 V/V
+    of vdd into the first stage's output (1 kHz, tt). Cause: 51 fF of the
+    extraction's inn to vdd is the pair's gate poly and the metal over its
+    n-well, which Magic lists as wiring to the well's net, not as part of the
+    devices; dropping it in the copy gave 0.054 V/V. Fix: the well itself on
+    the tail (the layout's group and its dummies), so that all of it rides
+    with the pair (64 fF of inn to tail, 0.4 fF of inn to vdd). The tail then
+    carries whatever moves it into inn, so the tail's mirror gates sit on tg,
+    filtered from the ib diode by MFR (0.4/40 PMOS at MFD's Vsg, 1/1000 of
+    MFD's density, about 2 GOhm) and held to vdd by CF (2 x 1.08 pF). With
+    note 12, psrr 59.95 dB worst (50 kHz, ss_cold) and noise 4.91 to
+    5.51 uVrms, against 5.74 to 6.95 uVrms with the well on the tail
+    unfiltered (noise bench on a copy of the extraction) and 5.18 to
+    5.98 uVrms before (``signoff sim
+    signoff/channel.toml psrr noise --corner tt,ss_cold,ff_hot --samples 0
+    -j 2``). The filter's corner costs milliseconds at power-up (datasheet,
+    section 8).
+12. **Tail current moved with vdd through tg.** With the filter first drawn,
+    psrr was 58.7 dB worst (ff_hot, 50 kHz): tg followed vdd by 0.989, so the
+    tail current and the tail voltage moved by 3.6 mV/V, which the well on the
+    tail passes into inn. A copy with tg held to vdd exactly gave 0.0022 V/V
+    at the first stage's output against 0.050. Cause: 24 fF of tg's wiring to
+    the substrate against CF's 2.2 pF. Fix: a Metal1 plate on vdd under the
+    tail's channel (tg to vss 20.4 fF) and vss beside inn in the nmos row's
+    channel (First stage layout, note 6): 59.95 to 60.69 dB (``signoff sim
+    signoff/channel.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 2``).
+    Most of tg's substrate capacitance is elsewhere than the track and was
+    not traced; a larger CF or a degenerated tail are the next steps if more
+    rejection is needed.
+13. **Shelf of 0.56 dB at 50 kHz traced** (Model, note 2). In copies of the ac
+    bench's tt deck (``signoff sim signoff/channel.toml ac --corner tt``),
+    measured from in to the first stage's output: the extraction as drawn
+    loses 0.565 dB at 50 kHz and 1.07 dB at 200 kHz; with the stack replaced
+    by an ideal 15.6 GOhm, 0.41 dB; with the amplifier replaced by an ideal
+    one, +0.04 dB, so the shelf is the first stage's finite loop gain; with
+    stage 2 replaced by its 0.487 pF C3 to ground, 0.19 dB. The loop gain at
+    50 kHz is only 16.6 dB at -71 deg (loop_lna bench's tt deck), and its
+    phase is above -90 deg because stage 2's summing node, a virtual ground
+    only while stage 2's own loop gain is large, looks like a resistor of
+    about 1/(C4 x 2 pi x its unity-gain frequency) near the upper corner: C3
+    in series with it puts a zero in the first stage's load. The error
+    1/(1 + T) then has a real part of about 5 % at 50 kHz. The extraction
+    deepens it by loading the first stage's output with the stack's wiring.
+    No fix: the model carries the shelf and the trim takes it out.
 
 Channel
 -------
@@ -389,6 +435,18 @@ First stage layout
    drawing without the clamp listed none, and the gain at tt is 59.92 dB against
    60.06 dB before the clamp (``signoff sim signoff/channel.toml ac --corner
    tt``).
+6. **inn beside bias nets that follow vdd.** With the pair's well on the tail
+   (First stage, note 11) the extraction (``signoff extract signoff/lna.toml
+   lna_core``) still listed 2.1 fF of inn to vbp: in the nmos row's channel the
+   clamp's inn track, at the bottom, lay beside vbp's on the 27 um to the
+   trunks. Fix: vss takes the track beside inn wherever both come into one
+   channel; inn to vbp is now under 0.2 fF.
+7. **tg's track over the substrate.** The tail filter's tg runs the whole
+   tail row in Metal3; with the substrate under it, tg followed vdd by only
+   0.989 (First stage, note 12). Fix: a Metal1 plate on vdd under the tail's
+   channel, tied up to the vdd track just right of the rows. It took tg to
+   vss from 24.4 to 20.4 fF only; `signoff run signoff/lna.toml -j 2`: DRC
+   and LVS pass.
 
 Model
 -----
