@@ -34,7 +34,10 @@ Rt2 t2s t2 1k
 Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 
-xdut vdd 0 in vcm out t4 t3 t2 t1 t0 channel
+* settle pin low through 1 kohm
+Rrst rst 0 1k
+
+xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel
 
 .save v(t4) v(t3) v(t2) v(t1) v(t0) @n.xdut.xs2.x1.xmb0.nsg13_hv_nmos[ids]
 

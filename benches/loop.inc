@@ -22,6 +22,11 @@ Rt2 t2 0 1k
 Rt1 t1 hi 1k
 Rt0 t0 hi 1k
 
+* settle pin through 1 kohm, low unless the deck sets rst_level
+.param rst_level=0
+Vrst rsts 0 {rst_level}
+Rrst rsts rst 1k
+
 * sampler held in track
 Vtrk   trk   0 {vdd}
 Vtrkb  trkb  0 0

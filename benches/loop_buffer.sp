@@ -19,8 +19,8 @@
 Vdd vdd 0 {vdd}
 
 * the channel, the buffer's loop open
-xlna  vdd 0 in vcm ib_lna o1 lna
-xs2   vdd 0 o1 vcm ib_s2 o2 stage2
+xlna  vdd 0 in vcm ib_lna o1 rst lna
+xs2   vdd 0 o1 vcm ib_s2 o2 rst stage2
 xbuf  vdd 0 o2 ib_buf lout lfb buffer_core
 xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
 xsmp  vdd 0 lout vcm trk trkb hold holdb cs sampler

@@ -19,8 +19,8 @@
 Vdd vdd 0 {vdd}
 
 * the channel, stage 2's loop open
-xlna  vdd 0 in vcm ib_lna o1 lna
-xs2   vdd 0 o1 vcm ib_s2 lout lfb stage2_core
+xlna  vdd 0 in vcm ib_lna o1 rst lna
+xs2   vdd 0 o1 vcm ib_s2 lout lfb rst stage2_core
 xbuf  vdd 0 lout ib_buf out buffer
 xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
 xsmp  vdd 0 out vcm trk trkb hold holdb cs sampler

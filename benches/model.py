@@ -61,8 +61,9 @@ xel in bath {electrode}
 Vsig bath vcm dc 0 ac 1
 .include {root}/benches/trim_pins.inc
 .include {root}/benches/clock_track.inc
-xlna  vdd 0 in vcm ib_lna o1 lna
-xs2   vdd 0 o1 vcm ib_s2p o2 {stage2}
+xlna  vdd 0 in vcm ib_lna o1 rst lna
+xs2   vdd 0 o1 vcm ib_s2p o2 rst {stage2}
+Rrst  rst 0 1k
 Vib   ib_s2 ib_s2p dc 0
 xbuf  vdd 0 o2 ib_buf out buffer
 xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias

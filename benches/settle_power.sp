@@ -80,7 +80,10 @@ Rt2 t2 0 1k
 Rt1 t1 hi 1k
 Rt0 t0 hi 1k
 
-xdut vdd 0 in vcm out t4 t3 t2 t1 t0 channel
+* settle pin low through 1 kohm
+Rrst rst 0 1k
+
+xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel
 
 * sampler held in track
 xsmp vdd 0 out vcm hi 0 0 hi cs sampler

@@ -139,6 +139,10 @@ The pins of the channel are listed below.
      - signal
      - out
      - vcm ± 0.5 V into the sampling switch and 2 pF
+   * - rst
+     - digital
+     - in
+     - settle mode, 0 or vdd, high to hold both stages' high-pass states at rest
    * - t4..t0
      - digital, static
      - in
@@ -635,13 +639,58 @@ Hz, at the 200 Hz limit. No mismatch run was made at the crossings.
 7. Power-up and overload recovery
 ---------------------------------
 
-The channel is slow to come up. After a 10 us supply ramp at 27 C and 3.3 V,
-the supply ramp leaves stage 2's input node 1.1 to 1.5 V above vcm, and its
-pseudo-resistor stack discharges it at about 0.4 pA. Until then stage 2's
-output, and the channel's, sit at the bottom rail and the channel passes no
-signal (gain from the bath to the output below -60 dB). The table gives the
-settle_power bench (``make settle``), which applies 50 kHz bursts at the bath
-from 0.5 ms to 3 s after the ramp.
+The pin rst puts the channel in settle mode. While it is high, an sg13_hv
+NMOS switch across each stage's feedback capacitor (C2 in the first stage,
+C4 in stage 2) joins the summing node inn to the feedback node fb, in parallel
+with the pseudo-resistor stack, so that each stage follows vcm at unity gain
+and its input capacitor is recharged within microseconds. Each switch is
+0.6/0.45 um (12 kohm on at tt), and a dummy on inn, driven by a complement of
+rst made inside the core from vdd, takes back the switch's charge as it turns
+off. With rst high every stage input has a DC path, so the operating point in
+settle mode converges without starting guesses.
+
+The table gives the output's step as rst falls, from the settle_release bench
+(the operating point solved with rst high, rst released through 1 kohm with
+5 ns edges, the step between the output just before and 20 to 40 us after the
+release), first stage as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Step at release, mV (limit 50)
+     - 4.4
+     - 5.1
+     - 6.3
+   * - Output in settle mode against rest, mV
+     - -1.0
+     - -0.3
+     - -5.6
+
+Rest is the output's operating point with rst low. In settle mode the output
+sits at vcm plus the stages' offsets, and with rst low the leakage of each
+stack's nodes into its pseudo-resistors adds the few millivolts of the second
+line, which decay after a release with stage 2's high-pass time constant.
+
+The settle mode does not yet bring the channel up within 5 ms. After a 10 us
+supply ramp with rst high until 100 us after it, the output is still 51 mV
+from rest 6 ms after the start of the ramp at tt (powerup bench). The ramp
+leaves the inner nodes of stage 2's pseudo-resistor stack between 0.2 and
+3.4 V, which no switch across C4 reaches, and they discharge through the
+elements into stage 2's input after the release (Design failures, Channel,
+note 14). After a 1 V electrode step with rst pulsed for 100 us once the
+step's 200 us ramp is over, the output is still 145, 205 and 85 mV from rest
+5.2 ms after the step at tt, ss_cold and ff_hot (overload_settle bench, note
+15). At ss_cold and ff_hot the powerup bench leaves the output 40 and 21 mV
+from rest at 6 ms. The rows powerup and
+overload_settle are therefore unmet. Without the settle mode the channel needs
+2.1 s after power-up, as measured before it was added. The settle_power bench
+(``make settle``) applies 50 kHz bursts at the bath from 0.5 ms to 3 s after a
+10 us supply ramp with rst low, and gave the table below.
 
 .. list-table::
    :header-rows: 1
@@ -660,15 +709,9 @@ from 0.5 ms to 3 s after the ramp.
      - 2.1 s
      - no figure
 
-At ff with the passives at bcs the deck stops 26 us after the start of its
+At ff with the passives at bcs that deck stops 26 us after the start of its
 10 us supply ramp ("Timestep too small", node vcm), so that corner has no
-figure. The bursts'
-gain, once the channel is up, lies 0.3 to 0.8 dB from the .ac gain at these
-tolerances, so the bench cannot say when the gain is within 0.1 dB; the trim
-procedure waits 3 s. The startup bench watches the bias core alone, over
-300 us, and no row of the specification bounds the signal path's power-up.
-A reset of stage 2's input node during start-up is the fix that this release
-lacks (Design failures, Channel, note 12).
+figure. The trim procedure waits 3 s.
 
 The bias core itself settles within 0.55 us of the end of a 10 us or 1 ms
 supply ramp at every corner, with a core current of at least 0.84 uA (startup

@@ -237,6 +237,49 @@ Channel
     states the wait; a reset of stage 2's input node during start-up is the
     candidate fix. At ff with the passives at bcs the same deck stops 26 us
     after the start of its 10 us supply ramp ("Timestep too small", node vcm).
+13. **Settle switches alone gave a 46 mV step at release.** With rst (settle
+    mode), a 0.3/0.45 sg13_hv_nmos across each feedback capacitor, from inn to
+    fb, the output stepped by 46 mV as rst fell (settle_release bench at tt).
+    The first stage's o1 stepped by +5.5 mV, 0.55 fC of electrons left on its
+    inn, which stage 2 multiplies by -10; stage 2's own switch added +9 mV. A
+    10 us rst edge still left 22 mV. Cause: with C1 = 10 pF on inn, most of the
+    first stage's channel charge goes to inn, not to the driven fb side. Fix:
+    each switch 0.6/0.45 with a dummy on inn driven by the core's own
+    complement of rst: 0.3/0.45 in stage 2 (half the channel, the overlap of
+    the inn side), 0.3/0.9 in the first stage (the whole channel area, the
+    same overlap). Both track the switch's Vgs over the corners. The step is
+    now 4.4, 5.1 and 6.3 mV at tt, ss_cold and ff_hot (``signoff sim
+    signoff/channel.toml settle_release``, first stage as its schematic).
+14. **Power-up in settle mode still drifts for seconds.** With rst high until
+    100 us after a 10 us supply ramp, inn and fb of both stages sit at vcm
+    when rst falls, yet the output drifts 51 mV off rest by 6 ms at tt
+    (powerup bench). Cause: the ramp leaves the pseudo-resistor stacks'
+    inner nodes far from vcm (stage 2's n1 and n7 at 2.7 to 3.4 V, n4 at
+    0.2 V, the first stage's r nodes 0.9 V high), since every element is off
+    while its gate follows the supply; a switch across C4 does not reach
+    them, and they discharge through the elements into inn after the release.
+    A first run with the starting guesses showed a larger, false drift: a
+    .nodeset also seeds the first point of a transient under uic, and the
+    guesses' mid-supply inn charged the electrode through C1, which then
+    relaxed by 3 mV in the first millisecond. The powerup bench now carries no
+    guesses and finds rest by gmin stepping (the same rest as the guesses
+    give, 1.6511 V at tt). Tried: a 0.3/30 and a 0.3/100 sg13_hv_nmos pulling
+    stage 2's element reference pb low during rst, so that the elements
+    conduct nanoamperes; n1 and n7 came back to vcm within 100 us, n4 did not
+    (0.31 V), and the runs stopped at the release ("Timestep too small",
+    node vcm). Fix: none yet; each stack node needs a path during settle.
+15. **A 1 V electrode step is not back within 5 ms with rst pulsed.** With
+    rst high for 100 us after the step's 200 us ramp, inn and fb return to
+    vcm, but after the release o1 falls by 87 mV over 0.7 ms, and the output
+    is still 145, 205 and 85 mV from rest 5.2 ms after the step at tt,
+    ss_cold and ff_hot (overload_settle bench). The likely cause, not yet
+    confirmed by a probe of the electrode node: the settle switch recharges
+    C1's 10 pC through the electrode within microseconds, and the electrode's
+    constant-phase element then relaxes over milliseconds, a drift at the
+    input that the channel amplifies by 1000 above its lower corner. The same
+    deck at tt stopped at the start of the ramp ("Timestep too small", node
+    vcm) once the starting guesses were made again, as the overload bench did
+    when the first stage's clamp turns on (note 7). Fix: none yet.
 
 Buffer
 ------

@@ -11,6 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vcm}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ib}
 C {opin.sym} -400 200 0 0 {name=p6 lab=out}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=fb}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=rst}
 T {lna_core.sch: low-noise first stage, feedback node apart} -400 -200 0 0 0.4 0.4 {}
 T {ib diode and tail} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIB l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -311,3 +312,27 @@ C {lab_pin.sym} 2320 640 0 1 {name=l308 lab=vss}
 T {0.6/2: off below 0.5 V across C2 (Vt ~1 V with the source at vcm); in use |fb - inn| < 60 mV} 2000 700 0 0 0.2 0.2 {}
 T {after an electrode step of 1 V it recharges C1 on the stage's output current, not on the elements' 19 pA} 2000 720 0 0 0.2 0.2 {}
 T {gate and overlap caps add about 0.3 fF across C2 (0.3 %), junctions load inn and fb to vss} 2000 740 0 0 0.2 0.2 {}
+T {settle switch across C2} 2600 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 640 0 0 {name=MRS l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 610 0 1 {name=lrs1a lab=fb}
+C {lab_pin.sym} 2620 640 0 0 {name=lrs1b lab=rst}
+C {lab_pin.sym} 2660 670 0 1 {name=lrs1c lab=inn}
+C {lab_pin.sym} 2660 640 0 1 {name=lrs1d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 790 0 0 {name=MRD l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 760 0 1 {name=lrs2a lab=inn}
+C {lab_pin.sym} 2620 790 0 0 {name=lrs2b lab=rstb}
+C {lab_pin.sym} 2660 820 0 1 {name=lrs2c lab=inn}
+C {lab_pin.sym} 2660 790 0 1 {name=lrs2d lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 940 0 0 {name=MRP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 910 0 1 {name=lrs3a lab=vdd}
+C {lab_pin.sym} 2620 940 0 0 {name=lrs3b lab=rst}
+C {lab_pin.sym} 2660 970 0 1 {name=lrs3c lab=rstb}
+C {lab_pin.sym} 2660 940 0 1 {name=lrs3d lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 1090 0 0 {name=MRN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 1060 0 1 {name=lrs4a lab=rstb}
+C {lab_pin.sym} 2620 1090 0 0 {name=lrs4b lab=rst}
+C {lab_pin.sym} 2660 1120 0 1 {name=lrs4c lab=vss}
+C {lab_pin.sym} 2660 1090 0 1 {name=lrs4d lab=vss}
+T {0.6/0.45, 12 kohm on: C1 on the output in settle keeps the loop stable; min size for its channel charge} 2700 620 0 0 0.2 0.2 {}
+T {dummy 0.3/0.9: C1 takes most of MRS's channel charge into inn, so the full channel area; W/2 for the overlap} 2700 770 0 0 0.2 0.2 {}
+T {rst complement from vdd} 2700 920 0 0 0.2 0.2 {}

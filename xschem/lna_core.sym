@@ -34,3 +34,6 @@ T {out} 35 -26 0 0 0.15 0.15 {}
 L 7 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=fb dir=inout}
 T {fb} 35 14 0 0 0.15 0.15 {}
+L 7 60 50 80 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=rst dir=in}
+T {rst} 35 44 0 0 0.15 0.15 {}

@@ -12,6 +12,7 @@ C {ipin.sym} -280 -530 0 0 {name=p4 lab=vcm}
 C {ipin.sym} -280 -500 0 0 {name=p5 lab=ib}
 C {opin.sym} -280 -470 0 0 {name=p6 lab=out}
 C {iopin.sym} -280 -440 0 0 {name=p7 lab=fb}
+C {ipin.sym} -280 -410 0 0 {name=p8 lab=rst}
 T {bias and input stage} -40 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MB0 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l8 lab=ib}
@@ -182,3 +183,27 @@ C {lab_pin.sym} 1780 650 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1620 630 0 0 {name=l122 lab=nr}
 C {lab_pin.sym} 1620 650 0 0 {name=l123 lab=pb}
 T {8 elements: 62 mV each at 0.5 V peak} 1820 -300 0 0 0.2 0.2 {}
+T {settle switch across C4} 2300 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -300 0 0 {name=MRS l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 -330 0 1 {name=lrs1a lab=fb}
+C {lab_pin.sym} 2320 -300 0 0 {name=lrs1b lab=rst}
+C {lab_pin.sym} 2360 -270 0 1 {name=lrs1c lab=inn}
+C {lab_pin.sym} 2360 -300 0 1 {name=lrs1d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -150 0 0 {name=MRD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 -180 0 1 {name=lrs2a lab=inn}
+C {lab_pin.sym} 2320 -150 0 0 {name=lrs2b lab=rstb}
+C {lab_pin.sym} 2360 -120 0 1 {name=lrs2c lab=inn}
+C {lab_pin.sym} 2360 -150 0 1 {name=lrs2d lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 0 0 0 {name=MRP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -30 0 1 {name=lrs3a lab=vdd}
+C {lab_pin.sym} 2320 0 0 0 {name=lrs3b lab=rst}
+C {lab_pin.sym} 2360 30 0 1 {name=lrs3c lab=rstb}
+C {lab_pin.sym} 2360 0 0 1 {name=lrs3d lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 150 0 0 {name=MRN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 120 0 1 {name=lrs4a lab=rstb}
+C {lab_pin.sym} 2320 150 0 0 {name=lrs4b lab=rst}
+C {lab_pin.sym} 2360 180 0 1 {name=lrs4c lab=vss}
+C {lab_pin.sym} 2360 150 0 1 {name=lrs4d lab=vss}
+T {0.6/0.45, 12 kohm on: C3 and the output settle in ns; min size for its channel charge; one junction on inn leaks fA at ff_hot} 2400 -320 0 0 0.2 0.2 {}
+T {dummy 0.3/0.45 on inn, on when MRS is off: takes MRS's overlap and half its channel charge (same Vgs, tracks the corners)} 2400 -170 0 0 0.2 0.2 {}
+T {rst complement from vdd} 2400 -20 0 0 0.2 0.2 {}

@@ -31,3 +31,6 @@ T {out} 20 34 0 0 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=fb dir=inout}
 L 4 80 60 60 60 {}
 T {fb} 20 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=rst dir=in}
+L 4 -80 60 -60 60 {}
+T {rst} -55 54 0 0 0.15 0.15 {}
