@@ -9,10 +9,19 @@ CELLS    := lna_core stage2 bias buffer
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
-PYTHON   ?= python3
-SIM_RUN  := build/signoff/channel.sim.ac+noise+thd+function+power+startup
+SIM_RUN  := build/sim
+JOBS     ?= 2
 
-.PHONY: all netlist layout sim plots check test signoff mismatch crossings guesses settle trim records datasheet clean
+# Python: a virtual environment under build/ holds the packages the project
+# imports, and comes first on PATH in every recipe, so that signoff's
+# python3 post scripts and command benches use it too. A stock python refuses
+# pip into itself (externally managed).
+VENV        := build/venv
+PY_PACKAGES := numpy pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON      := python3
+
+.PHONY: all netlist layout venv sim plots check test signoff mismatch crossings guesses settle trim records datasheet clean
 
 all: netlist
 
@@ -28,6 +37,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES)
+	@$(VENV)/bin/python -c 'import numpy, pytest, matplotlib'
+	touch $@
+
 # ----------------------------------------------------------------------------
 # Layout of the drawn first stage (the kit's PCells, placed by a KLayout script)
 # ----------------------------------------------------------------------------
@@ -37,18 +55,19 @@ build/layout/lna_core.gds: layout/lna_core.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $<
 
-benches/electrode.inc: benches/electrode_fit.py
+benches/electrode.inc: benches/electrode_fit.py | venv
 	$(PYTHON) $< $@
 
 # ----------------------------------------------------------------------------
 # The channel at typical: table of figures and the frequency response
 # ----------------------------------------------------------------------------
-sim: netlist
-	signoff sim signoff/channel.toml ac noise thd function power startup --corner tt
+# Each bench once at tt, no mismatch samples.
+sim: netlist layout venv
+	signoff sim signoff/channel.toml ac noise thd function power startup --corner tt --samples 0 \
+	    -j $(JOBS) --out $(SIM_RUN)
 	$(MAKE) plots
 
-plots:
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+plots: venv
 	$(PYTHON) doc/plot_response.py $(SIM_RUN)/spec/ac/tt/response.txt doc/response.png
 
 # ----------------------------------------------------------------------------
@@ -56,10 +75,10 @@ plots:
 # ----------------------------------------------------------------------------
 check: netlist test signoff
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout venv
 	@echo "Open items, signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -70,26 +89,34 @@ signoff: netlist layout
 # Outside CI: spread under mismatch, and the corner crossings
 # ----------------------------------------------------------------------------
 MISMATCH_SAMPLES := 100
-MISMATCH_SEED    := 1
-JOBS             ?= 2
+MISMATCH_SEEDS   := 1 7
+# The lower corner's worst crossing (cold, passives bcs: fl goes as 1/(R C T)),
+# a corner of benches/crossings.toml.
+MISMATCH_WORST   := ss_cold_bcs
 
 # A sample that misses a row is a result: every run finishes, the summary is
 # written, and the target fails at the end.
-mismatch: netlist layout
-	@status=0; for corner in tt ff_hot; do \
+mismatch: netlist layout venv
+	@status=0; folders=; \
+	for seed in $(MISMATCH_SEEDS); do for corner in tt ff_hot; do \
 	    signoff sim signoff/channel.toml ac --corner $$corner --samples $(MISMATCH_SAMPLES) \
-	        --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch/$$corner || status=1; \
-	done; \
-	$(PYTHON) benches/mismatch_summary.py --samples $(MISMATCH_SAMPLES) \
-	    build/mismatch/tt/spec/ac build/mismatch/ff_hot/spec/ac > build/mismatch/summary.md || status=1; \
+	        --seed $$seed -j $(JOBS) --out build/mismatch/$$corner.$$seed || status=1; \
+	    folders="$$folders build/mismatch/$$corner.$$seed/spec/ac"; \
+	done; done; \
+	signoff sim benches/crossings.toml ac --corner $(MISMATCH_WORST) --samples $(MISMATCH_SAMPLES) \
+	    --seed 7 -j $(JOBS) --out build/mismatch/$(MISMATCH_WORST).7 || status=1; \
+	folders="$$folders build/mismatch/$(MISMATCH_WORST).7/spec/ac"; \
+	$(PYTHON) benches/mismatch_summary.py --samples $(MISMATCH_SAMPLES) $$folders \
+	    > build/mismatch/summary.md || status=1; \
 	cat build/mismatch/summary.md; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges
 # (benches/crossings.toml adds those corners to the sign-off configuration), and
 # the overload steps at tt. The results are recorded in doc/crossings.rst.
-CROSSINGS := ss_cold_bcs,ff_hot_3v0,ff_hot_wcs
+CROSSINGS := ss_cold_bcs,ff_hot_3v0,ff_hot_wcs,$(shell sed -n 's/^name = "\([sf][sf]_3v[06]_[a-z]*_[bw]cs\)"/\1/p' \
+             benches/crossings.toml | paste -sd, -)
 
-crossings: netlist layout
+crossings: netlist layout venv
 	@status=0; \
 	signoff sim benches/crossings.toml loop_lna loop_stage2 loop_buffer startup ac --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
@@ -104,13 +131,12 @@ DATASHEET  := build/datasheet
 TRIM_CODES := tt=11 ss_cold=25 ff_hot=2
 ALL_CODES  := $(shell seq -s, 0 31)
 
-datasheet: netlist layout
+datasheet: netlist layout venv
 	rm -rf $(DATASHEET)
 	signoff sim benches/datasheet.toml psrr noise_density --corner tt,ss_cold,ff_hot --samples 0 \
 	    -j $(JOBS) --out $(DATASHEET)/records
 	signoff sim signoff/channel.toml ac --corner tt,ss_cold,ff_hot --samples 0 --at code=$(ALL_CODES) \
 	    -j $(JOBS) --out $(DATASHEET)/codes
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plot_corners.py $(DATASHEET)/codes/spec/ac doc/response_corners.png $(TRIM_CODES)
 	$(PYTHON) doc/plot_trim.py $(DATASHEET)/codes/spec/ac doc/trim_codes.png $(TRIM_CODES)
 	$(PYTHON) doc/plot_noise.py $(DATASHEET)/records/spec/noise_density doc/noise_density.png tt ss_cold ff_hot
@@ -123,8 +149,7 @@ RECORDS_DIR   ?= build/records
 RECORDS_BENCH := signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot --samples 0 \
                  -j $(JOBS) --out $(RECORDS_DIR)/model
 
-records: netlist layout
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+records: netlist layout venv
 	@status=0; \
 	$(RECORDS_BENCH) || status=1; \
 	rm -rf $(RECORDS_DIR)/runs; \
@@ -135,7 +160,7 @@ records: netlist layout
 # The trim procedure's waits: power-up at the three process corners at 27 C and
 # 3.3 V, and a code change at tt, with the tone and without it (the output's
 # return to rest). Recorded in the datasheet, failures too.
-settle: netlist layout
+settle: netlist layout venv
 	@status=0; \
 	signoff sim benches/settle.toml settle_power --corner tt,ss_trim,ff_trim --samples 0 -j $(JOBS) \
 	    --out build/settle/power || status=1; \
@@ -149,7 +174,7 @@ settle: netlist layout
 # make trim PART=tests/cases/trim/typical writes build/trim/typical.json
 PART ?= tests/cases/trim/typical
 
-trim:
+trim: venv
 	rm -f build/trim/$(notdir $(PART)).json
 	$(PYTHON) -m trim --replay $(PART) --records build/trim
 
@@ -163,7 +188,7 @@ GUESS_DIR := build/guesses/spec/guesses
 GUESS_RUNS := 3.0:$(GUESS_DIR)/ss_cold/guesses.ic 3.3:$(GUESS_DIR)/tt/guesses.ic 3.6:$(GUESS_DIR)/ff_hot/guesses.ic
 GUESS_BLOCKS := xdut.xbias.=xbias. xdut.ib_lna=ib_lna xdut.ib_s2=ib_s2 xdut.ib_buf=ib_buf
 
-guesses: netlist layout
+guesses: netlist layout venv
 	$(PYTHON) benches/guesses.py --drop-plates benches/guesses.inc
 	signoff sim benches/guesses.toml guesses --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/guesses
 	$(PYTHON) benches/guesses.py benches/guesses.inc $(GUESS_RUNS)

@@ -10,8 +10,11 @@ are read from the "name = value" lines that the ac bench prints. Exactly N sampl
 must be there, each with every figure, or the script fails. A sample whose run
 found no operating point (ngspice says so, and the log holds none of the
 figures) is listed as lost under the table, the spread is taken over the rest,
-and the script still exits with 1. Sigma is the sample standard deviation
-(n - 1), as signoff's gain_spread row uses.
+and the script still exits with 1. So is a sample whose operating point came
+from ngspice's transient fallback: that is a state some microseconds into a
+power-up, not a DC solution, and its figures are not the part's. Sigma is the
+sample standard deviation (n - 1), as signoff's gain_spread row uses. The draw
+column names the first sample's number, which tells two seeds apart.
 """
 
 import argparse
@@ -22,6 +25,7 @@ from pathlib import Path
 
 FIGURES = ("fl_hz", "gain_db")
 NO_OP = "The operating point could not be simulated successfully"
+TRANSIENT_OP = "Transient op started"
 COLUMNS = ("mean", "sigma", "sigma/mean", "min", "max", "mean+3sigma")
 
 
@@ -53,7 +57,8 @@ def read_samples(folder, samples):
         if not log_path.is_file():
             raise ValueError(f"{log_path}: no log")
         log = log_path.read_text(errors="replace")
-        if NO_OP in log and not any(re.search(rf"^{name}\s*=", log, re.M) for name in FIGURES):
+        if TRANSIENT_OP in log or NO_OP in log and not any(re.search(rf"^{name}\s*=", log, re.M)
+                                                            for name in FIGURES):
             lost.append(k)
             continue
         for name in FIGURES:
@@ -63,7 +68,7 @@ def read_samples(folder, samples):
                 raise ValueError(f"{log_path}: {error}") from None
     if len(lost) > samples - 2:
         raise ValueError(f"{folder}: {len(lost)} of {samples} samples found no operating point")
-    return corners.pop(), values, lost
+    return corners.pop(), min(runs), values, lost
 
 
 def spread(values):
@@ -80,12 +85,12 @@ def main():
     args = parser.parse_args()
     if args.samples < 2:
         parser.error("at least 2 samples")
-    lines = ["| corner | figure | samples | " + " | ".join(COLUMNS) + " |",
-             "|---" * (3 + len(COLUMNS)) + "|"]
+    lines = ["| corner | draw | figure | samples | " + " | ".join(COLUMNS) + " |",
+             "|---" * (4 + len(COLUMNS)) + "|"]
     notes = []
     for folder in args.folders:
         try:
-            corner, values, lost = read_samples(folder, args.samples)
+            corner, first, values, lost = read_samples(folder, args.samples)
         except ValueError as error:
             print(f"mismatch_summary: {error}", file=sys.stderr)
             return 1
@@ -94,9 +99,10 @@ def main():
             cells = [f"{mean:.4g}", f"{sigma:.3g}", f"{100 * ratio:.2f} %", f"{low:.4g}", f"{high:.4g}",
                      f"{top:.4g}"]
             count = len(values[name])
-            lines.append(f"| {corner} | {name} | {count} of {args.samples} | " + " | ".join(cells) + " |")
+            lines.append(f"| {corner} | {first} | {name} | {count} of {args.samples} | " + " | ".join(cells) + " |")
         if lost:
-            notes.append(f"Lost at {corner}: sample " + ", ".join(map(str, lost)) + " found no operating point.")
+            notes.append(f"Lost at {corner}: sample " + ", ".join(map(str, lost))
+                         + " found no DC operating point.")
     print("\n".join(lines + [""] * bool(notes) + notes))
     if notes:
         print("mismatch_summary: " + " ".join(notes), file=sys.stderr)

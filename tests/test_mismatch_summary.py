@@ -25,11 +25,12 @@ def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
 
 
-def row(output, corner, name):
+def row(output, corner, name, draw=None):
+    """The row's cells without the draw: corner, figure, samples, then the columns."""
     for line in output.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if cells[:2] == [corner, name]:
-            return cells
+        if cells[0] == corner and cells[2] == name and draw in (None, cells[1]):
+            return [cells[0]] + cells[2:]
     raise AssertionError(f"no row {corner} {name}")
 
 
@@ -90,7 +91,7 @@ def test_lost_sample_listed_and_fails(tmp_path):
     assert result.returncode == 1
     assert row(result.stdout, "tt", "fl_hz")[2] == "4 of 5"
     assert float(row(result.stdout, "tt", "fl_hz")[3]) == pytest.approx(105.0)
-    assert "Lost at tt: sample 5 found no operating point." in result.stdout
+    assert "Lost at tt: sample 5 found no DC operating point." in result.stdout
 
 
 def test_lost_sample_with_a_figure_is_garbled(tmp_path):
@@ -99,3 +100,24 @@ def test_lost_sample_with_a_figure_is_garbled(tmp_path):
         "Error: The operating point could not be simulated successfully.\ngain_db = 60.0\n")
     result = run("--samples", 4, folder)
     assert result.returncode == 1 and "Lost" not in result.stdout
+
+
+def test_transient_operating_point_is_lost(tmp_path):
+    folder = write_samples(tmp_path / "ac", FL + [130.0], GAIN + [60.0])
+    (folder / "tt_sample_5/run.log").write_text(
+        "Note: Transient op started\nNote: Transient op finished successfully\n"
+        "gain_db = -36.4\nfl_hz = 719.3\n")
+    result = run("--samples", 5, folder)
+    assert result.returncode == 1
+    assert row(result.stdout, "tt", "gain_db")[2] == "4 of 5"
+    assert float(row(result.stdout, "tt", "gain_db")[3]) == pytest.approx(59.95)
+    assert "Lost at tt: sample 5" in result.stdout
+
+
+def test_two_draws_at_one_corner_told_apart(tmp_path):
+    write_samples(tmp_path / "a", FL, GAIN, first=10001)
+    write_samples(tmp_path / "b", [v / 2 for v in FL], GAIN, first=70001)
+    result = run("--samples", 4, tmp_path / "b", tmp_path / "a")
+    assert result.returncode == 0, result.stderr
+    assert float(row(result.stdout, "tt", "fl_hz", "10001")[3]) == pytest.approx(105.0)
+    assert float(row(result.stdout, "tt", "fl_hz", "70001")[3]) == pytest.approx(52.5)
