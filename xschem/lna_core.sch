@@ -224,12 +224,12 @@ C {lab_pin.sym} 520 690 0 1 {name=l155 lab=xbp}
 C {lab_pin.sym} 520 720 0 1 {name=l156 lab=vdd}
 T {vdd - vbp = 1.7 V: M8 Vsd 0.6 V at tt} 560 700 0 0 0.2 0.2 {}
 T {pseudo-resistor references} 0 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPX l=20u w=0.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPX l=20u w=0.76u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l157 lab=nref}
 C {lab_pin.sym} -20 1000 0 0 {name=l158 lab=ib}
 C {lab_pin.sym} 20 970 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l160 lab=vdd}
-T {2 x 0.4/20, units of MS: 1/25 of ib, ~40 nA; two units halve its share of the fl spread} 60 980 0 0 0.2 0.2 {}
+T {2 x 0.38/20, 0.95 of two MS units: I1 5 % lower puts fl about 17 % lower, so mean + 3 sigma holds 200 Hz cold with bcs passives} 60 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1150 0 0 {name=MNY l=40u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l161 lab=nref}
 C {lab_pin.sym} -20 1150 0 0 {name=l162 lab=nref}
