@@ -199,3 +199,159 @@ than the stacks' currents and charges: the bench sets abstol 1e-14, chgtol
 1e-16 and a 2 us maximum step (Design failures, Channel, note 7). With the clamp
 the 1 V step stopped again 2 to 12 us into its ramp as the clamp turned on, at
 vntol 1 uV and 0.1 uV; the bench sets vntol 10 nV.
+
+3. Skewed silicon
+-----------------
+
+``make crossings`` now also runs sf and fs silicon at both supply extremes
+(3.0 and 3.6 V) and both temperature extremes (0 and 70 C), each with the
+passives at bcs and at wcs: sixteen corners, named PROCESS_SUPPLY_TEMP_PASSIVES
+in benches/crossings.toml. The ac bench alone was run at them so far, on the
+drawn first stage with MPX at 2 x 0.4/20 (before the change of Design
+failures, First stage, note 11)::
+
+    signoff sim benches/crossings.toml ac --corner ss_cold_bcs,sf_... --samples 0 -j 2
+    signoff sim benches/crossings.toml ac --corner fs_... --samples 0 -j 1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 36
+
+   * - Corner
+     - Gain, dB
+     - fl, Hz
+     - fh at code 11, kHz
+     - Operating point
+   * - sf_3v0_cold_bcs
+     - 59.90
+     - 133.9
+     - 61.8
+     - Newton
+   * - sf_3v0_cold_wcs
+     - 59.94
+     - 81.8
+     - 42.1
+     - Newton
+   * - sf_3v0_hot_bcs
+     - (-36.4)
+     - (719)
+     - 
+     - transient fallback: a power-up snapshot, not a DC state
+   * - sf_3v0_hot_wcs
+     - 
+     - 
+     - 
+     - lost (transient fallback: timestep too small)
+   * - sf_3v6_cold_bcs
+     - 59.89
+     - 138.0
+     - 64.1
+     - Newton
+   * - sf_3v6_cold_wcs
+     - 59.94
+     - 84.5
+     - 43.6
+     - Newton
+   * - sf_3v6_hot_bcs
+     - 59.89
+     - 118.4
+     - 59.5
+     - Newton
+   * - sf_3v6_hot_wcs
+     - 59.93
+     - 71.6
+     - 40.5
+     - Newton
+   * - fs_3v0_cold_bcs
+     - 59.88
+     - 143.5
+     - 61.6
+     - Newton
+   * - fs_3v0_cold_wcs
+     - 59.93
+     - 88.2
+     - 42.1
+     - Newton
+   * - fs_3v0_hot_bcs
+     - 59.88
+     - 121.4
+     - 57.0
+     - Newton
+   * - fs_3v0_hot_wcs
+     - 
+     - 
+     - 
+     - lost (transient fallback: timestep too small)
+   * - fs_3v6_cold_bcs
+     - 59.88
+     - 147.9
+     - 64.4
+     - Newton
+   * - fs_3v6_cold_wcs
+     - 59.93
+     - 91.2
+     - 43.7
+     - Newton
+   * - fs_3v6_hot_bcs
+     - 
+     - 
+     - 
+     - lost (transient fallback: timestep too small)
+   * - fs_3v6_hot_wcs
+     - 59.93
+     - 75.7
+     - 40.6
+     - Newton
+
+"Newton" includes gmin stepping where the log shows it. The lower corner's
+worst crossing stays ss_cold_bcs (153.5 Hz); the cold, bcs skewed crossings
+give 134 to 148 Hz.
+
+Two failing cases, sf_3v0_hot_bcs and sample 70068 at tt (seed 7), were
+powered up from 0 V in a transient (supply, vcm, trim pins and the track clock ramped in
+10 us, uic, gear, abstol 1e-14) on a copy of the run's own deck: the channel
+comes up normally in both, with no latch in any block. At sf_3v0_hot_bcs the first
+stage is back at vcm and stage 2 in control 1 ms after the ramp, and stage 2's
+output then returns to vcm with its high-pass time constant. The loss is the
+solver's (Design failures, Channel, note 13).
+
+4. Operating point in settle mode
+---------------------------------
+
+ngspice 45 starts every operating point from scratch: a second ``op`` after
+``alter`` does not start from the first one's solution (a latch of kit devices,
+held by a switch in one solve, fell back to its own state in the next), and
+``.options noopac``, which would let ``ac`` keep the last solution, acts only
+on linear circuits. ``wrnodev`` writes the present node voltages as ``.ic``
+lines, which only a transient reads. What does carry a state from one solve to
+the next in one plain deck is a nodeset held in a parameter, since ``reset``
+evaluates the netlist again after ``alterparam`` (and keeps the sample's
+mismatch)::
+
+    .param settled=0 ns0=0 ns1=0 ...
+    .if (settled == 1)
+    .nodeset v(NODE0)={ns0} v(NODE1)={ns1} ...
+    .endif
+    .control
+    op                          $ rst high: each stage's feedback capacitor shorted
+    let x0 = v(NODE0)
+    alterparam ns0 = $&x0       $ one pair of lines a node
+    ...
+    alterparam settled = 1
+    alterparam rstv = 0         $ release rst
+    reset
+    ac dec 40 0.1 10meg         $ its operating point starts from the settled state
+    .endc
+
+A prototype on scratch copies of the ac runs, with a stand-in switch across C2
+and C4 and every node of the channel carried (347 nodes; the extraction's
+capacitor plate nodes, whose names hold brackets, cannot be read in a control
+line and were left out), found the operating point with no guesses in the four
+cases tried: sf_3v0_hot_bcs gain 59.88 dB, fl 115.4 Hz; sf_3v0_hot_wcs 59.93 dB,
+69.5 Hz; sample 70068 at tt 59.91 dB, 94.6 Hz; sample 10027 at ff_hot 59.92
+dB, 107.2 Hz (107.2 Hz from the guesses too). The settled solve needs dynamic
+gmin stepping, the released one converges by Newton alone. A run costs 7.4 to
+9.8 CPU seconds against 2 to 5 for the ac bench from the guesses. The node list
+depends on the netlist only, not on the corner, so it can be written once per
+netlist change as guesses.inc is now. No switch of the prototype is in the
+product.

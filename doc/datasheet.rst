@@ -628,9 +628,78 @@ start-up, gain and lower-corner row holds there. The table summarises them.
      - 41.3
 
 The lower corner's stretch band of 70 to 140 Hz is missed at both passive
-extremes, since the corner follows 1/(R C) of the passives. With the spread of
-section 6.1, mean plus three sigma at ss_cold_bcs is estimated at 199 to 205
-Hz, at the 200 Hz limit. No mismatch run was made at the crossings.
+extremes, since the corner follows 1/(R C) of the passives.
+
+6.3 Lower corner at its worst crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower corner is highest cold with the passives at bcs, which no sign-off
+corner pairs; ss_cold_bcs is the worst of all nineteen crossings (153.5 Hz
+nominal, section 6.4). 30 mismatch samples there and at tt, seed 7, on the
+drawn first stage::
+
+    signoff sim benches/crossings.toml ac --corner ss_cold_bcs --samples 30 --seed 7 -j 2
+    signoff sim signoff/channel.toml ac --corner tt --samples 30 --seed 7 -j 2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - MPX, corner
+     - Mean
+     - Sigma
+     - Sigma/mean
+     - Range
+     - Mean + 3 sigma
+   * - 2 x 0.4/20, ss_cold_bcs
+     - 146.3 Hz
+     - 18.8 Hz
+     - 12.9 %
+     - 110 to 177 Hz
+     - 202.8 Hz
+   * - 2 x 0.38/20, ss_cold_bcs
+     - 122.5 Hz
+     - 16.4 Hz
+     - 13.4 %
+     - 91 to 150 Hz
+     - 171.7 Hz
+   * - 2 x 0.4/20, tt
+     - 96.9 Hz
+     - 12.6 Hz
+     - 13.0 %
+     - 73 to 118 Hz
+     - 134.6 Hz
+   * - 2 x 0.38/20, tt
+     - 80.6 Hz
+     - 10.8 Hz
+     - 13.4 %
+     - 60 to 99 Hz
+     - 112.9 Hz
+
+The schematic's MPX is now 2 x 0.38/20 (Design failures, First stage, note 11),
+which puts the lower corner about 17 % lower everywhere: 84.2 Hz at tt, 79.6 Hz
+at ss_cold and 89.1 Hz at ff_hot, inside the stretch band. The runs at 0.38 um
+used a scratch copy of the layout script with that one size; the drawn layout
+still carries 2 x 0.4/20 until it follows. ``make mismatch`` now runs seeds 1
+and 7 at tt and ff_hot, and ss_cold_bcs with seed 7, 100 samples each; that
+target was not run on this commit.
+
+6.4 Skewed silicon and operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` also runs sf and fs silicon at 3.0 and 3.6 V, 0 and 70 C,
+with the passives at either end ("Corner crossings", section 3). The ac bench
+held the gain and lower-corner rows at twelve of the sixteen. At sf_3v0_hot_wcs,
+fs_3v0_hot_wcs and fs_3v6_hot_bcs it found no operating point, and at
+sf_3v0_hot_bcs it took the transient fallback's end state, a point some
+microseconds into a power-up (gain -36 dB); sample 70068 at tt (seed 7) was lost
+the same way, while sample 10027 at ff_hot (seed 1) converged on this commit
+through gmin stepping. Powered up from 0 V in a transient, the channel comes up
+normally at sf_3v0_hot_bcs and in sample 70068: the losses are the solver's,
+not a second state of the circuit. An operating point solved in settle mode
+and carried into the released solve as nodesets found every case tried
+("Corner crossings", section 4); the benches take that route once the channel
+has its settle pin, and until then these cases are open.
 
 7. Power-up and overload recovery
 ---------------------------------

@@ -82,6 +82,19 @@ First stage
     release, since the well on the tail brought the bias cell's noise back
     (note 6); a filtered supply for the well is the candidate. No row of the
     specification bounds supply rejection, and the datasheet states it.
+11. **Lower corner's mean + 3 sigma over 200 Hz cold with bcs passives.** The
+    element current follows the rppd bias, so fl is highest cold with the
+    passives at bcs, a pairing no sign-off corner makes: 153.5 Hz nominal at
+    ss, 3.0 V, 0 C, bcs, and 30 mismatch samples there (seed 7) gave a mean of
+    146.3 Hz, sigma 18.8 Hz and mean + 3 sigma 202.8 Hz (``signoff sim
+    benches/crossings.toml ac --corner ss_cold_bcs --samples 30 --seed 7``).
+    Fix: MPX 2 x 0.38/20 in place of 2 x 0.4/20, I1 5 % lower, which moves
+    fl about 17 % down everywhere: the same draw gave a mean of 122.5 Hz,
+    sigma 16.4 Hz and mean + 3 sigma 171.7 Hz there, and 80.6, 10.8 and 112.9
+    Hz at tt (96.9, 12.6 and 134.6 Hz before); the nominal lower corner is
+    84.2 Hz at tt, 79.6 Hz at ss_cold and 89.1 Hz at ff_hot, inside the
+    70 to 140 Hz band. The runs used the drawn first stage with MPX changed
+    in a scratch copy of its layout script.
 
 Channel
 -------
@@ -237,6 +250,38 @@ Channel
     states the wait; a reset of stage 2's input node during start-up is the
     candidate fix. At ff with the passives at bcs the same deck stops 26 us
     after the start of its 10 us supply ramp ("Timestep too small", node vcm).
+
+13. **Operating points lost at skewed crossings and in one mismatch sample,
+    and one accepted at a power-up snapshot.** The ac bench found no operating
+    point at sf, 3.0 V, 70 C, wcs, at fs, 3.0 V, 70 C, wcs and at fs, 3.6 V,
+    70 C, bcs, nor in sample 70068 at tt (seed 7); at sf, 3.0 V, 70 C, bcs it
+    printed a gain of -36 dB (``signoff sim benches/crossings.toml ac
+    --corner CORNER --samples 0``; ``signoff sim signoff/channel.toml ac
+    --corner tt --samples 70 --seed 7``). Each case powered up from 0 V in a
+    transient (supply, vcm, trim pins and track clock ramped in 10 us, uic)
+    comes up normally: at sf, 3.0 V, 70 C, bcs the first stage is back at vcm
+    and stage 2 in control 1 ms after the ramp, and sample 70068 likewise, so
+    the channel has no second state. Cause: Newton starts from guesses made at
+    the sign-off corners, gmin and source stepping fail on the femtosiemens
+    stacks, and the transient fallback either stops ("Transient op failed,
+    timestep too small") or returns its end state, a point some microseconds
+    into a power-up with the first stage at 1.80 V and stage 2 at the bottom
+    rail, which the bench then linearised. abstol 1e-15 did not help. The
+    latched channel of note 11 was such a snapshot. Fix: the settle mode. With
+    a stand-in switch across C2 and C4 in a scratch copy, an operating point
+    solved with the switches on, carried as nodesets into a second solve with
+    them off, converged in all four cases with no guesses (gain 59.88 to 59.93
+    dB). Until the settle pin is in the channel the cases stay open, and the
+    mismatch summary counts an operating point from the transient fallback as
+    lost.
+14. **CI stopped at pip on a stock python.** With Debian's python3 first on
+    PATH, .ci/run stopped at ``pip install`` ("externally-managed-
+    environment"). Fix: ``make venv`` puts numpy, pytest and matplotlib in a
+    virtual environment under build/ (apt's python3-venv where venv or
+    ensurepip is missing), and the Makefile and .ci/run put it first on PATH,
+    so that signoff's python3 post scripts and command benches use it too.
+    The install part of .ci/run then ran with an empty HOME under both the
+    stock python 3.13 and this machine's 3.11.
 
 Buffer
 ------

@@ -122,22 +122,27 @@ The project needs these tools on the machine:
   is missing), xschem, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout with Python (the layout script and its picture), and Magic and netgen, which signoff
   runs for extraction and LVS.
-- Python 3 with numpy and pytest; matplotlib for the plots.
+- Python 3 with venv (Debian's python3-venv). `make venv` installs numpy, pytest and matplotlib
+  into a virtual environment under build/, and every target puts it first on PATH, so that
+  signoff's `python3` post scripts and command benches use it too; a stock python, which
+  refuses pip, is enough.
 
 ## 4. Commands
 
-The test command that CI runs is `make check`; `bash .ci/run` installs what it needs and calls it.
+The test command that CI runs is `make check`; `bash .ci/run` installs what it needs (apt's
+make and python3-venv where missing, then `make venv`) and calls it.
 
 ```
 make check       # what CI runs: netlists, layout, tests, then signoff run on each configuration in signoff/
-make sim         # the channel at the typical corner: table of figures and doc/response.png
+make sim         # the channel at tt, each bench once, no mismatch: table (build/sim/spec/table.md) and doc/response.png
 make layout      # the drawn first stage: build/layout/lna_core.gds
 make datasheet   # outside CI: the datasheet's records and plots (psrr, noise density, the corner at every code)
 make records     # outside CI: the model's records (corner at every code, noise spectrum, THD against amplitude)
 make settle      # outside CI: the trim procedure's waits after power-up and after a code change
 make trim PART=tests/cases/trim/typical   # one part's trim from its recorded sweeps
-make mismatch    # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot
-make crossings   # outside CI: each block's shortest bench at the corner crossings, overload steps
+make mismatch    # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot, seeds 1 and 7, and at ss_cold_bcs
+make crossings   # outside CI: each block's shortest bench at 19 corner crossings (sf, fs), overload steps
+make venv        # numpy, pytest and matplotlib in build/venv (every target that runs python needs it)
 make guesses     # after a change to any cell: the benches' starting guesses (benches/guesses*.inc)
 ```
 
