@@ -346,12 +346,13 @@ mismatch)::
 A prototype on scratch copies of the ac runs, with a stand-in switch across C2
 and C4 and every node of the channel carried (347 nodes; the extraction's
 capacitor plate nodes, whose names hold brackets, cannot be read in a control
-line and were left out), found the operating point with no guesses in the four
-cases tried: sf_3v0_hot_bcs gain 59.88 dB, fl 115.4 Hz; sf_3v0_hot_wcs 59.93 dB,
-69.5 Hz; sample 70068 at tt 59.91 dB, 94.6 Hz; sample 10027 at ff_hot 59.92
-dB, 107.2 Hz (107.2 Hz from the guesses too). The settled solve needs dynamic
+line and were left out), found the operating point with no guesses in all six lost
+cases: sf_3v0_hot_bcs gain 59.88 dB, fl 115.4 Hz; sf_3v0_hot_wcs 59.93 dB,
+69.5 Hz; fs_3v0_hot_wcs 59.93 dB, 73.6 Hz; fs_3v6_hot_bcs 59.88 dB, 124.6 Hz;
+sample 70068 at tt 59.91 dB, 94.6 Hz; sample 10027 at ff_hot 59.92 dB,
+107.2 Hz (107.2 Hz from the guesses too). The settled solve needs dynamic
 gmin stepping, the released one converges by Newton alone. A run costs 7.4 to
-9.8 CPU seconds against 2 to 5 for the ac bench from the guesses. The node list
+11.6 CPU seconds against 2 to 5 for the ac bench from the guesses. The node list
 depends on the netlist only, not on the corner, so it can be written once per
 netlist change as guesses.inc is now. No switch of the prototype is in the
 product.

@@ -270,8 +270,8 @@ Channel
     latched channel of note 11 was such a snapshot. Fix: the settle mode. With
     a stand-in switch across C2 and C4 in a scratch copy, an operating point
     solved with the switches on, carried as nodesets into a second solve with
-    them off, converged in all four cases with no guesses (gain 59.88 to 59.93
-    dB). Until the settle pin is in the channel the cases stay open, and the
+    them off, converged in all five lost cases and in sample 10027 with no
+    guesses (gain 59.88 to 59.93 dB). Until the settle pin is in the channel the cases stay open, and the
     mismatch summary counts an operating point from the transient fallback as
     lost.
 14. **CI stopped at pip on a stock python.** With Debian's python3 first on
