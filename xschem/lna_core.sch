@@ -11,6 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vcm}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ib}
 C {opin.sym} -400 200 0 0 {name=p6 lab=out}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=fb}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=rst}
 T {lna_core.sch: low-noise first stage, feedback node apart} -400 -200 0 0 0.4 0.4 {}
 T {ib diode and tail, gates on the filtered tg} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIB l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -224,12 +225,12 @@ C {lab_pin.sym} 520 690 0 1 {name=l155 lab=xbp}
 C {lab_pin.sym} 520 720 0 1 {name=l156 lab=vdd}
 T {vdd - vbp = 1.7 V: M8 Vsd 0.6 V at tt} 560 700 0 0 0.2 0.2 {}
 T {pseudo-resistor references} 0 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPX l=20u w=0.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPX l=20u w=0.76u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l157 lab=nref}
 C {lab_pin.sym} -20 1000 0 0 {name=l158 lab=ib}
 C {lab_pin.sym} 20 970 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l160 lab=vdd}
-T {2 x 0.4/20, units of MS: 1/25 of ib, ~40 nA; two units halve its share of the fl spread} 60 980 0 0 0.2 0.2 {}
+T {2 x 0.38/20, 0.95 of two MS units: I1 5 % lower puts fl about 17 % lower, so mean + 3 sigma holds 200 Hz cold with bcs passives} 60 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1150 0 0 {name=MNY l=40u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l161 lab=nref}
 C {lab_pin.sym} -20 1150 0 0 {name=l162 lab=nref}
@@ -311,27 +312,27 @@ C {lab_pin.sym} 2320 640 0 1 {name=l308 lab=vss}
 T {0.6/2: off below 0.5 V across C2 (Vt ~1 V with the source at vcm); in use |fb - inn| < 60 mV} 2000 700 0 0 0.2 0.2 {}
 T {after an electrode step of 1 V it recharges C1 on the stage's output current, not on the elements' 19 pA} 2000 720 0 0 0.2 0.2 {}
 T {gate and overlap caps add about 0.3 fF across C2 (0.3 %), junctions load inn and fb to vss} 2000 740 0 0 0.2 0.2 {}
-T {tail gate filter: the bias cell's flicker off tg, well below the band} 0 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MFD l=1u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l401 lab=vf}
-C {lab_pin.sym} -20 1400 0 0 {name=l402 lab=vf}
-C {lab_pin.sym} 20 1370 0 1 {name=l403 lab=ib}
-C {lab_pin.sym} 20 1400 0 1 {name=l404 lab=ib}
-T {10/1, well on ib: weak inversion at I1, vf = ib - Vsg} 60 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1550 0 0 {name=MFN l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1520 0 1 {name=l405 lab=vf}
-C {lab_pin.sym} -20 1550 0 0 {name=l406 lab=nref}
-C {lab_pin.sym} 20 1580 0 1 {name=l407 lab=vss}
-C {lab_pin.sym} 20 1550 0 1 {name=l408 lab=vss}
-T {1/40, unit of MNY: I1 ~ 10 nA through MFD} 60 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=MFR l=40u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1430 0 1 {name=l409 lab=tg}
-C {lab_pin.sym} 280 1400 0 0 {name=l410 lab=vf}
-C {lab_pin.sym} 320 1370 0 1 {name=l411 lab=ib}
-C {lab_pin.sym} 320 1400 0 1 {name=l412 lab=ib}
-T {0.4/40 at MFD's Vsg: 1/1000 of MFD, ~2 GOhm at tt; well on ib, so tg leaks nothing} 360 1380 0 0 0.2 0.2 {}
-T {tg above ib (power-up) turns it hard on; no DC current, so tg = ib} 360 1405 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CF[1:0] model=cap_cmim w=80u l=9u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1370 0 1 {name=l413 lab=tg}
-C {lab_pin.sym} 600 1430 0 1 {name=l414 lab=vdd}
-T {2 x 1.08 pF, top plates on tg: fc ~ 40 Hz; tg rides on vdd above it, so the tail's Vsg holds} 630 1380 0 0 0.2 0.2 {}
+T {settle switch across C2} 2600 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 640 0 0 {name=MRS l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 610 0 1 {name=lrs1a lab=fb}
+C {lab_pin.sym} 2620 640 0 0 {name=lrs1b lab=rst}
+C {lab_pin.sym} 2660 670 0 1 {name=lrs1c lab=inn}
+C {lab_pin.sym} 2660 640 0 1 {name=lrs1d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 790 0 0 {name=MRD l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 760 0 1 {name=lrs2a lab=inn}
+C {lab_pin.sym} 2620 790 0 0 {name=lrs2b lab=rstb}
+C {lab_pin.sym} 2660 820 0 1 {name=lrs2c lab=inn}
+C {lab_pin.sym} 2660 790 0 1 {name=lrs2d lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 940 0 0 {name=MRP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 910 0 1 {name=lrs3a lab=vdd}
+C {lab_pin.sym} 2620 940 0 0 {name=lrs3b lab=rst}
+C {lab_pin.sym} 2660 970 0 1 {name=lrs3c lab=rstb}
+C {lab_pin.sym} 2660 940 0 1 {name=lrs3d lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 1090 0 0 {name=MRN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 1060 0 1 {name=lrs4a lab=rstb}
+C {lab_pin.sym} 2620 1090 0 0 {name=lrs4b lab=rst}
+C {lab_pin.sym} 2660 1120 0 1 {name=lrs4c lab=vss}
+C {lab_pin.sym} 2660 1090 0 1 {name=lrs4d lab=vss}
+T {0.6/0.45, 12 kohm on: C1 on the output in settle keeps the loop stable; min size for its channel charge} 2700 620 0 0 0.2 0.2 {}
+T {dummy 0.3/0.9: C1 takes most of MRS's channel charge into inn, so the full channel area; W/2 for the overlap} 2700 770 0 0 0.2 0.2 {}
+T {rst complement from vdd} 2700 920 0 0 0.2 0.2 {}
