@@ -208,7 +208,7 @@ vntol 1 uV and 0.1 uV; the bench sets vntol 10 nV.
 passives at bcs and at wcs: sixteen corners, named PROCESS_SUPPLY_TEMP_PASSIVES
 in benches/crossings.toml. The ac bench alone was run at them so far, on the
 drawn first stage with MPX at 2 x 0.4/20 (before the change of Design
-failures, First stage, note 11)::
+failures, First stage, note 14)::
 
     signoff sim benches/crossings.toml ac --corner ss_cold_bcs,sf_... --samples 0 -j 2
     signoff sim benches/crossings.toml ac --corner fs_... --samples 0 -j 1

@@ -680,7 +680,7 @@ drawn first stage::
      - 60 to 99 Hz
      - 112.9 Hz
 
-The schematic's MPX is now 2 x 0.38/20 (Design failures, First stage, note 11),
+The schematic's MPX is now 2 x 0.38/20 (Design failures, First stage, note 14),
 which puts the lower corner about 17 % lower everywhere: 84.2 Hz at tt, 79.6 Hz
 at ss_cold and 89.1 Hz at ff_hot, inside the stretch band. The runs at 0.38 um
 used a scratch copy of the layout script with that one size; the drawn layout

@@ -312,6 +312,30 @@ C {lab_pin.sym} 2320 640 0 1 {name=l308 lab=vss}
 T {0.6/2: off below 0.5 V across C2 (Vt ~1 V with the source at vcm); in use |fb - inn| < 60 mV} 2000 700 0 0 0.2 0.2 {}
 T {after an electrode step of 1 V it recharges C1 on the stage's output current, not on the elements' 19 pA} 2000 720 0 0 0.2 0.2 {}
 T {gate and overlap caps add about 0.3 fF across C2 (0.3 %), junctions load inn and fb to vss} 2000 740 0 0 0.2 0.2 {}
+T {tail gate filter: the bias cell's flicker off tg, well below the band} 0 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MFD l=1u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l401 lab=vf}
+C {lab_pin.sym} -20 1400 0 0 {name=l402 lab=vf}
+C {lab_pin.sym} 20 1370 0 1 {name=l403 lab=ib}
+C {lab_pin.sym} 20 1400 0 1 {name=l404 lab=ib}
+T {10/1, well on ib: weak inversion at I1, vf = ib - Vsg} 60 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1550 0 0 {name=MFN l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1520 0 1 {name=l405 lab=vf}
+C {lab_pin.sym} -20 1550 0 0 {name=l406 lab=nref}
+C {lab_pin.sym} 20 1580 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 20 1550 0 1 {name=l408 lab=vss}
+T {1/40, unit of MNY: I1 ~ 10 nA through MFD} 60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=MFR l=40u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1430 0 1 {name=l409 lab=tg}
+C {lab_pin.sym} 280 1400 0 0 {name=l410 lab=vf}
+C {lab_pin.sym} 320 1370 0 1 {name=l411 lab=ib}
+C {lab_pin.sym} 320 1400 0 1 {name=l412 lab=ib}
+T {0.4/40 at MFD's Vsg: 1/1000 of MFD, ~2 GOhm at tt; well on ib, so tg leaks nothing} 360 1380 0 0 0.2 0.2 {}
+T {tg above ib (power-up) turns it hard on; no DC current, so tg = ib} 360 1405 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CF[1:0] model=cap_cmim w=80u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 1 {name=l413 lab=tg}
+C {lab_pin.sym} 600 1430 0 1 {name=l414 lab=vdd}
+T {2 x 1.08 pF, top plates on tg: fc ~ 40 Hz; tg rides on vdd above it, so the tail's Vsg holds} 630 1380 0 0 0.2 0.2 {}
 T {settle switch across C2} 2600 540 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2640 640 0 0 {name=MRS l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 610 0 1 {name=lrs1a lab=fb}
