@@ -9,9 +9,10 @@
 #   trunks    one Metal4 trunk per net between the rows and the capacitor array
 #   array     C1/C2 common centroid in a ring of dummies, Metal5 and TopMetal1/2
 # Floor plan, bottom to top: pseudo-resistor rows D (MN), C (MS), B (MR CG MF
-# MD1) and A (MA MB), one column an element; nmos loads, bias and clamp; input
-# pair with the tail filter's capacitors CF; tail with the filter's MFD and MFR;
-# pmos mirror with MPX, MNY and MFN; trunks, then the capacitor array on the right.
+# MD1) and A (MA MB), one column an element; nmos loads, bias, settle switch
+# and clamp; input pair with the tail filter's capacitors CF; tail with the
+# filter's MFD and MFR; pmos mirror with MPX, MNY and MFN; trunks, then the
+# capacitor array on the right.
 import os
 import re
 import pya
@@ -30,8 +31,12 @@ MFD = ("10u", "1u", 10)   # tail gate filter (lna_core.sch): replica diode,
 MFR = ("0.4u", "40u")     # the filter's pseudo-resistor,
 MFN = ("1u", "40u")       # the replica's current (unit of MNY)
 CF = ("80u", "9u")        # and each of its two capacitors, tg to vdd
-MPX = ("0.8u", "20u", 2)  # fingers: units of MS
+MPX = ("0.76u", "20u", 2) # fingers: 0.95 of a unit of MS
 MNY = ("4u", "40u", 4)    # fingers: units of MN
+MRS = ("0.6u", "0.45u")   # settle switch across C2,
+MRD = ("0.3u", "0.9u")    # its charge dummy on inn,
+MRP = ("0.6u", "0.4u")    # and the inverter rst -> rstb
+MRN = ("0.3u", "0.45u")
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "lna_core.gds")
 
@@ -79,15 +84,25 @@ def via(kind, x, y):
 # Rows of devices; each terminal is an attachment (channel, net, x, y_from)
 # ----------------------------------------------------------------------------
 ATT = []            # (channel, net, x, y_start)
+BORROWED = set()    # attachments from another row's devices: last in a channel's track order
 ROW_Y = {}          # channel -> row bottom y
 PITCH_T = 0.9       # Metal3 track pitch
 DGAP = 2.2          # Activ to Activ inside a group: room for the next gate pad
 GGAP = 2.0          # group edge to group edge (NW.b1 1.8 between wells of two nets)
 
 
-def mos(kind, w, l, ng, x, y, s, d, g, ch, gate_ch=None):
-    """A kit MOS at Activ origin (x, y); even strips on s, odd on d; gate bar above,
-    pad left of the device, strapped to channel gate_ch (default: the row's)."""
+def attach(ch, net, x, y, borrowed=False):
+    """A terminal at (x, y) to be strapped to net's track in channel ch."""
+    ATT.append((ch, net, x, y))
+    if borrowed:
+        BORROWED.add(ATT[-1])
+
+
+def mos(kind, w, l, ng, x, y, s, d, g, ch, gate_ch=None, up=()):
+    """A kit MOS at Activ origin (x, y); even strips on s, odd on d, strapped to
+    the row's channel ch, or for the nets in `up` to the channel above the row;
+    gate bar above, pad left of the device, strapped to channel gate_ch
+    (default: the row's)."""
     w, l, ng = um(w), um(l), int(ng)
     pcell(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)}, x, y)
     h = w / ng
@@ -95,7 +110,11 @@ def mos(kind, w, l, ng, x, y, s, d, g, ch, gate_ch=None):
         cx = x + 0.15 + i * (l + 0.38)
         box("m1", cx - 0.15, y, cx + 0.15, y + 0.3)
         via("v1", cx, y + 0.15)
-        ATT.append((ch, s if i % 2 == 0 else d, cx, y + 0.15))
+        net = s if i % 2 == 0 else d
+        if net in up:
+            attach(ROWS[ROWS.index(ch) + 1], net, cx, y + 0.15, borrowed=True)
+        else:
+            attach(ch, net, cx, y + 0.15)
     yb = y + h + 0.5
     for i in range(ng):
         fx = x + 0.34 + i * (l + 0.38)
@@ -106,7 +125,7 @@ def mos(kind, w, l, ng, x, y, s, d, g, ch, gate_ch=None):
     box("cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
     box("m1", gx - 0.2, gy - 0.2, gx + 0.2, gy + 0.2)
     via("v1", gx, gy)
-    ATT.append((gate_ch or ch, g, gx, gy))
+    attach(gate_ch or ch, g, gx, gy, borrowed=gate_ch not in (None, ch))
     return x + ng * (l + 0.38) + 0.3, h
 
 
@@ -133,9 +152,12 @@ def group(x, y, ch, well, devices):
     """Devices side by side inside a guard ring: a pmos group in its own n-well
     with an ntap ring on `well`, an nmos group in a ptap ring on vss. Rings keep
     every device within the kit's latch-up distance of a tie (LU.a, LU.b)."""
-    hmax = max(um(dv[1]) / int(dv[3]) for dv in devices)
+    hmax = max(um(dv[1]) / int(dv[3]) for dv in devices if dv[0] != "gap")
     xd = x + 3.5
     for dv in devices:
+        if dv[0] == "gap":
+            xd += dv[1]
+            continue
         kind, w, l, ng, s, d, g = dv[:7]
         right, h = mos(kind, w, l, ng, xd, y, s, d, g, ch, *dv[7:])
         xd = right + DGAP
@@ -146,12 +168,23 @@ def group(x, y, ch, well, devices):
     return x1 + 0.8, hmax
 
 
+def group_width(devices):
+    """Width that group() takes for these devices, ring and well included."""
+    return 3.5 + sum(dv[1] if dv[0] == "gap" else int(dv[3]) * (um(dv[2]) + 0.38) + 0.3 + DGAP
+                     for dv in devices) - DGAP + 2.7 + 0.8
+
+
 def P(w, l, ng, s, d, g, *gate_ch):
     return ("pmosHV", w, l, ng, s, d, g) + gate_ch
 
 
-def N(w, l, ng, s, d, g):
-    return ("nmosHV", w, l, ng, s, d, g)
+def GAP(dx):
+    """Extra room before the next device of a group."""
+    return ("gap", dx)
+
+
+def N(w, l, ng, s, d, g, gate_ch=None, up=()):
+    return ("nmosHV", w, l, ng, s, d, g, gate_ch, up)
 
 
 # ----------------------------------------------------------------------------
@@ -232,13 +265,28 @@ def amp_rows(y2, y3, y4, y5):
         N("10u", "2u", 1, "c5", "pm", "vbn"), N("10u", "2u", 1, "c6", "out", "vbn"),
         N("10u", "0.5u", 1, "xbn", "vbn", "vbn"), N("1u", "20u", 1, "vss", "xbn", "xbn"),
         N("1u", "4u", 1, "vss", "nr", "nr"), N("1u", "4u", 1, "vss", "vbp", "nr")])
-    # overload clamp across C2: MCA (inn diode onto fb) and MCB (fb diode onto
-    # inn), at the row's right end under element 5, a short hop from the fb and
-    # inn trunks: 2.4 fF of fb to inn here, 3.0 fF next to the bias group
+    # settle switch and overload clamp across C2 at the row's right end, a
+    # short hop from the fb and inn trunks. Their inn ends go up into the
+    # pair's channel, where inn runs already: this channel then holds no inn,
+    # rst's track crosses no inn strap, and fb to inn is 1.7 fF (2.9 with both
+    # here). rst and rstb put opposite charges on inn at release, so their
+    # wiring to inn is kept small and alike: 0.13 and 0.15 fF.
+    # Switch: the inverter MRP/MRN first, so that rstb stays local and meets
+    # inn only at MRD's gate; MRD, both ends on inn; 4 um on, where MRS's rst
+    # strap is clear of MRD's inn end (0.26 fF beside it), MRS, fb end first
     xc = 2.0 + 6 * E_PITCH - 16.0
-    assert x + GGAP <= xc, ("clamp overlaps the bias group", x - xc)
-    x, _ = group(xc, y2, "R2", None, [
-        N("0.6u", "2u", 1, "fb", "inn", "inn"), N("0.6u", "2u", 1, "inn", "fb", "fb")])
+    inv_p = [P(MRP[0], MRP[1], 1, "vdd", "rstb", "rst")]
+    switch = [N(MRN[0], MRN[1], 1, "vss", "rstb", "rst"), N(MRD[0], MRD[1], 1, "inn", "inn", "rstb", up=["inn"]),
+              GAP(4.0), N(MRS[0], MRS[1], 1, "fb", "inn", "rst", up=["inn"])]
+    xs = xc - GGAP - group_width(switch) - GGAP - group_width(inv_p)
+    assert x + GGAP <= xs, ("settle switch overlaps the bias group", x - xs)
+    x, _ = group(xs, y2, "R2", "vdd", inv_p)
+    x, _ = group(x + GGAP, y2, "R2", None, switch)
+    # clamp: MCA (inn diode onto fb) and MCB (fb diode onto inn); MCA's gate
+    # goes up with the inn ends
+    assert x + GGAP <= xc, ("clamp overlaps the settle switch", x - xc)
+    x, _ = group(xc, y2, "R2", None, [N("0.6u", "2u", 1, "fb", "inn", "inn", gate_ch="R3", up=["inn"]),
+                                      N("0.6u", "2u", 1, "inn", "fb", "fb", up=["inn"])])
     r2 = x
     # input pair: 1-D common centroid D A B B A A B B A D, own n-well on its
     # source (tail), so that the gates' 0.5 pF to the well and every wire over
@@ -289,15 +337,22 @@ def tracks_for(ch):
     plates of C2 come into one channel, fb takes the top track and inn the
     bottom one (the clamp's row: side by side over 150 um they added 17 fF to
     C2's 100 fF and cost 1.2 dB of gain). vss runs next to inn where both are
-    present: a bias net beside it there (vbp, 2.1 fF) coupled vdd into inn."""
+    present: a bias net beside it there (vbp, 2.1 fF) coupled vdd into inn.
+    In the settle switch's channel fb, rst, rstb and vdd take the top tracks
+    and vss the bottom one, next to the pseudo-resistor row under it: there
+    rst put 0.23 fF and vbp 0.68 fF on element 5's q, which holds its charge
+    for milliseconds."""
     keys = []
-    for c, n, _, _ in ATT:
-        if c == ch and key_of(n) not in keys:
-            keys.append(key_of(n))
+    for a in sorted(ATT, key=lambda a: a in BORROWED):
+        if a[0] == ch and key_of(a[1]) not in keys:
+            keys.append(key_of(a[1]))
     if "fb" in keys and "inn" in keys:
         keys = ["fb"] + [k for k in keys if k not in ("fb", "inn")] + ["inn"]
     if "inn" in keys and "vss" in keys:
         keys = [k for k in keys if k not in ("vss", "inn")] + ["vss", "inn"]
+    if "rst" in keys:
+        first = [k for k in ("fb", "rst", "rstb", "vdd") if k in keys]
+        keys = first + [k for k in keys if k not in first + ["vss"]] + ["vss"]
     return keys
 
 
@@ -305,7 +360,7 @@ ROWS = ["D", "C", "B", "A", "R2", "R3", "R4", "R5"]
 HEIGHT = {"D": hf(MN), "C": hf(MS), "B": max(hf(MR), hf(MF), hf(MD1)),
           "A": max(hf(MA), hf(MB)), "R2": 10.0, "R3": 10.0,
           "R4": 1.0, "R5": max(20.0, hf(MPX), hf(MNY))}
-NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 13, "R3": 6, "R4": 5, "R5": 13}
+NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 15, "R3": 6, "R4": 5, "R5": 13}
 
 
 def floor_plan():
@@ -321,7 +376,7 @@ ys, ytop = floor_plan()
 ytop += 2.5
 xr = max(prel_rows(ys["D"], ys["C"], ys["B"], ys["A"]), amp_rows(ys["R2"], ys["R3"], ys["R4"], ys["R5"]))
 
-PORTS = ["vdd", "vss", "in", "vcm", "ib", "out", "fb"]
+PORTS = ["vdd", "vss", "in", "vcm", "ib", "out", "fb", "rst"]
 chans = {}
 for c, n, x, y in ATT:
     chans.setdefault(n, set()).add(c)
