@@ -1106,8 +1106,8 @@ the patch to a copy and requires that failure.
 
 The first stage's amplifier cell, lna_core, is drawn by a KLayout script that
 places the kit's PCells one at a time and wires them in Metal2 straps, Metal3
-tracks and Metal4 trunks. It is 519 by 164 um, 85,047 um2, with 2,415 fF of
-extracted wiring capacitance, 2.4 fF of it between fb and inn across C2
+tracks and Metal4 trunks. It is 519 by 166 um, 86,130 um2, with 2,449 fF of
+extracted wiring capacitance, 1.7 fF of it between fb and inn across C2
 (``signoff run signoff/lna.toml -j 2``). It passes DRC and LVS in that run, and
 every channel figure in this datasheet simulates its extraction. Its out and fb
 are separate ports, so that the loop bench can break the loop on the
@@ -1139,11 +1139,18 @@ The matching is arranged as the table below gives.
        plate on vdd under the tail's channel, so that tg's track runs over
        vdd
    * - Pseudo-resistor elements
-     - one column each, MA and MB in line with m between them, each MN and
-       MS a unit of the shared MNY and MPX, drawn the same way round
+     - one column each, MA and MB in line with m between them, each MN a
+       unit of the shared MNY and each MS of MPX (whose fingers are 0.38
+       um to MS's 0.4), drawn the same way round
    * - Overload clamp MCA, MCB (0.6/2 each)
      - side by side in one ring at the end of the NMOS row, next to the fb and
-       inn trunks
+       inn trunks; inn ends strapped up into the input pair's channel, fb
+       ends down, so that the NMOS row's channel carries no inn
+   * - Settle switch MRS, its dummy MRD, the inverter MRP, MRN
+     - left of the clamp, inn ends up as the clamp's: the inverter first,
+       then MRD and MRS, so that rst's and rstb's tracks cross no inn strap;
+       their wiring to inn is 0.13 and 0.15 fF, kept alike since the two
+       inject opposite charges at release
    * - Every group
      - its own guard ring, and a substrate ring round the transistors
 

@@ -535,6 +535,22 @@ First stage layout
    channel, tied up to the vdd track just right of the rows. It took tg to
    vss from 24.4 to 20.4 fF only; `signoff run signoff/lna.toml -j 2`: DRC
    and LVS pass.
+8. **Release step of 69 mV with the settle switch first drawn.** The first
+   drawing put the switch left of the clamp with every strap down into the
+   nmos row's channel: rst's track to its trunk crossed six inn straps (MRD's,
+   MRS's and the clamp's), and MRS's rst strap ran beside MRD's inn end. The
+   extraction listed 0.56 fF of rst to inn against 0.38 fF of rstb to inn,
+   and the output stepped by 69.4 mV as rst fell (``signoff sim
+   signoff/channel.toml settle_release --corner tt --samples 0``; 4.4 mV on
+   the schematic). Cause: rst and rstb swing the whole supply in opposite
+   directions, so the difference of their wiring to inn stays on inn once
+   MRS is off; copies of the extracted deck without either capacitor gave
+   about 31 mV of output per 0.1 fF between them. Fix: the inn ends of the
+   switch and the clamp strapped up into the pair's channel, where inn runs
+   already, so that the nmos row's channel holds no inn and rst's track
+   crosses none; 4 um between MRD and MRS. rst and rstb to inn are now 0.13
+   and 0.15 fF, fb to inn 1.7 fF (2.9 fF before), and the step 6.6, 0.7 and
+   10.3 mV at tt, ss_cold and ff_hot in the same bench.
 
 Model
 -----
