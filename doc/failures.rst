@@ -128,6 +128,19 @@ First stage
     1/(1 + T) then has a real part of about 5 % at 50 kHz. The extraction
     deepens it by loading the first stage's output with the stack's wiring.
     No fix: the model carries the shelf and the trim takes it out.
+14. **Lower corner's mean + 3 sigma over 200 Hz cold with bcs passives.** The
+    element current follows the rppd bias, so fl is highest cold with the
+    passives at bcs, a pairing no sign-off corner makes: 153.5 Hz nominal at
+    ss, 3.0 V, 0 C, bcs, and 30 mismatch samples there (seed 7) gave a mean of
+    146.3 Hz, sigma 18.8 Hz and mean + 3 sigma 202.8 Hz (``signoff sim
+    benches/crossings.toml ac --corner ss_cold_bcs --samples 30 --seed 7``).
+    Fix: MPX 2 x 0.38/20 in place of 2 x 0.4/20, I1 5 % lower, which moves
+    fl about 17 % down everywhere: the same draw gave a mean of 122.5 Hz,
+    sigma 16.4 Hz and mean + 3 sigma 171.7 Hz there, and 80.6, 10.8 and 112.9
+    Hz at tt (96.9, 12.6 and 134.6 Hz before); the nominal lower corner is
+    84.2 Hz at tt, 79.6 Hz at ss_cold and 89.1 Hz at ff_hot, inside the
+    70 to 140 Hz band. The runs used the drawn first stage with MPX changed
+    in a scratch copy of its layout script.
 
 Channel
 -------
@@ -283,6 +296,81 @@ Channel
     states the wait; a reset of stage 2's input node during start-up is the
     candidate fix. At ff with the passives at bcs the same deck stops 26 us
     after the start of its 10 us supply ramp ("Timestep too small", node vcm).
+13. **Settle switches alone gave a 46 mV step at release.** With rst (settle
+    mode), a 0.3/0.45 sg13_hv_nmos across each feedback capacitor, from inn to
+    fb, the output stepped by 46 mV as rst fell (settle_release bench at tt).
+    The first stage's o1 stepped by +5.5 mV, 0.55 fC of electrons left on its
+    inn, which stage 2 multiplies by -10; stage 2's own switch added +9 mV. A
+    10 us rst edge still left 22 mV. Cause: with C1 = 10 pF on inn, most of the
+    first stage's channel charge goes to inn, not to the driven fb side. Fix:
+    each switch 0.6/0.45 with a dummy on inn driven by the core's own
+    complement of rst: 0.3/0.45 in stage 2 (half the channel, the overlap of
+    the inn side), 0.3/0.9 in the first stage (the whole channel area, the
+    same overlap). Both track the switch's Vgs over the corners. The step is
+    now 4.4, 5.1 and 6.3 mV at tt, ss_cold and ff_hot (``signoff sim
+    signoff/channel.toml settle_release``, first stage as its schematic).
+14. **Power-up in settle mode still drifts for seconds.** With rst high until
+    100 us after a 10 us supply ramp, inn and fb of both stages sit at vcm
+    when rst falls, yet the output drifts 51 mV off rest by 6 ms at tt
+    (powerup bench). Cause: the ramp leaves the pseudo-resistor stacks'
+    inner nodes far from vcm (stage 2's n1 and n7 at 2.7 to 3.4 V, n4 at
+    0.2 V, the first stage's r nodes 0.9 V high), since every element is off
+    while its gate follows the supply; a switch across C4 does not reach
+    them, and they discharge through the elements into inn after the release.
+    A first run with the starting guesses showed a larger, false drift: a
+    .nodeset also seeds the first point of a transient under uic, and the
+    guesses' mid-supply inn charged the electrode through C1, which then
+    relaxed by 3 mV in the first millisecond. The powerup bench now carries no
+    guesses and finds rest by gmin stepping (the same rest as the guesses
+    give, 1.6511 V at tt). Tried: a 0.3/30 and a 0.3/100 sg13_hv_nmos pulling
+    stage 2's element reference pb low during rst, so that the elements
+    conduct nanoamperes; n1 and n7 came back to vcm within 100 us, n4 did not
+    (0.31 V), and the runs stopped at the release ("Timestep too small",
+    node vcm). Fix: none yet; each stack node needs a path during settle.
+15. **A 1 V electrode step is not back within 5 ms with rst pulsed.** With
+    rst high for 100 us after the step's 200 us ramp, inn and fb return to
+    vcm, but after the release o1 falls by 87 mV over 0.7 ms, and the output
+    is still 145, 205 and 85 mV from rest 5.2 ms after the step at tt,
+    ss_cold and ff_hot (overload_settle bench). The likely cause, not yet
+    confirmed by a probe of the electrode node: the settle switch recharges
+    C1's 10 pC through the electrode within microseconds, and the electrode's
+    constant-phase element then relaxes over milliseconds, a drift at the
+    input that the channel amplifies by 1000 above its lower corner. The same
+    deck at tt stopped at the start of the ramp ("Timestep too small", node
+    vcm) once the starting guesses were made again, as the overload bench did
+    when the first stage's clamp turns on (note 7). Fix: none yet.
+
+13. **Operating points lost at skewed crossings and in one mismatch sample,
+    and one accepted at a power-up snapshot.** The ac bench found no operating
+    point at sf, 3.0 V, 70 C, wcs, at fs, 3.0 V, 70 C, wcs and at fs, 3.6 V,
+    70 C, bcs, nor in sample 70068 at tt (seed 7); at sf, 3.0 V, 70 C, bcs it
+    printed a gain of -36 dB (``signoff sim benches/crossings.toml ac
+    --corner CORNER --samples 0``; ``signoff sim signoff/channel.toml ac
+    --corner tt --samples 70 --seed 7``). Each case powered up from 0 V in a
+    transient (supply, vcm, trim pins and track clock ramped in 10 us, uic)
+    comes up normally: at sf, 3.0 V, 70 C, bcs the first stage is back at vcm
+    and stage 2 in control 1 ms after the ramp, and sample 70068 likewise, so
+    the channel has no second state. Cause: Newton starts from guesses made at
+    the sign-off corners, gmin and source stepping fail on the femtosiemens
+    stacks, and the transient fallback either stops ("Transient op failed,
+    timestep too small") or returns its end state, a point some microseconds
+    into a power-up with the first stage at 1.80 V and stage 2 at the bottom
+    rail, which the bench then linearised. abstol 1e-15 did not help. The
+    latched channel of note 11 was such a snapshot. Fix: the settle mode. With
+    a stand-in switch across C2 and C4 in a scratch copy, an operating point
+    solved with the switches on, carried as nodesets into a second solve with
+    them off, converged in all five lost cases and in sample 10027 with no
+    guesses (gain 59.88 to 59.93 dB). Until the settle pin is in the channel the cases stay open, and the
+    mismatch summary counts an operating point from the transient fallback as
+    lost.
+14. **CI stopped at pip on a stock python.** With Debian's python3 first on
+    PATH, .ci/run stopped at ``pip install`` ("externally-managed-
+    environment"). Fix: ``make venv`` puts numpy, pytest and matplotlib in a
+    virtual environment under build/ (apt's python3-venv where venv or
+    ensurepip is missing), and the Makefile and .ci/run put it first on PATH,
+    so that signoff's python3 post scripts and command benches use it too.
+    The install part of .ci/run then ran with an empty HOME under both the
+    stock python 3.13 and this machine's 3.11.
 
 Buffer
 ------
@@ -447,6 +535,22 @@ First stage layout
    channel, tied up to the vdd track just right of the rows. It took tg to
    vss from 24.4 to 20.4 fF only; `signoff run signoff/lna.toml -j 2`: DRC
    and LVS pass.
+8. **Release step of 69 mV with the settle switch first drawn.** The first
+   drawing put the switch left of the clamp with every strap down into the
+   nmos row's channel: rst's track to its trunk crossed six inn straps (MRD's,
+   MRS's and the clamp's), and MRS's rst strap ran beside MRD's inn end. The
+   extraction listed 0.56 fF of rst to inn against 0.38 fF of rstb to inn,
+   and the output stepped by 69.4 mV as rst fell (``signoff sim
+   signoff/channel.toml settle_release --corner tt --samples 0``; 4.4 mV on
+   the schematic). Cause: rst and rstb swing the whole supply in opposite
+   directions, so the difference of their wiring to inn stays on inn once
+   MRS is off; copies of the extracted deck without either capacitor gave
+   about 31 mV of output per 0.1 fF between them. Fix: the inn ends of the
+   switch and the clamp strapped up into the pair's channel, where inn runs
+   already, so that the nmos row's channel holds no inn and rst's track
+   crosses none; 4 um between MRD and MRS. rst and rstb to inn are now 0.13
+   and 0.15 fF, fb to inn 1.7 fF (2.9 fF before), and the step 6.6, 0.7 and
+   10.3 mV at tt, ss_cold and ff_hot in the same bench.
 
 Model
 -----
