@@ -676,18 +676,37 @@ sits at vcm plus the stages' offsets, and with rst low the leakage of each
 stack's nodes into its pseudo-resistors adds the few millivolts of the second
 line, which decay after a release with stage 2's high-pass time constant.
 
-The settle mode does not yet bring the channel up within 5 ms. After a 10 us
-supply ramp with rst high until 100 us after it, the output is still 51 mV
-from rest 6 ms after the start of the ramp at tt (powerup bench). The ramp
-leaves the inner nodes of stage 2's pseudo-resistor stack between 0.2 and
-3.4 V, which no switch across C4 reaches, and they discharge through the
-elements into stage 2's input after the release (Design failures, Channel,
-note 14). After a 1 V electrode step with rst pulsed for 100 us once the
-step's 200 us ramp is over, the output is still 145, 205 and 85 mV from rest
-5.2 ms after the step at tt, ss_cold and ff_hot (overload_settle bench, note
-15). At ss_cold and ff_hot the powerup bench leaves the output 40 and 21 mV
-from rest at 6 ms. The rows powerup and
-overload_settle are therefore unmet. Without the settle mode the channel needs
+The settle mode does not bring the channel up within 5 ms. After a 10 us
+supply ramp with rst high until 100 us after it, the output is still 51, 40
+and 21 mV from rest 6 ms after the start of the ramp at tt, ss_cold and
+ff_hot (powerup bench). The ramp leaves the inner nodes of stage 2's
+pseudo-resistor stack between 0.2 and 3.4 V, which no switch across C4
+reaches, and they discharge through the elements into stage 2's input after
+the release (Design failures, Channel, notes 14 and 16). Holding every
+element on during settle brings those nodes to vcm within 100 us, but the
+elements' channel charge must then leave through eight elements in series as
+they turn off. With the elements' length L and n elements, the charge left on
+the inner nodes is about (2n)^2 L^2 / (pi^2 mu T) in volts, where T is the time
+that the element gates take for each e-fold of conductance at the end of the
+release. For stage 2 (n = 8, L = 80 um) that is 5 mV only for T = 1 ms, so the
+release alone takes several milliseconds. The powerup row needs a stack with
+fewer or shorter elements, or a reset of the inner nodes that does not pass
+through the elements' channels.
+
+After a 1 V electrode step with rst pulsed for 100 us once the step's 200 us
+ramp is over, the output is still 145, 205 and 84 mV from rest 5.2 ms after
+the step at tt, ss_cold and ff_hot (overload_settle bench, note 15). Part of
+it is the electrode's own relaxation after it has given C1 its 10 pC. A
+drift slower than the lower corner reaches the output as gain times the first
+stage's time constant times its slope, whatever the channel did before. At
+the end of the run the electrode node still moves by 35, 37.5 and 30 uV/ms,
+which alone gives 56, 60 and 48 mV at the output (the bench's estimate with a
+gain of 1000 and a 100 Hz corner). The rest is left by the stacks' inner
+nodes, as at power-up. A 10 mV limit at 5 ms would need the electrode to drift
+by less than 6 uV/ms, which it does only about 9 ms after the step, so the
+overload_settle row is out of reach with this electrode and a 100 Hz lower
+corner, whatever the settle mode does. The rows powerup and overload_settle
+are unmet and listed as open items. Without the settle mode the channel needs
 2.1 s after power-up, as measured before it was added. The settle_power bench
 (``make settle``) applies 50 kHz bursts at the bath from 0.5 ms to 3 s after a
 10 us supply ramp with rst low, and gave the table below.

@@ -271,15 +271,41 @@ Channel
 15. **A 1 V electrode step is not back within 5 ms with rst pulsed.** With
     rst high for 100 us after the step's 200 us ramp, inn and fb return to
     vcm, but after the release o1 falls by 87 mV over 0.7 ms, and the output
-    is still 145, 205 and 85 mV from rest 5.2 ms after the step at tt,
-    ss_cold and ff_hot (overload_settle bench). The likely cause, not yet
-    confirmed by a probe of the electrode node: the settle switch recharges
-    C1's 10 pC through the electrode within microseconds, and the electrode's
-    constant-phase element then relaxes over milliseconds, a drift at the
-    input that the channel amplifies by 1000 above its lower corner. The same
-    deck at tt stopped at the start of the ramp ("Timestep too small", node
-    vcm) once the starting guesses were made again, as the overload bench did
-    when the first stage's clamp turns on (note 7). Fix: none yet.
+    is still 145, 205 and 84 mV from rest 5.2 ms after the step at tt,
+    ss_cold and ff_hot (overload_settle bench). Cause, in part: the
+    electrode's constant-phase element relaxes for milliseconds after it has
+    given C1 its 10 pC, and the channel passes a drift slower than its lower
+    corner as gain times the first stage's time constant times its slope. At
+    the end of the run the electrode node moves by 35, 37.5 and 30 uV/ms,
+    which alone gives 56, 60 and 48 mV at the output; the rest is left by the
+    stacks' inner nodes (note 16). 10 mV at 5 ms would need less than
+    6 uV/ms at the electrode, which this electrode reaches about 9 ms after
+    the step, so the row is out of reach with a 100 Hz lower corner. With the
+    first stage as its schematic the deck stopped 12 us into the ramp at tt
+    ("Timestep too small", node vcm), and at ss_cold with vntol 1 nV; reltol
+    1e-4 set for the transient after the operating point carries all three
+    corners through (``signoff sim signoff/channel.toml overload_settle
+    --corner tt,ss_cold,ff_hot``). Tried: the switches alone. Fix: none.
+16. **Holding the pseudo-resistor elements on during settle drags the stack
+    at release.** Two more attempts at note 14, on stage 2 alone, with the
+    powerup deck at tt. First, the element's replica MR cut by a series
+    NMOS during rst, so that a weak replica of the element's own size (0.3/80)
+    sets the gate and the element carries I1: no change, since the replica's
+    own nodes recover at I1 (0.55 nA) and were still at 2.7 V (g) and 2.8 V
+    (q) at the release, with the elements off. Second, every element gate
+    pulled to vss during rst, with MR cut by a series NMOS whose gate follows
+    a ramp (2.2 nA into 0.53 pF, then into 2 pF), and the switch across C4
+    opened by an inverter chain once the ramp passes about 2.4 V. The stack
+    sits within 1 mV of vcm 400 us after the ramp, but as the gates rise the
+    elements' channel charge cannot leave through eight elements in series:
+    the stack is dragged up to 3.0 V (0.6 ms ramp) and 2.1 V (3 ms ramp), and
+    the output is 37 mV off rest at 6 ms. Cause: the charge left on the inner
+    nodes is about (2n)^2 L^2 / (pi^2 mu T) in volts for n elements of length
+    L, where T is the time per e-fold of the elements' conductance at the end
+    of the release; for n = 8 and L = 80 um that is 5 mV only for T = 1 ms.
+    Fix: none in this release. The circuit keeps the first cut of the settle
+    mode; a stack with fewer or shorter elements, or a reset of the inner
+    nodes that bypasses the elements' channels, is the candidate.
 
 Buffer
 ------
