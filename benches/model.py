@@ -11,8 +11,12 @@ buffer driven rail to rail on its load. Each block's transfer is fitted on its o
 in, stage 2 o2 over o1, buffer out over o2), and stage 2's pole against the DAC
 current measured at the three codes. The compiled model (model/channel.va) is
 then run with those parameters, and its upper corner compared with the
-transistor channel's own .ac at codes 4, 11 and 25, which no fit reads.
-Prints fh_error_pct, the model's corner at codes 0 and 31, and the parameters.
+transistor channel's own .ac at codes 4, 11 and 25, which no fit reads. The
+supply's path is fitted from a second .ac of the blocks at code 11, with the
+unit source on vdd in place of the bath's, and compared with the transistor
+channel's at 1 kHz and 50 kHz.
+Prints fh_error_pct, the model's corner at codes 0 and 31, supply_error_db and
+the parameters.
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; writes model.inc there.
 """
 
@@ -54,7 +58,7 @@ BLOCKS = """.include {root}/spice/lna.spice
 .include {root}/benches/electrode.inc
 .include {root}/benches/sampler.inc
 .include {quiet}
-Vdd vdd 0 {{vdd}}
+Vdd vdd 0 dc {{vdd}} ac 0
 Vcm vcms 0 {{vdd/2}}
 Rcm vcms vcm 1k
 xel in bath {electrode}
@@ -79,8 +83,16 @@ echo "ib_s2 = $&ib_s2"
 echo "idd = $&idd"
 ac dec 40 0.1 10meg
 wrdata {data} v(in) v(o1) v(o2) v(out) i(vsig)
-.endc
+{supply}.endc
 .end
+"""
+
+# the unit source moved from the bath to vdd, at the supply points
+SUPPLY_FREQUENCIES = (1e3, 50e3)
+SUPPLY = """alter @vsig[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 40 100 100k
+wrdata {data}_supply v(out)
 """
 
 NOISE = """.control
@@ -113,16 +125,29 @@ wrdata {data} vdb(out)
 .end
 """
 
-# the model in the same surroundings, with and without the sampler
+# the transistor channel with the unit source on vdd, as the psrr bench has it
+CHANNEL_SUPPLY = """.include {root}/benches/fixture.inc
+.include {root}/benches/clock_track.inc
+Vdd vdd 0 dc {{vdd}} ac 1
+Vsig bath vcm dc 0 ac 0
+.control
+ac dec 40 100 100k
+wrdata {data} v(out)
+.endc
+.end
+"""
+
+# the model in the same surroundings, with and without the sampler; rst low
 MODEL = """.include {root}/benches/electrode.inc
 .include {params}
-Vdd vdd 0 {{vdd}}
+Vdd vdd 0 dc {{vdd}} ac 0
 Vcm vcms 0 {{vdd/2}}
 Rcm vcms vcm 1k
 xel in bath electrode
 Vsig bath vcm dc 0 ac 1
 .include {root}/benches/trim_pins.inc
-Nch vdd 0 in vcm out t4 t3 t2 t1 t0 channel_model
+Rrst rst 0 1k
+Nch vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel_model
 .control
 pre_osdi {osdi}
 {analysis}
@@ -130,6 +155,7 @@ pre_osdi {osdi}
 .end
 """
 MODEL_AC = "ac dec 40 100 10meg\nwrdata {data} vdb(out)"
+MODEL_SUPPLY = "alter @vsig[acmag] = 0\nalter @vdd[acmag] = 1\nac dec 40 100 100k\nwrdata {data} v(out)"
 MODEL_NOISE = """ac lin 1 1k 1k
 let a1k = mag(v(out))
 set a1kval = $&a1k
@@ -173,14 +199,14 @@ class Runner:
             lines.append(line)
         self.quiet.write_text("\n".join(lines) + "\n")
 
-    def run(self, name, code, body, expect=()):
+    def run(self, name, code, body, expect=(), supply=""):
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.txt"
         for old in self.folder.glob(f"{name}.txt*"):
             old.unlink()
         text = HEAD.format(title=f"model bench: {name}", header=self.header, netlist=self.netlist, code=code)
         text += body.format(root=ROOT, data=data, quiet=self.quiet, guesses=self.guesses,
-                            electrode="electrode", stage2="stage2")
+                            electrode="electrode", stage2="stage2", supply=supply.format(data=data))
         return data, decks.run(deck, text, expect)
 
 
@@ -290,6 +316,23 @@ def second_stage(frequency, transfer):
     return dict(g2=p[0], fl2=fl2, f2=p[1], fz2=p[2])
 
 
+def supply_coupling(frequency, signal, supply):
+    """ksup: vdd to out over in to out at 1 kHz, a real number with its sign.
+
+    signal is out over in, supply out over vdd, on the same frequencies. The
+    coupling is the first stage's, at its summing node, so the two transfers
+    share their shape and their ratio is real; a ratio more than 20 degrees off
+    the real axis does not fit that form.
+    """
+    ratio = at(frequency, supply, SUPPLY_FREQUENCIES[0]) / at(frequency, signal, SUPPLY_FREQUENCIES[0])
+    angle = math.degrees(abs(math.atan2(ratio.imag, ratio.real)))
+    off_axis = min(angle, 180 - angle)
+    if not np.isfinite(ratio) or off_axis > 20:
+        raise BenchError(f"the supply's transfer over the signal's is {ratio:.4g}, {off_axis:.0f} degrees "
+                         "off the real axis")
+    return float(math.copysign(abs(ratio), ratio.real))
+
+
 def buffer_pole(frequency, transfer):
     db = 20 * np.log10(np.abs(transfer))
     return crossing(frequency, db, at(frequency, db, 1e3) - 3, False)
@@ -314,7 +357,8 @@ def measure_blocks(runner):
     blocks = BLOCKS
     fits, currents = {}, {}
     for code in FIT_CODES:
-        data, values = runner.run(f"blocks_{code:02d}", code, blocks + TRANSFER, expect=("ib_s2", "idd"))
+        data, values = runner.run(f"blocks_{code:02d}", code, blocks + TRANSFER, expect=("ib_s2", "idd"),
+                                  supply=SUPPLY if code == NOMINAL_CODE else "")
         rows = load(data, 15)
         frequency = rows[:, 0]
         vin, o1, o2, out, isig = (rows[:, 3 * k + 1] + 1j * rows[:, 3 * k + 2] for k in range(5))
@@ -325,6 +369,9 @@ def measure_blocks(runner):
             params = dict(first)
             params["cin"] = float(np.abs(at(frequency, isig / vin, 1e3)) / (2 * math.pi * 1e3))
             params["fb"] = buffer_pole(frequency, out / o2)
+            rows = load(Path(f"{data}_supply"), 3)
+            supply = np.interp(frequency, rows[:, 0], rows[:, 1]) + 1j * np.interp(frequency, rows[:, 0], rows[:, 2])
+            params["ksup"] = supply_coupling(frequency, out / vin, supply)
             params["idd"] = values["idd"]
             params.update({key: fits[code]["second"][key] for key in ("g2", "fl2", "f2", "fz2")})
 
@@ -359,11 +406,18 @@ def measure_blocks(runner):
 
 def write_params(path, params):
     order = ("cin", "g1", "fl1", "shelf_pole", "shelf_zero", "f1", "g2", "fl2", "f2", "alpha", "fz2",
-             "dac_base", "code_nom", "fb", "vn_white", "vn_flicker", "swing_low", "swing_high", "idd")
+             "dac_base", "code_nom", "fb", "vn_white", "vn_flicker", "ksup", "swing_low", "swing_high", "idd")
     lines = ["* channel model parameters, fitted by benches/model.py from block runs at one corner",
              ".model channel_model channel"]
     lines += [f"+ {key:<11} = {params[key]:.6g}" for key in order]
     path.write_text("\n".join(lines) + "\n")
+
+
+def supply_db(path):
+    """vdd to out in dB at the supply points, from a wrdata file of v(out)."""
+    rows = load(path, 3)
+    magnitude = np.hypot(rows[:, 1], rows[:, 2])
+    return [20 * math.log10(at(rows[:, 0], magnitude, where)) for where in SUPPLY_FREQUENCIES]
 
 
 def model_corner(runner, params_file, osdi, code):
@@ -399,6 +453,12 @@ def main():
         _, noise_model = runner.run("model_noise", NOMINAL_CODE, MODEL.replace("{params}", str(params_file)).replace(
             "{osdi}", str(osdi)).replace("{analysis}", MODEL_NOISE), expect=("vn",))
         _, noise_channel = runner.run("channel_noise", NOMINAL_CODE, CHANNEL_NOISE, expect=("vn",))
+
+        data, _ = runner.run("channel_supply", NOMINAL_CODE, CHANNEL_SUPPLY)
+        supply_channel = supply_db(data)
+        data, _ = runner.run("model_supply", NOMINAL_CODE, MODEL.replace("{params}", str(params_file)).replace(
+            "{osdi}", str(osdi)).replace("{analysis}", MODEL_SUPPLY))
+        supply_model = supply_db(data)
     except KeyError as error:
         print(f"error: {error} is not set", file=sys.stderr)
         return 1
@@ -415,6 +475,10 @@ def main():
     print(f"fh_model_khz_code31 = {ends[31] / 1e3:.5g}")
     print(f"vn_model_uvrms = {noise_model['vn'] * 1e6:.4g}")
     print(f"vn_uvrms = {noise_channel['vn'] * 1e6:.4g}")
+    print(f"supply_error_db = {max(abs(m - c) for m, c in zip(supply_model, supply_channel)):.3g}")
+    for where, channel_db, model_db in zip(SUPPLY_FREQUENCIES, supply_channel, supply_model):
+        print(f"supply_db_{where / 1e3:g}k = {channel_db:.4g}")
+        print(f"supply_model_db_{where / 1e3:g}k = {model_db:.4g}")
     print(f"g1 = {params['g1']:.5g}")
     print(f"fl1_hz = {params['fl1']:.4g}")
     print(f"shelf_pole_khz = {params['shelf_pole'] / 1e3:.4g}")
@@ -430,6 +494,7 @@ def main():
     print(f"cin_pf = {params['cin'] * 1e12:.4g}")
     print(f"vn_white_nv = {params['vn_white'] * 1e9:.4g}")
     print(f"vn_flicker_1hz_nv = {math.sqrt(params['vn_flicker']) * 1e9:.4g}")
+    print(f"ksup = {params['ksup']:.4g}")
     print(f"swing_low_v = {params['swing_low']:.4g}")
     print(f"swing_high_v = {params['swing_high']:.4g}")
     print(f"idd_ua = {params['idd'] * 1e6:.4g}")

@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------------
 * Datasheet figure outside CI (trim procedure, wait after power-up). The whole
 * channel at trim code 11 with its electrode, the sampler held in track (2 pF
-* on the buffer), after a {tramp} supply ramp from 0 V. 50 kHz bursts of
+* on the buffer), after a {tramp} supply ramp from 0 V in settle mode: rst
+* rises with the supply and falls {thold} after the ramp, with 5 ns edges
+* through 1 kohm, as in the powerup bench. 50 kHz bursts of
 * {amp} peak at the bath, 10 periods each, at the times listed in the gate
 * below. A burst's gain is the out/bath amplitude over its last 8 periods,
 * found by correlation so that a drifting output does not count. Prints, burst
@@ -15,7 +17,7 @@
 * operating point and the .ac gain at 50 kHz from it, found first.
 
 .include models.inc
-.param vdd=3.3 tramp=10u amp=0.3m ftone=50k tstop=3.01
+.param vdd=3.3 tramp=10u thold=100u amp=0.3m ftone=50k tstop=1.01
 .include ../spice/channel.spice
 .include electrode.inc
 .include sampler.inc
@@ -35,9 +37,9 @@ Bsig tone vcm V = v(gate) * {amp} * sin(2 * pi * {ftone} * time)
 Vac bath tone dc 0 ac 1
 
 * burst gate, 200 us with 1 us edges, at the times of the list "starts" below:
-* 0.5, 1, 2, 5, 10, 20, 50, 100, 200, 300, 500 and 700 ms, then every 100 ms
-* from 1 s to 3 s. A PULSE source's edges were stepped over late in the run,
-* so the gate is a PWL throughout.
+* 0.5, 1, 2, 5, 10, 20, 50, 100, 150, 200, 300, 500, 700 and 1000 ms. A PULSE
+* source's edges were stepped over late in the run, so the gate is a PWL
+* throughout.
 Vgate gate 0 PWL(0 0
 + 0.5m 0 0.501m 1 0.7m 1 0.701m 0
 + 1m 0 1.001m 1 1.2m 1 1.201m 0
@@ -47,31 +49,12 @@ Vgate gate 0 PWL(0 0
 + 20m 0 20.001m 1 20.2m 1 20.201m 0
 + 50m 0 50.001m 1 50.2m 1 50.201m 0
 + 100m 0 100.001m 1 100.2m 1 100.201m 0
++ 150m 0 150.001m 1 150.2m 1 150.201m 0
 + 200m 0 200.001m 1 200.2m 1 200.201m 0
 + 300m 0 300.001m 1 300.2m 1 300.201m 0
 + 500m 0 500.001m 1 500.2m 1 500.201m 0
 + 700m 0 700.001m 1 700.2m 1 700.201m 0
-+ 1000m 0 1000.001m 1 1000.2m 1 1000.201m 0
-+ 1100m 0 1100.001m 1 1100.2m 1 1100.201m 0
-+ 1200m 0 1200.001m 1 1200.2m 1 1200.201m 0
-+ 1300m 0 1300.001m 1 1300.2m 1 1300.201m 0
-+ 1400m 0 1400.001m 1 1400.2m 1 1400.201m 0
-+ 1500m 0 1500.001m 1 1500.2m 1 1500.201m 0
-+ 1600m 0 1600.001m 1 1600.2m 1 1600.201m 0
-+ 1700m 0 1700.001m 1 1700.2m 1 1700.201m 0
-+ 1800m 0 1800.001m 1 1800.2m 1 1800.201m 0
-+ 1900m 0 1900.001m 1 1900.2m 1 1900.201m 0
-+ 2000m 0 2000.001m 1 2000.2m 1 2000.201m 0
-+ 2100m 0 2100.001m 1 2100.2m 1 2100.201m 0
-+ 2200m 0 2200.001m 1 2200.2m 1 2200.201m 0
-+ 2300m 0 2300.001m 1 2300.2m 1 2300.201m 0
-+ 2400m 0 2400.001m 1 2400.2m 1 2400.201m 0
-+ 2500m 0 2500.001m 1 2500.2m 1 2500.201m 0
-+ 2600m 0 2600.001m 1 2600.2m 1 2600.201m 0
-+ 2700m 0 2700.001m 1 2700.2m 1 2700.201m 0
-+ 2800m 0 2800.001m 1 2800.2m 1 2800.201m 0
-+ 2900m 0 2900.001m 1 2900.2m 1 2900.201m 0
-+ 3000m 0 3000.001m 1 3000.2m 1 3000.201m 0)
++ 1000m 0 1000.001m 1 1000.2m 1 1000.201m 0)
 
 * trim pins at code 11 (01011) through 1 kohm
 Rt4 t4 0 1k
@@ -80,24 +63,25 @@ Rt2 t2 0 1k
 Rt1 t1 hi 1k
 Rt0 t0 hi 1k
 
-* settle pin low through 1 kohm
-Rrst rst 0 1k
+* settle pin, high until thold after the ramp
+Vrst rsts 0 dc 0 PWL(0 0 {tramp} {vdd} {tramp + thold} {vdd} {tramp + thold + 5n} 0)
+Rrst rsts rst 1k
 
 xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel
 
 * sampler held in track
 xsmp vdd 0 out vcm hi 0 0 hi cs sampler
 
-* Newton's starting point for the final operating point
-.include guesses.inc
+* No starting guesses: a .nodeset also seeds the transient's first point under
+* uic (powerup bench). The final operating point is found by gmin stepping.
 
 * abstol, chgtol, vntol and reltol as in the overload bench, for the
-* picoampere stack nodes: at reltol 1e-4 the ss run stopped as stage 2 left
-* the rail ("Timestep too small", node vcm), at vntol 1 uV and at 10 nV. At
-* this reltol a burst's gain scatters by some tenths of a dB about the .ac's,
-* so gain_wait_ms can stay -1 with the channel settled; at 1e-4 the bursts
-* hold within 0.03 dB. tmax bounds the run to at least tstop / 200 us steps
-* between bursts.
+* picoampere stack nodes: with rst low throughout, at reltol 1e-4 the ss run
+* stopped as stage 2 left the rail ("Timestep too small", node vcm), at vntol
+* 1 uV and at 10 nV. At this reltol a burst's gain scatters by some tenths of
+* a dB about the .ac's, so gain_wait_ms can stay -1 with the channel settled;
+* at 1e-4 the bursts hold within 0.03 dB. tmax bounds the run to at least
+* tstop / 200 us steps between bursts.
 .options method=gear abstol=1e-14 chgtol=1e-16 vntol=1e-8
 .save v(out) v(bath) v(vcm) v(xdut.o1) v(xdut.o2) v(xdut.xs2.x1.inn) v(xdut.xlna.x1.inn)
 .save @n.xdut.xs2.x1.xmb0.nsg13_hv_nmos[ids]
@@ -123,7 +107,7 @@ let vs = v(out) * sin(w * time)
 let vc = v(out) * cos(w * time)
 let bs = (v(bath) - v(vcm)) * sin(w * time)
 let bc = (v(bath) - v(vcm)) * cos(w * time)
-compose starts values 0.5m 1m 2m 5m 10m 20m 50m 100m 200m 300m 500m 700m 1 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3
+compose starts values 0.5m 1m 2m 5m 10m 20m 50m 100m 150m 200m 300m 500m 700m 1
 let count = length(starts)
 let gain = vector(count)
 let mean = vector(count)

@@ -676,6 +676,14 @@ sits at vcm plus the stages' offsets, and with rst low the leakage of each
 stack's nodes into its pseudo-resistors adds the few millivolts of the second
 line, which decay after a release with stage 2's high-pass time constant.
 
+A planted fault checks that the settle switch is off in normal use:
+tests/faults/settle_switch_on_rstb.patch wires stage 2's switch gate to the
+core's complement of rst. The switch then shorts C4 whenever the channel
+records; on a patched copy at tt the ac bench gave -55.2 dB at 1 kHz (its
+upper-corner measure then finds nothing, so its rows read as unmeasured) and
+the noise bench 43,477 uVrms against the row's 12. CI applies the patch and
+requires the row noise to fail.
+
 The settle mode does not bring the channel up within 5 ms. After a 10 us
 supply ramp with rst high until 100 us after it, the output is still 51, 40
 and 21 mV from rest 6 ms after the start of the ramp at tt, ss_cold and
@@ -689,9 +697,21 @@ they turn off. With the elements' length L and n elements, the charge left on
 the inner nodes is about (2n)^2 L^2 / (pi^2 mu T) in volts, where T is the time
 that the element gates take for each e-fold of conductance at the end of the
 release. For stage 2 (n = 8, L = 80 um) that is 5 mV only for T = 1 ms, so the
-release alone takes several milliseconds. The powerup row needs a stack with
-fewer or shorter elements, or a reset of the inner nodes that does not pass
-through the elements' channels.
+release alone takes several milliseconds. A switch from each inner node to
+its stage's inn during settle (a fourth attempt, note 17) holds the nodes at
+vcm, but stage 2's element gates then lag: they come down from the supply on
+the replica's 0.55 nA and are still 0.7 V above their working level at the
+release, and each switch's charge kicks its node by some tenths of a volt;
+the output was 17 to 109 mV off rest at 6 ms, and the new devices' leakage
+moved rest by 3 to 4 mV at tt. The powerup row needs a stack with fewer or
+shorter elements, whose bias settles within the 100 us of settle.
+
+With the settle mode as it is, the output comes within 10 mV of rest 113 ms
+after the start of a 10 us ramp at tt, and stays there (``signoff sim
+signoff/channel.toml powerup --corner tt --at tstop=400m``, outside CI). On
+the way it swings from +91 mV at the release to -105 mV at 12.8 ms and back,
+as stage 2's stack re-centres with its high-pass time constant. Without the
+settle mode it took 2.1 s.
 
 After a 1 V electrode step with rst pulsed for 100 us once the step's 200 us
 ramp is over, the output is still 145, 205 and 84 mV from rest 5.2 ms after
@@ -705,11 +725,20 @@ gain of 1000 and a 100 Hz corner). The rest is left by the stacks' inner
 nodes, as at power-up. A 10 mV limit at 5 ms would need the electrode to drift
 by less than 6 uV/ms, which it does only about 9 ms after the step, so the
 overload_settle row is out of reach with this electrode and a 100 Hz lower
-corner, whatever the settle mode does. The rows powerup and overload_settle
-are unmet and listed as open items. Without the settle mode the channel needs
-2.1 s after power-up, as measured before it was added. The settle_power bench
-(``make settle``) applies 50 kHz bursts at the bath from 0.5 ms to 3 s after a
-10 us supply ramp with rst low, and gave the table below.
+corner, whatever the settle mode does. Two more attempts raised the first
+stage's lower corner by its elements' bias (the sink of each element's
+replica, 1.0 to 1.05 and 1.115 um wide, in a netlist edited by hand, at tt):
+at 137 Hz, the top of the stretch band, the output was still 61 mV from rest
+at 5.2 ms; at 197 Hz, the specification's largest lower corner, it was back
+within 10 mV at 5.07 ms, still over the row's 5 ms, with the lower corner at
+its limit at tt; the corner lies 8 % higher at ff_hot than at tt (110 against
+102 Hz, section 5), so there it would break the 200 Hz limit. The rows powerup and overload_settle are unmet and
+listed as open items.
+
+The settle_power bench (``make settle``) powers the channel up in settle mode,
+rst high until 100 us after a 10 us supply ramp, and applies 50 kHz bursts at
+the bath from 0.5 ms to 1 s after it. The table gives the first burst from
+which the output stays within 10 mV of rest.
 
 .. list-table::
    :header-rows: 1
@@ -719,18 +748,20 @@ are unmet and listed as open items. Without the settle mode the channel needs
      - tt
      - ss, passives wcs
      - ff, passives bcs
-   * - Output leaves the bottom rail
-     - 1.7 to 1.8 s
-     - 1.6 to 1.7 s
-     - no figure
-   * - Output within 10 mV of rest
-     - 2.1 s
-     - 2.1 s
-     - no figure
+   * - Output within 10 mV of rest, first burst
+     - 150 ms
+     - 100 ms
+     - 150 ms
+   * - Largest excursion at a burst
+     - -85 mV at 10 ms
+     - -70 mV at 10 ms
+     - -99 mV at 10 ms
 
-At ff with the passives at bcs that deck stops 26 us after the start of its
-10 us supply ramp ("Timestep too small", node vcm), so that corner has no
-figure. The trim procedure waits 3 s.
+The bursts come every 50 to 100 ms in that range, so the figures are upper
+bounds; the powerup bench's continuous output gives 113 ms at tt. Without
+settle mode (rst low) the output took 2.1 s at tt and ss, and at ff with the
+passives at bcs that deck stopped 26 us into its ramp ("Timestep too small",
+node vcm); in settle mode it runs through. The trim procedure waits 0.5 s.
 
 The bias core itself settles within 0.55 us of the end of a 10 us or 1 ms
 supply ramp at every corner, with a core current of at least 0.84 uA (startup
@@ -820,9 +851,11 @@ its recorded sweeps.
 
 The steps are as follows.
 
-1. Power the part at 3.3 V and 27 C, with vcm and the trim pins at code 11,
-   and wait 3 s. The channel's output needs 2.1 s after a 10 us supply ramp to
-   come within 10 mV of rest (section 7).
+1. Power the part at 3.3 V and 27 C, with vcm and the trim pins at code 11
+   and rst high from the start of the supply ramp until 100 us after it; then
+   set rst low and wait 0.5 s. The channel's output comes within 10 mV of rest
+   100 to 150 ms after a 10 us ramp at tt, ss and ff at 27 C and 3.3 V
+   (section 7), so the wait holds more than three times the slowest.
 2. For each code that the search asks for, set t4..t0, wait 0.1 ms and sweep.
    After a step from code 11 to code 2 or 25, stage 2's bias current is within
    0.1 % of its final value in 3.2 us and the 50 kHz gain within 0.1 dB in its
@@ -850,8 +883,8 @@ The steps are as follows.
    point above 1 kHz; where 50 kHz lies outside the range of codes 0 to 31;
    and where the trimmed corner lies outside 45 to 55 kHz.
 
-A part takes 5 or 6 sweeps, 0.55 to 0.66 s after the 3 s wait, so about 3.7 s
-on the tester. On the transistors the trim bench, which is the procedure run on
+A part takes 5 or 6 sweeps, 0.55 to 0.66 s after the 0.5 s wait, so about
+1.2 s on the tester. On the transistors the trim bench, which is the procedure run on
 a simulated tester (trim/bench.py), chose code 11 at tt, 25 at ss_cold and 2
 at ff_hot, measuring codes 31, 0, 15, 11 and 12 at tt (CI run of section 5).
 
@@ -866,13 +899,17 @@ replays the trim bench's own sweeps at tt.
 -------------------
 
 model/channel.va is a behavioural model of the channel for OpenVAF, with the
-channel's own pins (vdd vss in vcm out t4 t3 t2 t1 t0). It is continuous-time
+channel's own pins (vdd vss in vcm out rst t4 t3 t2 t1 t0). It is continuous-time
 only: each filter is a ddt() on an internal node, and the trim pins are read
 through a smooth threshold. Signal voltages are taken against vcm, and the
 model follows these equations.
 
 - Input: a capacitance cin from in to vcm, and the input-referred noise
   vn_white^2 + vn_flicker/f in series with the input.
+- Supply: ksup times vdd added to the input. The supply reaches the output
+  through the first stage's summing node, where the signal's charge arrives
+  too, so it shares the signal's band shape; its dc part is removed by the
+  first stage's high-pass, as in the circuit.
 - First stage: -g1 s/(s + wl1) (1 + s/wz1)/(1 + s/wp1) 1/(1 + s/w1), a
   high-pass at fl1, a gain shelf (pole shelf_pole, zero shelf_zero) and the
   closed-loop pole f1.
@@ -882,6 +919,12 @@ model follows these equations.
 - Buffer: 1/(1 + s/wb).
 - Output: held between swing_low and vdd - swing_high by a soft limiter with a
   10 mV knee. The supply draws idd.
+- Settle mode: while rst is high (a smooth threshold at vdd/2) each high-pass
+  state follows its input with a 16 ns time constant (a 10 MHz corner) and the
+  shelf is cleared, so the output sits at vcm; once rst is low the states
+  hold their values and the channel is in band at once. The circuit's step at
+  the release (4 to 6 mV, section 7) and its power-up drift are not
+  modelled.
 
 The model bench (``model`` in signoff/channel.toml, run in CI at every corner)
 fits the parameters from block runs at the point's corner, and never from the
@@ -899,10 +942,15 @@ and probe each block's own transfer:
   electrode, gives vn_white and vn_flicker (fitted from 100 Hz to 50 kHz).
 - The buffer, driven from a source and swept from vdd/2 to each rail on the
   sampling load, gives the swing.
+- A second .ac of the blocks at code 11, with the unit source on vdd in
+  place of the bath's, gives ksup: vdd to out over in to out at 1 kHz, a real
+  number with its sign (the fit refuses a ratio more than 20 degrees off the
+  real axis).
 
 The compiled model then runs in the same surroundings, and its upper corner is
 compared with the transistor channel's own .ac at codes 4, 11 and 25, which no
-fit reads. The table gives the fitted parameters and the comparison at each
+fit reads; its gain from vdd to out is compared with the transistor channel's
+(the psrr bench's second run) at 1 kHz and 50 kHz. The table gives the fitted parameters and the comparison at each
 corner (``make records``, which runs the model bench at the three corners on
 the design of section 5; CI's model bench printed the same figures).
 
@@ -1008,7 +1056,36 @@ prediction; the transistors' THD at 0.5 mV is the thd bench's (section 5.2).
 Its noise spectrum below 100 Hz and above 50 kHz is the fitted white and 1/f
 terms extrapolated. Stage 2's gain rises up to 0.8 dB above its midband value
 around 10 Hz, below the first stage's corner, which the model's first-order
-high-pass leaves out. The model has no power-up or overload behaviour.
+high-pass leaves out. The model has no power-up or overload behaviour beyond
+its settle mode.
+
+The supply term and the settle pin were added after the table above; the
+model bench on the schematic first stage (``signoff sim signoff/channel.toml
+model --corner tt,ff_hot``) gave the figures below, with fh_error_pct 0.85
+and 1.47 % (the row model_agreement).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - ksup, V/V
+     - 0.0506
+     - 0.0558
+   * - vdd to out at 1 kHz, transistors and model, dB
+     - 34.00, 34.01
+     - 34.81, 34.81
+   * - vdd to out at 50 kHz, transistors and model, dB
+     - 31.20, 31.20
+     - 32.74, 32.73
+
+In a transient with 0.3 mV at 1 kHz at the bath and rst high for the first
+millisecond, the model's output stayed within 20 pV of vcm while rst was high
+and swung 0.27 to 0.32 V in the first period after the release (0.29 to
+0.30 V from the third), the first period shifted by the high-pass's own
+response to a tone that starts at the release.
 
 A planted circuit fault moves the model's figures: tests/faults/miller_doubled.patch
 draws stage 2's Miller capacitor at twice its area. Stage 2's pole at code 11

@@ -285,7 +285,15 @@ Channel
     ("Timestep too small", node vcm), and at ss_cold with vntol 1 nV; reltol
     1e-4 set for the transient after the operating point carries all three
     corners through (``signoff sim signoff/channel.toml overload_settle
-    --corner tt,ss_cold,ff_hot``). Tried: the switches alone. Fix: none.
+    --corner tt,ss_cold,ff_hot``). Tried: the switches alone; then a higher
+    lower corner, with the first stage's element bias raised by the width of
+    each element's replica sink in a netlist edited by hand (overload_settle
+    deck at tt): 1.05 um for 137 Hz, the top of the stretch band (ac deck),
+    gave 61 mV from rest at 5.2 ms; 1.115 um for 197 Hz, the specification's
+    largest lower corner, gave recovery at 5.07 ms, still over 5 ms, with no
+    margin left on the lower corner at the other corners (it is 8 % higher at
+    ff_hot). Fix: none; the row stands as out of reach by this analysis and
+    the three attempts.
 16. **Holding the pseudo-resistor elements on during settle drags the stack
     at release.** Two more attempts at note 14, on stage 2 alone, with the
     powerup deck at tt. First, the element's replica MR cut by a series
@@ -306,6 +314,38 @@ Channel
     Fix: none in this release. The circuit keeps the first cut of the settle
     mode; a stack with fewer or shorter elements, or a reset of the inner
     nodes that bypasses the elements' channels, is the candidate.
+
+17. **Resetting the stacks' inner nodes directly leaves the element gates
+    behind.** A fourth attempt at note 14, with the powerup deck at tt on
+    netlists edited by hand: an sg13_hv_nmos from each node between two
+    elements (stage 2's n1 to n7, the first stage's r1 to r5) to that stage's
+    inn, gate on rst. First, 0.3/0.45 switches with a 0.3/0.45 dummy on inn
+    each: the nodes sit at vcm until the release, but stage 2's element gates
+    are still at 2.0 V then (1.28 V at rest), since the replica's sink of I1
+    (0.55 nA) brings them down only at about 15 mV/us; as they fall after the
+    release they drag the stack to 1.9 V, and each switch's charge kicks its
+    node by -0.43 V (stage 2) and -0.45 to -0.6 V (first stage). The output is
+    109 mV off rest at 6 ms. Second, 0.6/0.45 switches with a 0.3/0.45 dummy on
+    the node and on inn each, and a sink of 10 x I1 (a 5/4 nmos on nref,
+    through a switch on rst) into each stage 2 element's gate: the sinks' gates
+    load nref, which its 1 nA diode charges too slowly, so the element gates
+    were at 3.07 V at the release, and the first stage's nodes were kicked
+    +0.17 to +0.22 V (the node takes about 40 % of a switch's charge, C1 the
+    rest); 17 mV off rest at 6 ms, 13 mV at 4 and 5 ms. Third, that sink fed
+    from ib (a 0.3/30 nmos, about 8 nA): it overpowers the element's own source
+    into q (4 x I1), pulls q to 1.0 V and g to 0.5 V, and the run stopped at
+    the release ("Timestep too small", node vcm). The new devices also leak
+    into the stack: at rest, with rst low, seven 0.3/0.45 switches on stage
+    2's nodes moved the output by +2.9 mV and seven dummies on its inn by
+    +3.9 mV at tt (operating point of the powerup deck), and the switches left
+    21.5 mV across the stack at ff, 70 C. Cause: the element gates have to
+    come from the supply to their working level through I1 within the 100 us
+    of settle, and any faster path must scale the replica's source and sink
+    together. Fix: none; the circuit is unchanged. With the settle mode as it
+    is, the output is within 10 mV of rest 113 ms after the start of the ramp
+    at tt (``signoff sim signoff/channel.toml powerup --corner tt --at
+    tstop=400m``), against 2.1 s without it (note 12); on the way it swings to
+    -105 mV at 12.8 ms.
 
 Buffer
 ------

@@ -6,6 +6,12 @@
 // Signal voltages are taken against vcm. The parameters are fitted per corner
 // from block simulations (benches/model.py).
 //
+// Settle mode: while rst is high the high-pass states follow their inputs
+// within FRST's time constant and the shelf is cleared, so the output sits at
+// vcm; released, the channel is in band at once. The supply reaches the output
+// through the first stage's summing node as the signal does, so it enters as
+// ksup times vdd added to the input; its dc part is removed by the high-pass.
+//
 // Each internal node's equation is written as a current through GNODE: at 1 S
 // the high-pass states carried ddt() terms of up to 0.06 F, whose rounding
 // stopped every transient at ngspice's default abstol ("Timestep too small").
@@ -13,9 +19,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module channel(vdd, vss, in, vcm, out, t4, t3, t2, t1, t0);
-    inout vdd, vss, in, vcm, out, t4, t3, t2, t1, t0;
-    electrical vdd, vss, in, vcm, out, t4, t3, t2, t1, t0;
+module channel(vdd, vss, in, vcm, out, rst, t4, t3, t2, t1, t0);
+    inout vdd, vss, in, vcm, out, rst, t4, t3, t2, t1, t0;
+    electrical vdd, vss, in, vcm, out, rst, t4, t3, t2, t1, t0;
 
     // input, noise and first stage
     electrical x, l1, y1, o1;
@@ -46,15 +52,19 @@ module channel(vdd, vss, in, vcm, out, t4, t3, t2, t1, t0);
     parameter real vn_white    = 20e-9    from [0:inf);   // V/sqrt(Hz)
     parameter real vn_flicker  = 1e-12    from [0:inf);   // V^2 at 1 Hz, falling as 1/f
 
+    // supply to output, referred to the input
+    parameter real ksup        = 0.05    from (-inf:inf); // input-referred vdd coupling, V/V
+
     // output swing and supply
     parameter real swing_low   = 0.3      from [0:inf);   // lowest output above vss
     parameter real swing_high  = 0.3      from [0:inf);   // highest output below vdd
     parameter real softness    = 0.01     from (0:inf);   // width of the limiter's knee
     parameter real idd         = 40e-6    from [0:inf);   // supply current
 
-    real code, ratio, w2, lo, hi, v;
+    real code, ratio, w2, lo, hi, v, settle;
 
     localparam real GNODE = 1e-9;
+    localparam real FRST = 10e6;    // the high-pass states' corner in settle mode
 
     // smooth 0 or 1 of a static trim pin
     analog function real pin;
@@ -78,23 +88,28 @@ module channel(vdd, vss, in, vcm, out, t4, t3, t2, t1, t0);
         ratio = (dac_base + code) / (dac_base + code_nom);
         w2 = `M_TWO_PI * f2 * pow(ratio, alpha);
 
+        // settle pin, 0 or 1
+        settle = pin(V(rst, vss), V(vdd, vss));
+
         // input capacitance and supply current
         I(in, vcm) <+ cin * ddt(V(in, vcm));
         I(vdd, vss) <+ idd;
 
         // input-referred noise in series with the input
-        I(x, vcm) <+ GNODE * (V(x, vcm) - V(in, vcm));
+        I(x, vcm) <+ GNODE * (V(x, vcm) - V(in, vcm) - ksup * V(vdd, vss));
         I(x, vcm) <+ white_noise(GNODE * GNODE * vn_white * vn_white, "amplifier");
         I(x, vcm) <+ flicker_noise(GNODE * GNODE * vn_flicker, 1, "amplifier_flicker");
 
-        // first stage: high-pass, shelf, closed-loop pole, inverting gain g1
-        I(l1, vcm) <+ GNODE * (V(l1, vcm) - V(x, vcm) + ddt(V(l1, vcm)) / (`M_TWO_PI * fl1));
-        I(y1, vcm) <+ GNODE * (V(y1, vcm) + ddt(V(y1, vcm)) / (`M_TWO_PI * shelf_pole)
+        // first stage: high-pass, shelf, closed-loop pole, inverting gain g1;
+        // in settle mode l1 follows x and y1 is cleared
+        I(l1, vcm) <+ GNODE * ((1 + settle * FRST / fl1) * V(l1, x) + ddt(V(l1, vcm)) / (`M_TWO_PI * fl1));
+        I(y1, vcm) <+ GNODE * ((1 + settle * FRST / shelf_pole) * V(y1, vcm) + ddt(V(y1, vcm)) / (`M_TWO_PI * shelf_pole)
                              - V(x, l1) - ddt(V(x, l1)) / (`M_TWO_PI * shelf_zero));
         I(o1, vcm) <+ GNODE * (V(o1, vcm) + ddt(V(o1, vcm)) / (`M_TWO_PI * f1) + g1 * V(y1, vcm));
 
-        // second stage: high-pass, closed-loop pole w2 with its zero, inverting gain g2
-        I(l2, vcm) <+ GNODE * (V(l2, vcm) - V(o1, vcm) + ddt(V(l2, vcm)) / (`M_TWO_PI * fl2));
+        // second stage: high-pass, closed-loop pole w2 with its zero, inverting gain g2;
+        // in settle mode l2 follows o1
+        I(l2, vcm) <+ GNODE * ((1 + settle * FRST / fl2) * V(l2, o1) + ddt(V(l2, vcm)) / (`M_TWO_PI * fl2));
         I(o2, vcm) <+ GNODE * (V(o2, vcm) + ddt(V(o2, vcm)) / w2
                              + g2 * (V(o1, l2) + ddt(V(o1, l2)) / (`M_TWO_PI * fz2)));
 

@@ -197,7 +197,8 @@ Rcm vcms vcm 1k
 xel in bath electrode
 Vsig bath vcm {source}
 .include {root}/benches/trim_pins.inc
-Nch vdd 0 in vcm out t4 t3 t2 t1 t0 channel_model
+Rrst rst 0 1k
+Nch vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel_model
 {options}
 .control
 set num_threads=1

@@ -4,6 +4,7 @@
 import importlib.util
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -346,3 +347,33 @@ def test_replay_of_the_trim_bench_at_tt(tmp_path):
     assert record["code"] == 11
     assert record["corner_hz"] == pytest.approx(49915, abs=1)
     assert [sweep["code"] for sweep in record["sweeps"]] == [31, 0, 15, 11, 12]
+
+
+# power-up wait
+
+def deck_params(path):
+    """The .param values of a deck, in seconds, from its SPICE suffixes u and m."""
+    scale = {"u": 1e-6, "m": 1e-3, "": 1.0}
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".param "):
+            for name, number, suffix in re.findall(r"(\w+)=([0-9.]+(?:e-?[0-9]+)?)([um]?)\b", line):
+                values[name] = float(number) * scale[suffix]
+    return values
+
+
+def test_power_up_wait_holds_its_margin_over_the_settle_bench():
+    params = deck_params(ROOT / "benches" / "settle_power.sp")
+    assert math.isclose(params["thold"], plan.POWER_UP_SETTLE_S)
+    assert plan.POWER_UP_WAIT_S >= 3 * plan.POWER_UP_SETTLED_S
+    # the bench watched the output for longer than the wait
+    assert params["tstop"] > plan.POWER_UP_WAIT_S
+
+
+def test_deck_params_reads_suffixes_and_misses_nothing(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* x\n.param vdd=3.3 tramp=10u thold=100u tstop=1.01\n.param t2=5m\n")
+    assert deck_params(deck) == pytest.approx({"vdd": 3.3, "tramp": 10e-6, "thold": 100e-6, "tstop": 1.01, "t2": 5e-3})
+    deck.write_text("* no parameters\n")
+    with pytest.raises(KeyError):
+        deck_params(deck)["thold"]

@@ -35,11 +35,16 @@ FREQUENCIES_HZ = (REFERENCE_HZ,) + tuple(10 ** (step / POINTS_PER_DECADE)
 TONE_PEAK_V = 0.3e-3
 RELATIVE_TOLERANCE = 1e-6   # a measured point's frequency against the plan's
 
-# Tester timing. After power-up stage 2 holds its output at the bottom rail
-# until its input has discharged at about 0.4 pA; the output leaves the rail
-# 1.6 to 1.8 s after a 10 us supply ramp and is at rest by 2.1 s, at tt and ss
-# (benches/settle_power.sp).
-POWER_UP_WAIT_S = 3.0
+# Tester timing. The part powers up in settle mode: rst high from the start of
+# the supply ramp until POWER_UP_SETTLE_S after it, then low. Its output is
+# then within 10 mV of rest 100 to 150 ms after a 10 us ramp at tt, ss and ff
+# with the passives at wcs and bcs (benches/settle_power.sp, bursts every 50 to
+# 100 ms; 113 ms at tt from the powerup bench's continuous output), as stage
+# 2's pseudo-resistor stack re-centres. The wait holds more than three times
+# the slowest of them.
+POWER_UP_SETTLE_S = 100e-6       # rst high after the ramp, as in the benches
+POWER_UP_SETTLED_S = 0.15        # slowest measured, tt and ff at 27 C and 3.3 V
+POWER_UP_WAIT_S = 0.5
 CODE_CHANGE_WAIT_S = 0.1e-3      # ib_s2 within 0.1 % in 3.3 us, the 50 kHz gain within 0.1 dB in 20 us
 REFERENCE_SETTLE_S = 8e-3        # 5 time constants of the 100 Hz high-pass
 REFERENCE_WINDOW_S = 10e-3       # 10 periods

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 """Trim one part: search its code on a tester and build the part's record.
 
-The part has been powered at the trim conditions for plan.POWER_UP_WAIT_S.
+The part has been powered at the trim conditions with rst high until
+plan.POWER_UP_SETTLE_S after its supply came up, and then left with rst low
+for plan.POWER_UP_WAIT_S.
 Each code is set on t4..t0 and held for plan.CODE_CHANGE_WAIT_S before its
 sweep. Every sweep must hold the plan's points, be taken at the trim
 conditions and show the channel's midband gain; the search (trim/trim.py)
