@@ -21,14 +21,14 @@ PY_PACKAGES := numpy pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON      := python3
 
-.PHONY: all netlist layout venv sim plots check test signoff mismatch crossings guesses settle trim records datasheet clean
+.PHONY: all netlist layout venv sim plots check test signoff mismatch crossings settle_op settle trim records datasheet clean
 
 all: netlist
 
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) benches/settle_op.inc
 
 # xschem runs inside xschem/ so that the sub-schematics' symbols there are found.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
@@ -178,26 +178,18 @@ trim: venv
 	rm -f build/trim/$(notdir $(PART)).json
 	$(PYTHON) -m trim --replay $(PART) --records build/trim
 
-# The channel's operating points at the sign-off corners, kept as the benches'
-# starting guesses, each node linear in vdd between the corners' supplies. Run
-# again after a change to any cell, and commit the four files. The old file's
-# capacitor plate nodes are dropped first, since the extraction renumbers them.
-# The loop benches instantiate the blocks themselves, so their nodes are
-# renamed.
-GUESS_DIR := build/guesses/spec/guesses
-GUESS_RUNS := 3.0:$(GUESS_DIR)/ss_cold/guesses.ic 3.3:$(GUESS_DIR)/tt/guesses.ic 3.6:$(GUESS_DIR)/ff_hot/guesses.ic
-GUESS_BLOCKS := xdut.xbias.=xbias. xdut.ib_lna=ib_lna xdut.ib_s2=ib_s2 xdut.ib_buf=ib_buf
+# The settle-mode operating point's include (benches/settle_op.inc), from the
+# netlists that the benches simulate: the node list depends on them alone, not
+# on the corner. make netlist writes it again after a change to any cell, and
+# the file is committed. While the first stage's layout is not simulated, its
+# schematic netlist is the one; once signoff/channel.toml draws it again, its
+# extraction (signoff extract) takes that netlist's place in SETTLE_NETLISTS.
+SETTLE_NETLISTS := spice/lna.spice spice/channel.spice $(NETLISTS)
 
-guesses: netlist layout venv
-	$(PYTHON) benches/guesses.py --drop-plates benches/guesses.inc
-	signoff sim benches/guesses.toml guesses --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/guesses
-	$(PYTHON) benches/guesses.py benches/guesses.inc $(GUESS_RUNS)
-	$(PYTHON) benches/guesses.py benches/guesses_loop_lna.inc $(GUESS_RUNS) $(GUESS_BLOCKS) \
-	    xdut.xlna.x1.=xlna. xdut.o1=lout xdut.xs2.=xs2. xdut.o2=o2 xdut.xbuf.=xbuf.
-	$(PYTHON) benches/guesses.py benches/guesses_loop_stage2.inc $(GUESS_RUNS) $(GUESS_BLOCKS) \
-	    xdut.xlna.=xlna. xdut.o1=o1 xdut.xs2.x1.=xs2. xdut.o2=lout xdut.xbuf.=xbuf.
-	$(PYTHON) benches/guesses.py benches/guesses_loop_buffer.inc $(GUESS_RUNS) $(GUESS_BLOCKS) \
-	    xdut.xlna.=xlna. xdut.o1=o1 xdut.xs2.=xs2. xdut.o2=o2 xdut.xbuf.x1.=xbuf.
+settle_op: benches/settle_op.inc
+
+benches/settle_op.inc: benches/settle_op.py $(SETTLE_NETLISTS)
+	$(PYTHON) benches/settle_op.py $@ $(SETTLE_NETLISTS)
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
 * ----------------------------------------------------------------------------
 * loop.inc: channel surroundings, Tian loop break and loop-gain measures
 * ----------------------------------------------------------------------------
-* The deck instantiates the four blocks as the channel does, with the
-* amplifier under test as its *_core cell whose output is lout and whose
-* feedback input is lfb, and the sampler on the buffer's output. The loop is
-* broken between lout and lfb by a series voltage and a shunt current
-* injection; both are zero at DC, so the operating point is the channel's.
+* The deck instantiates the four blocks as the channel does, as xdut with
+* the channel's own instance names inside (so that settle_op.inc's node list
+* holds), with the amplifier under test as its *_core cell whose output is
+* the port lout and whose feedback input is the port lfb, and the sampler on
+* the buffer's output. The loop is broken between lout and lfb by a series
+* voltage and a shunt current injection; both are zero at DC, so the
+* operating point is the channel's, solved in settle mode first.
 
 * vcm and the bath, one source through 1 kohm
 Vcm vcms 0 {vdd/2}
@@ -22,9 +24,11 @@ Rt2 t2 0 1k
 Rt1 t1 hi 1k
 Rt0 t0 hi 1k
 
-* settle pin through 1 kohm, low unless the deck sets rst_level
+* settle pin through 1 kohm: high for the settled operating point
+* (settled = 0), then low unless the deck sets rst_level
+.include settle_op.inc
 .param rst_level=0
-Vrst rsts 0 {rst_level}
+Vrst rsts 0 {settled == 1 ? rst_level : vdd}
 Rrst rsts rst 1k
 
 * sampler held in track

@@ -18,13 +18,21 @@
 
 Vdd vdd 0 {vdd}
 
-* the channel, the buffer's loop open
-xlna  vdd 0 in vcm ib_lna o1 rst lna
-xs2   vdd 0 o1 vcm ib_s2 o2 rst stage2
-xbuf  vdd 0 o2 ib_buf lout lfb buffer_core
-xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
-xsmp  vdd 0 lout vcm trk trkb hold holdb cs sampler
-.include benches/guesses_loop_buffer.inc
+* the buffer as the channel's, its out and fb apart
+.subckt buffer_open vdd vss in ib out fb
+x1 vdd vss in ib out fb buffer_core
+.ends buffer_open
+
+* the channel, the buffer's loop open between lout and lfb
+.subckt channel_open_buffer vdd vss in vcm rst t4 t3 t2 t1 t0 lout lfb
+xlna   vdd vss in vcm ib_lna o1 rst lna
+xs2    vdd vss o1 vcm ib_s2 o2 rst stage2
+xbuf   vdd vss o2 ib_buf lout lfb buffer_open
+xbias  vdd vss t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
+.ends channel_open_buffer
+
+xdut vdd 0 in vcm rst t4 t3 t2 t1 t0 lout lfb channel_open_buffer
+xsmp vdd 0 lout vcm trk trkb hold holdb cs sampler
 
 .include benches/loop.inc
 .end

@@ -18,13 +18,21 @@
 
 Vdd vdd 0 {vdd}
 
-* the channel, first stage's loop open
-xlna  vdd 0 in vcm ib_lna lout lfb rst lna_core
-xs2   vdd 0 lout vcm ib_s2 o2 rst stage2
-xbuf  vdd 0 o2 ib_buf out buffer
-xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
-xsmp  vdd 0 out vcm trk trkb hold holdb cs sampler
-.include benches/guesses_loop_lna.inc
+* the first stage as the channel's lna, its out and fb apart
+.subckt lna_open vdd vss in vcm ib out fb rst
+x1 vdd vss in vcm ib out fb rst lna_core
+.ends lna_open
+
+* the channel, first stage's loop open between lout and lfb
+.subckt channel_open_lna vdd vss in vcm out rst t4 t3 t2 t1 t0 lout lfb
+xlna   vdd vss in vcm ib_lna lout lfb rst lna_open
+xs2    vdd vss lout vcm ib_s2 o2 rst stage2
+xbuf   vdd vss o2 ib_buf out buffer
+xbias  vdd vss t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
+.ends channel_open_lna
+
+xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 lout lfb channel_open_lna
+xsmp vdd 0 out vcm trk trkb hold holdb cs sampler
 
 .include benches/loop.inc
 .end

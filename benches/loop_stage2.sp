@@ -18,13 +18,21 @@
 
 Vdd vdd 0 {vdd}
 
-* the channel, stage 2's loop open
-xlna  vdd 0 in vcm ib_lna o1 rst lna
-xs2   vdd 0 o1 vcm ib_s2 lout lfb rst stage2_core
-xbuf  vdd 0 lout ib_buf out buffer
-xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
-xsmp  vdd 0 out vcm trk trkb hold holdb cs sampler
-.include benches/guesses_loop_stage2.inc
+* stage 2 as the channel's, its out and fb apart
+.subckt stage2_open vdd vss in vcm ib out fb rst
+x1 vdd vss in vcm ib out fb rst stage2_core
+.ends stage2_open
+
+* the channel, stage 2's loop open between lout and lfb
+.subckt channel_open_stage2 vdd vss in vcm out rst t4 t3 t2 t1 t0 lout lfb
+xlna   vdd vss in vcm ib_lna o1 rst lna
+xs2    vdd vss o1 vcm ib_s2 lout lfb rst stage2_open
+xbuf   vdd vss lout ib_buf out buffer
+xbias  vdd vss t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
+.ends channel_open_stage2
+
+xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 lout lfb channel_open_stage2
+xsmp vdd 0 out vcm trk trkb hold holdb cs sampler
 
 .include benches/loop.inc
 .end

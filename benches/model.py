@@ -14,6 +14,8 @@ then run with those parameters, and its upper corner compared with the
 transistor channel's own .ac at codes 4, 11 and 25, which no fit reads.
 Prints fh_error_pct, the model's corner at codes 0 and 31, and the parameters.
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; writes model.inc there.
+The settled operating point is solved once, at code 11, and every transistor
+deck's operating point starts from it (SETTLE).
 """
 
 import math
@@ -28,6 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import decks  # noqa: E402
+import settle_op  # noqa: E402
 from trim import trim  # noqa: E402
 
 FIT_CODES = (0, 11, 31)
@@ -49,7 +52,8 @@ HEAD = """* {title}
 .param code={code}
 """
 
-# the blocks as the channel wires them, with ib_s2 through a probe
+# the blocks as the channel wires them, with ib_s2 through a probe; rst high
+# for the settled operating point, then low
 BLOCKS = """.include {root}/spice/lna.spice
 .include {root}/benches/electrode.inc
 .include {root}/benches/sampler.inc
@@ -63,12 +67,13 @@ Vsig bath vcm dc 0 ac 1
 .include {root}/benches/clock_track.inc
 xlna  vdd 0 in vcm ib_lna o1 rst lna
 xs2   vdd 0 o1 vcm ib_s2p o2 rst {stage2}
-Rrst  rst 0 1k
 Vib   ib_s2 ib_s2p dc 0
 xbuf  vdd 0 o2 ib_buf out buffer
 xbias vdd 0 t4 t3 t2 t1 t0 ib_lna ib_s2 ib_buf bias
 xsmp  vdd 0 out vcm trk trkb hold holdb cs sampler
-.include {guesses}
+.include {settle}
+{state}Vrst  rsts 0 {{settled == 1 ? 0 : vdd}}
+Rrst  rsts rst 1k
 """
 
 TRANSFER = """.control
@@ -103,7 +108,7 @@ wrdata {data}_down v(out)
 
 # the transistor channel, as the ac bench has it
 CHANNEL = """.include {root}/benches/fixture.inc
-.include {root}/benches/clock_track.inc
+{state}.include {root}/benches/clock_track.inc
 Vdd vdd 0 {{vdd}}
 Vsig bath vcm dc 0 ac 1
 .control
@@ -129,6 +134,23 @@ pre_osdi {osdi}
 .endc
 .end
 """
+# The settled state, solved once at the nominal code in the channel's fixture
+# with rst kept high after the fixture's settle solve: every other deck carries
+# it (settle_op.settled_params) and solves none of its own. The blocks' decks
+# take the same parameters, since their node list is the channel's without its
+# instance prefix. wrnodev writes its file name in lower case, so the name
+# is given relative to the deck's folder, where ngspice runs.
+SETTLE = """.include {root}/benches/fixture.inc
+.param rst_dc={{vdd}}
+.include {root}/benches/clock_track.inc
+Vdd vdd 0 {{vdd}}
+Vsig bath vcm dc 0 ac 1
+.control
+op
+wrnodev settled.txt
+.endc
+.end
+"""
 MODEL_AC = "ac dec 40 100 10meg\nwrdata {data} vdb(out)"
 MODEL_NOISE = """ac lin 1 1k 1k
 let a1k = mag(v(out))
@@ -139,7 +161,7 @@ let vn = onoise_total / $a1kval
 echo "vn = $&vn"
 """
 CHANNEL_NOISE = """.include {root}/benches/fixture.inc
-.include {root}/benches/clock_track.inc
+{state}.include {root}/benches/clock_track.inc
 Vdd vdd 0 {{vdd}}
 Vsig bath vcm dc 0 ac 1
 .control
@@ -156,14 +178,20 @@ class Runner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
-        self.guesses = self.folder / "guesses_blocks.inc"
+        self.settle = self.folder / "settle_op_blocks.inc"
         self.quiet = self.folder / "electrode_quiet.inc"
+        self.state = ""
         self._write_support()
+        data, _ = self.run("settled", NOMINAL_CODE, SETTLE)
+        try:
+            self.state = settle_op.settled_params((ROOT / "benches" / "settle_op.inc").read_text(), data.read_text())
+        except (OSError, ValueError) as error:
+            raise BenchError(f"no settled state: {error}") from None
 
     def _write_support(self):
-        """Block guesses from the channel's, and a noiseless copy of the electrode."""
-        text = (ROOT / "benches" / "guesses.inc").read_text().replace("v(xdut.", "v(")
-        self.guesses.write_text("* the channel's starting guesses, its instance prefix taken off\n" + text)
+        """The channel's settle solve for the blocks, and a noiseless copy of the electrode."""
+        text = (ROOT / "benches" / "settle_op.inc").read_text().replace("v(xdut.", "v(")
+        self.settle.write_text("* the channel's settle solve, its instance prefix taken off\n" + text)
         lines = []
         for line in (ROOT / "benches" / "electrode.inc").read_text().splitlines():
             if line.startswith(".subckt electrode "):
@@ -179,7 +207,7 @@ class Runner:
         for old in self.folder.glob(f"{name}.txt*"):
             old.unlink()
         text = HEAD.format(title=f"model bench: {name}", header=self.header, netlist=self.netlist, code=code)
-        text += body.format(root=ROOT, data=data, quiet=self.quiet, guesses=self.guesses,
+        text += body.format(root=ROOT, data=data, quiet=self.quiet, settle=self.settle, state=self.state,
                             electrode="electrode", stage2="stage2")
         return data, decks.run(deck, text, expect)
 

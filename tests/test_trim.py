@@ -153,7 +153,7 @@ def test_trim_conditions_runs_shared_within_a_process_corner(tmp_path):
         header = tmp_path / f"{process}_{temp}_{vdd}.spice"
         header.write_text(f"* {process} temp={temp} vdd={vdd}\n.lib models.lib mos_{process}\n"
                           f".temp {temp}\n.param vdd={vdd}\n")
-        return bench.Simulator(tmp_path, header, netlist, temp, vdd)._shared_key(11, "", "", bench.SWEEP, False)
+        return bench.Simulator(tmp_path, header, netlist, temp, vdd)._shared_key(11, "", "", bench.SWEEP)
 
     assert key("ss", 0, 3.0) == key("ss", 70, 3.6)
     assert key("ss", 0, 3.0) != key("ff", 0, 3.0)

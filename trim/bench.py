@@ -31,18 +31,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import guesses as channel_guesses  # noqa: E402
+import settle_op  # noqa: E402
 from trim import plan, procedure, tester, trim  # noqa: E402
 
 TRIM_TEMP, TRIM_VDD = plan.TEMP_C, plan.VDD_V
 TRIM_CONDITIONS = f".temp {TRIM_TEMP:g}\n.param vdd={TRIM_VDD:g}\n"
-# the point's own temperature at the trim supply: a step between the two
-TRIM_SUPPLY = f".param vdd={TRIM_VDD:g}\n"
-# The fixture's own starting guesses, then the two pseudo-resistor inputs 10 mV
-# off them, tried in turn where the operating point falls back to a transient one.
-GUESSES = ("", ".nodeset v(xdut.xlna.x1.inn)={vdd/2+0.01} v(xdut.xs2.x1.inn)={vdd/2+0.01}\n",
-           ".nodeset v(xdut.xlna.x1.inn)={vdd/2-0.01} v(xdut.xs2.x1.inn)={vdd/2-0.01}\n")
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector", re.M)
+SETTLE_INCLUDE = ROOT / "benches" / "settle_op.inc"
 
 DECK = """* trim run, code {code}
 .include {header}
@@ -50,7 +45,7 @@ DECK = """* trim run, code {code}
 .param code={code}
 .include {root}/benches/fixture.inc
 .include {root}/benches/clock_track.inc
-{guesses}Vdd vdd 0 {{vdd}}
+{state}Vdd vdd 0 {{vdd}}
 Vsig bath vcm dc 0 ac 1
 .control
 {analysis}
@@ -63,6 +58,14 @@ Vsig bath vcm dc 0 ac 1
 SWEEP_STOP_HZ = plan.FREQUENCIES_HZ[-1] * (1 + 1e-9)
 SWEEP = (f"ac dec {plan.POINTS_PER_DECADE} {plan.FREQUENCIES_HZ[0]:.12g} {SWEEP_STOP_HZ:.12g}\n"
          "wrdata {data} vdb(out)")
+# The settled state at a point's conditions: the fixture's settle solve at the
+# nominal code, then rst kept high and the node voltages written, so that each
+# code's run starts Newton from them (settle_op.settled_params) and solves no
+# settled state of its own. A code whose run fails from it solves its own.
+# wrnodev writes its file name in lower case, so it takes the name alone: the
+# run's folder is ngspice's working folder.
+KEEP_SETTLED = ".param rst_dc={vdd}\n"
+WRITE_STATE = "op\nwrnodev {name}"
 # Runs at the trim conditions are the same for every point of one process corner
 # (the header differs only in its temperature and supply, which the trim
 # conditions override): they are made once, in this folder beside the points'
@@ -76,9 +79,8 @@ class Simulator:
     def __init__(self, folder, header, netlist, temp=TRIM_TEMP, vdd=TRIM_VDD):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
         self.point_is_trim_conditions = temp == TRIM_TEMP and vdd == TRIM_VDD
-        self.point_moves_both = temp != TRIM_TEMP and vdd != TRIM_VDD
-        self.responses = {}
-        for path in (self.header, self.netlist):
+        self.responses, self.states = {}, {}
+        for path in (self.header, self.netlist, SETTLE_INCLUDE):
             if not path.is_file():
                 raise trim.TrimError(f"{path} does not exist")
         # what makes this point's process corner for a run at the trim
@@ -96,77 +98,30 @@ class Simulator:
         return self.responses[key]
 
     def _converged(self, code, at_trim_conditions):
-        """(frequency, gain_db) from the first starting guess that converges."""
-        failure = None
-        for attempt, guesses in enumerate(self._guesses(code, at_trim_conditions)):
-            try:
-                return self._run(code, at_trim_conditions, guesses, attempt)
-            except trim.TrimError as error:
-                failure = failure or error
-        raise failure
-
-    def _guesses(self, code, at_trim_conditions):
-        """Starting guesses in the order tried, each made only when the one before has failed.
-
-        At a point away from the trim conditions, the same code's operating
-        point at 27 C and 3.3 V comes first, its channel nodes following the
-        supply as in benches/guesses.py. It is at the point's own process
-        corner, while the fixture's guesses follow the supply alone (at ss,
-        70 C, 3.6 V they are ff_hot's). It was needed when the fixture's
-        guesses were tt's alone (seen at ff, 70 C, code 2: every stepping
-        method and the transient fallback failed from them, and Newton from
-        that operating point converged at once). Where the point differs in
-        both temperature and supply, that operating point first leads to one
-        at the point's temperature and the trim supply, which then gives the
-        guesses (seen at ff, 70 C, 3.6 V, code 2: every method failed from the
-        trim conditions' operating point moved to 3.6 V, and the step through
-        70 C and 3.3 V converged in two operating points). Then the fixture's
-        own guesses, the 10 mV offsets, and last the settled transient
-        operating point at the point itself (seen at ss, 0 C, 3.6 V, code 26:
-        every stepping method failed, yet Newton started from the settled
-        transient operating point converges). Only the operating point comes
-        from a transient: the sweep that follows must still converge without
-        a transient fallback.
-        """
-        if not (at_trim_conditions or self.point_is_trim_conditions):
-            try:
-                guesses = self._op_guesses(code, TRIM_CONDITIONS, "at_trim", transient_op=False, follow_supply=True)
-                if self.point_moves_both:
-                    guesses = self._op_guesses(code, TRIM_SUPPLY, "at_trim_supply", transient_op=False,
-                                               follow_supply=True, guesses=guesses)
-                yield guesses
-            except trim.TrimError:
-                pass
-        yield from GUESSES
+        """(frequency, gain_db), from the settled state at the nominal code, or else from the run's own settle solve."""
         try:
-            yield self._op_guesses(code, self._conditions(at_trim_conditions), "settled", transient_op=True,
-                                   follow_supply=False)
-        except trim.TrimError:
-            pass
+            return self._run(code, at_trim_conditions, self._settled(at_trim_conditions), "")
+        except trim.TrimError as error:
+            failure = error
+        try:
+            return self._run(code, at_trim_conditions, "", "own")
+        except trim.TrimError as error:
+            raise trim.TrimError(f"{failure}; and from its own settled state: {error}") from None
 
-    def _op_guesses(self, code, conditions, suffix, transient_op, follow_supply, guesses=""):
-        """.nodeset lines from one operating point of the channel at a code, under
-        conditions (TRIM_CONDITIONS, TRIM_SUPPLY or the point's own, ""),
-        started from guesses.
-
-        With follow_supply, the channel's nodes are moved to the point's supply
-        by benches/guesses.py; otherwise every node is kept as it is.
-        """
-        data = self._simulate(code, conditions, guesses, suffix, "op\nwrnodev {data}", transient_op=transient_op)
-        text = data.read_text() if data.is_file() else ""
-        if follow_supply:
+    def _settled(self, at_trim_conditions):
+        """The .param lines of the settled state under these conditions, solved once a run."""
+        if at_trim_conditions not in self.states:
+            data = self._simulate(trim.NOMINAL_CODE, self._conditions(at_trim_conditions), KEEP_SETTLED, "settled",
+                                  WRITE_STATE)
             try:
-                return "".join(line + "\n" for line in channel_guesses.nodesets(text))
-            except ValueError as error:
-                raise trim.TrimError(f"no operating point at code {code} for starting guesses: {error}") from None
-        nodesets = "".join(f".nodeset {line[4:]}\n" for line in text.splitlines() if line.startswith(".ic "))
-        if not nodesets:
-            raise trim.TrimError(f"no operating point at code {code} for starting guesses")
-        return nodesets
+                self.states[at_trim_conditions] = settle_op.settled_params(SETTLE_INCLUDE.read_text(),
+                                                                           data.read_text())
+            except (OSError, ValueError) as error:
+                raise trim.TrimError(f"no settled state: {error}") from None
+        return self.states[at_trim_conditions]
 
-    def _run(self, code, at_trim_conditions, guesses, attempt):
-        data = self._simulate(code, self._conditions(at_trim_conditions), guesses, f"{attempt}" * bool(attempt),
-                              SWEEP)
+    def _run(self, code, at_trim_conditions, state, suffix):
+        data = self._simulate(code, self._conditions(at_trim_conditions), state, suffix, SWEEP)
         try:
             rows = np.loadtxt(data, ndmin=2)
         except (OSError, ValueError) as error:
@@ -177,7 +132,7 @@ class Simulator:
     def _conditions(at_trim_conditions):
         return TRIM_CONDITIONS if at_trim_conditions else ""
 
-    def _simulate(self, code, conditions, guesses, suffix, analysis, transient_op=False):
+    def _simulate(self, code, conditions, state, suffix, analysis):
         """Run one deck under conditions and return the path of the data file that it writes.
 
         A run at the trim conditions is made once for all points of a process
@@ -186,10 +141,10 @@ class Simulator:
         """
         at_trim_conditions = conditions == TRIM_CONDITIONS
         if not at_trim_conditions:
-            return self._simulate_here(code, conditions, guesses, suffix, analysis, transient_op)
+            return self._simulate_here(code, conditions, state, suffix, analysis)
         shared = self.folder.parent / SHARED
         shared.mkdir(exist_ok=True)
-        key = self._shared_key(code, guesses, suffix, analysis, transient_op)
+        key = self._shared_key(code, state, suffix, analysis)
         with open(shared / f"{key}.lock", "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             failed = shared / f"{key}.failed"
@@ -197,7 +152,7 @@ class Simulator:
                 raise trim.TrimError(failed.read_text())
             if not (shared / f"{key}.log").is_file():
                 try:
-                    data = self._simulate_here(code, conditions, guesses, suffix, analysis, transient_op)
+                    data = self._simulate_here(code, conditions, state, suffix, analysis)
                 except trim.TrimError as error:
                     failed.write_text(str(error))
                     raise
@@ -213,11 +168,11 @@ class Simulator:
                        + (shared / f"{key}.log").read_text())
         return data
 
-    def _shared_key(self, code, guesses, suffix, analysis, transient_op):
+    def _shared_key(self, code, state, suffix, analysis):
         """What makes a run at the trim conditions: the process corner and the
         run's own inputs."""
         digest = hashlib.sha256()
-        for part in (self.corner_digest, str(ROOT), str(code), guesses, suffix, analysis, str(transient_op)):
+        for part in (self.corner_digest, str(ROOT), str(code), state, suffix, analysis):
             digest.update(part.encode() + b"\0")
         return digest.hexdigest()[:20]
 
@@ -226,18 +181,17 @@ class Simulator:
         name = f"{'trim' if at_trim_conditions else 'point'}_{code:02d}" + f"_{suffix}" * bool(suffix)
         return tuple(self.folder / f"{name}{end}" for end in (".sp", ".txt", ".log"))
 
-    def _simulate_here(self, code, conditions, guesses, suffix, analysis, transient_op):
+    def _simulate_here(self, code, conditions, state, suffix, analysis):
         """Run one deck in this point's folder."""
         at_trim_conditions = conditions == TRIM_CONDITIONS
         deck, data, log = self._paths(code, at_trim_conditions, suffix)
         data.unlink(missing_ok=True)
-        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, guesses=guesses,
-                                    conditions=conditions,
-                                    analysis=analysis.format(data=data)))
+        deck.write_text(DECK.format(code=code, header=self.header, netlist=self.netlist, root=ROOT, state=state,
+                                    conditions=conditions, analysis=analysis.format(data=data, name=data.name)))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         output = done.stdout + done.stderr
         log.write_text(output)
-        if done.returncode != 0 or ERRORS.search(output) or ("Transient op" in output and not transient_op):
+        if done.returncode != 0 or ERRORS.search(output) or "Transient op" in output:
             raise trim.TrimError(f"ngspice failed at code {code}, or its operating point fell back to a transient one; see {log}")
         if at_trim_conditions and "Doing analysis at TEMP = 27.0" not in done.stdout:
             raise trim.TrimError(f"the trim run at code {code} did not run at 27 C; see {log}")

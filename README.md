@@ -143,18 +143,20 @@ make trim PART=tests/cases/trim/typical   # one part's trim from its recorded sw
 make mismatch    # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot, seeds 1 and 7, and at ss_cold_bcs
 make crossings   # outside CI: each block's shortest bench at 19 corner crossings (sf, fs), overload steps
 make venv        # numpy, pytest and matplotlib in build/venv (every target that runs python needs it)
-make guesses     # after a change to any cell: the benches' starting guesses (benches/guesses*.inc)
+make settle_op   # after a change to any cell (make netlist does it too): the settle solve's node list (benches/settle_op.inc)
 ```
 
 The production trim is `python3 -m trim`, driving a tester or replaying its recorded sweeps
 (datasheet, section 9). One bench at one corner runs with
 `signoff sim signoff/channel.toml BENCH --corner tt --samples 0`.
 
-The benches start Newton from the channel's operating points at tt, ss_cold and ff_hot, each
-node linear in vdd between the three supplies (benches/guesses.inc, written by `make guesses`),
-leaving out the trim DAC's switch nodes, which follow the code: the pseudo-resistor stacks carry
-femtosiemens, and from ngspice's own starting point the operating point is lost or found latched
-at a rail.
+Every bench that solves an operating point of the channel solves it first in settle mode (rst
+high: each stage's feedback capacitor shorted), carries each node's voltage into the netlist as
+a nodeset, releases rst, and converges by Newton from there (benches/settle_op.inc, written from
+the netlists by benches/settle_op.py, and included by the fixture and the loop benches). There
+are no starting guesses tuned to corners, and ngspice's transient fallback is turned off, so an
+operating point that is not found stops the run with an error instead of giving a power-up
+snapshot.
 
 ## 5. Open items
 
