@@ -181,15 +181,19 @@ trim: venv
 # The settle-mode operating point's include (benches/settle_op.inc), from the
 # netlists that the benches simulate: the node list depends on them alone, not
 # on the corner. make netlist writes it again after a change to any cell, and
-# the file is committed. While the first stage's layout is not simulated, its
-# schematic netlist is the one; once signoff/channel.toml draws it again, its
-# extraction (signoff extract) takes that netlist's place in SETTLE_NETLISTS.
-SETTLE_NETLISTS := spice/lna.spice spice/channel.spice $(NETLISTS)
+# the file is committed. The drawn first stage is simulated from its
+# extraction, whose nets below the cell are flat (x1/n is x1_n), so its node
+# names come from signoff extract.
+SETTLE_NETLISTS := spice/lna.spice spice/channel.spice build/extracted/lna_core.spice \
+                   $(filter-out build/netlist/lna_core.spice,$(NETLISTS))
 
 settle_op: benches/settle_op.inc
 
-benches/settle_op.inc: benches/settle_op.py $(SETTLE_NETLISTS)
+benches/settle_op.inc: benches/settle_op.py $(SETTLE_NETLISTS) | venv
 	$(PYTHON) benches/settle_op.py $@ $(SETTLE_NETLISTS)
+
+build/extracted/lna_core.spice: build/layout/lna_core.gds build/netlist/lna_core.spice
+	signoff extract signoff/channel.toml lna_core
 
 clean:
 	rm -rf build
