@@ -313,7 +313,7 @@ powered up from 0 V in a transient (supply, vcm, trim pins and the track clock r
 comes up normally in both, with no latch in any block. At sf_3v0_hot_bcs the first
 stage is back at vcm and stage 2 in control 1 ms after the ramp, and stage 2's
 output then returns to vcm with its high-pass time constant. The loss is the
-solver's (Design failures, Channel, note 13).
+solver's (Design failures, Channel, note 16).
 
 4. Operating point in settle mode
 ---------------------------------
@@ -356,3 +356,145 @@ gmin stepping, the released one converges by Newton alone. A run costs 7.4 to
 depends on the netlist only, not on the corner, so it can be written once per
 netlist change as guesses.inc is now. No switch of the prototype is in the
 product.
+
+4.1 In the benches
+~~~~~~~~~~~~~~~~~~
+
+Every bench that solves an operating point of the channel now takes this
+route with the channel's own pin rst. benches/settle_op.py writes
+benches/settle_op.inc from the netlists that the benches simulate (``make
+netlist``): 123 nodes of the channel, leaving out the stage outputs o1 and o2
+(the loop benches bring them out as the ends of the loop they break), the trim
+DAC's switch nodes (they follow the code) and any name a control line cannot
+read. The fixture and loop.inc include it, and drive rst high while the
+parameter settled is 0. Its control block turns ngspice's transient fallback
+off (``optran 1 1 1 0 0 0``), saves every node for the settled solve, carries
+each node into a parameter, destroys its own plot so that the bench's plots
+keep their names, releases rst and resets; the bench's own analyses follow.
+ngspice 45 runs every .control block of a deck in order, so an included file's
+block serves every deck. The loop benches place their blocks under xdut with
+the channel's own instance names, so that one node list serves them. The
+model bench and the trim bench solve the settled state once (at code 11, rst
+held high after the solve, written by wrnodev) and carry it into each of their
+decks as parameters, so their other runs solve no settled state.
+
+The lost cases, first stage as its schematic (layout key off until its layout
+has the settle switch), MPX 2 x 0.38/20, on commit 2e26734 (the four crossings
+also in ``make crossings`` below, whose figures the table gives; the first
+command, run on the include's first cut, gave the same to 0.1 Hz)::
+
+    signoff sim benches/crossings.toml ac --corner sf_3v0_hot_bcs,sf_3v0_hot_wcs,fs_3v0_hot_wcs,fs_3v6_hot_bcs \
+        --samples 0 -j 2
+    signoff sim signoff/channel.toml ac --corner tt --samples 70 --seed 7 -j 1
+    signoff sim signoff/channel.toml ac --corner ff_hot --samples 27 --seed 1 -j 1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 34
+
+   * - Case
+     - Gain, dB
+     - fl, Hz
+     - fh at code 11, kHz
+     - Before (guesses of the sign-off corners)
+   * - sf_3v0_hot_bcs
+     - 59.87
+     - 94.6
+     - 59.3
+     - Newton with gmin stepping on this netlist; -36.4 dB on the drawn first
+       stage
+   * - sf_3v0_hot_wcs
+     - 59.91
+     - 57.5
+     - 40.4
+     - lost (transient fallback: timestep too small)
+   * - fs_3v0_hot_wcs
+     - 59.91
+     - 60.9
+     - 40.4
+     - lost (transient fallback: timestep too small)
+   * - fs_3v6_hot_bcs
+     - 59.87
+     - 102.1
+     - 61.7
+     - transient fallback's snapshot accepted: fl 0.2 Hz
+   * - tt, sample 70068
+     - 59.92
+     - 88.8
+     - 
+     - lost on the drawn first stage
+   * - ff_hot, sample 10027
+     - 59.84
+     - 90.1
+     - 
+     - lost on the drawn first stage
+
+All 71 runs at tt (seed 7) and all 28 at ff_hot (seed 1) converged, every
+one with no transient fallback. Gain spread at tt over 70 samples 0.019 dB,
+fl 66.2 to 97.7 Hz; at ff_hot over 27 samples 0.019 dB, fl 76.5 to 109.7 Hz.
+Two samples at tt (70052, 70054) needed gmin stepping in the released solve
+as well; every other run converged by Newton after the settled solve.
+
+``make crossings JOBS=2`` on the same commit ran loop_lna, loop_stage2,
+loop_buffer, startup and ac at the 19 crossings. Every run gave its figures,
+every operating point converged, and each ac and loop run's log shows one
+gmin stepping, the settled solve's, and no transient fallback:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (row)
+     - Worst
+     - Where
+     - Range over the 19
+   * - gain at 1 kHz, dB (gain)
+     - 59.86
+     - ss_cold_bcs
+     - 59.86 to 59.92
+   * - lower corner, Hz (lower_corner, at most 200)
+     - 129.8
+     - ss_cold_bcs
+     - 55.0 to 129.8
+   * - lower corner, Hz (lower_corner_band, stretch, 70 to 140)
+     - 55.0
+     - ff_hot_wcs
+     - 6 of 19 below 70, all with the passives at wcs
+   * - first stage's pole, kHz (lna_pole, at least 150)
+     - 951
+     - fs_3v0_hot_wcs
+     - 951 to 1716
+   * - phase margin, deg (lna_stability, at least 60)
+     - 67.4
+     - sf_3v6_hot_bcs
+     - 67.4 to 81.7
+   * - phase margin, deg (stage2_stability, at least 60)
+     - 96.7
+     - sf_3v6_cold_bcs
+     - 96.7 to 99.7
+   * - phase margin, deg (buffer_stability, at least 60)
+     - 69.0
+     - ff_hot_3v0
+     - 69.0 to 75.4
+   * - settling after 10 us and 1 ms ramps, us (startup_time, at most 100)
+     - 0.45
+     - fs_3v0_cold_wcs, 10 us
+     - 0 to 0.45
+   * - core current, uA (startup_current, at least 0.1)
+     - 0.81
+     - fs_3v0_cold_wcs
+     - 0.81 to 1.40
+
+The settled solve costs CPU: it needs dynamic gmin stepping, about 2,500
+Newton iterations at tt, since with rst high the pseudo-resistor elements'
+inner nodes still hang on femtosiemens. An ac run takes 7.0 CPU seconds
+against 2.0 from the guesses, noise 8.6 against 3.2, thd 13.2 against 10.5,
+each loop bench 8 to 10 against 2.5 to 2.8, the model bench 27 against 17 a
+corner, power 66 against 49 and function 241 against 226 at tt (each measured
+on this machine with two runs at a time, old and new on the same netlists).
+The trim bench at ff_hot takes 106 CPU seconds for its 9 points against 408,
+since its chain of fallback guesses is gone, and it converged at all 9 where
+the old one lost ff, 70 C, 3.3 V at code 1 to the transient fallback. The dac
+bench stays a power-up from 0 V (uic) with no operating point: started from the
+settled operating point at code 0 instead it gave the same figures at tt but
+took 107 CPU seconds against 92.

@@ -700,10 +700,15 @@ microseconds into a power-up (gain -36 dB); sample 70068 at tt (seed 7) was lost
 the same way, while sample 10027 at ff_hot (seed 1) converged on this commit
 through gmin stepping. Powered up from 0 V in a transient, the channel comes up
 normally at sf_3v0_hot_bcs and in sample 70068: the losses are the solver's,
-not a second state of the circuit. An operating point solved in settle mode
-and carried into the released solve as nodesets found every case tried
-("Corner crossings", section 4); the benches take that route once the channel
-has its settle pin, and until then these cases are open.
+not a second state of the circuit. Every bench that solves an operating point
+now solves it in settle mode first (rst high), carries it into the released
+solve as nodesets and converges by Newton from there, with no starting guesses
+and with ngspice's transient fallback turned off, so that a lost operating
+point is an error, never a number. With the first stage as its schematic, the
+four lost crossings then gave 59.87 to 59.92 dB, sample 70068 59.92 dB and
+88.8 Hz, and sample 10027 59.84 dB and 90.1 Hz, and every run of 70 samples at
+tt (seed 7) and 27 at ff_hot (seed 1) converged ("Corner crossings", section
+4; Design failures, Channel, note 18).
 
 7. Power-up and overload recovery
 ---------------------------------

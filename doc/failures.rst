@@ -294,7 +294,7 @@ Channel
     vcm) once the starting guesses were made again, as the overload bench did
     when the first stage's clamp turns on (note 7). Fix: none yet.
 
-13. **Operating points lost at skewed crossings and in one mismatch sample,
+16. **Operating points lost at skewed crossings and in one mismatch sample,
     and one accepted at a power-up snapshot.** The ac bench found no operating
     point at sf, 3.0 V, 70 C, wcs, at fs, 3.0 V, 70 C, wcs and at fs, 3.6 V,
     70 C, bcs, nor in sample 70068 at tt (seed 7); at sf, 3.0 V, 70 C, bcs it
@@ -314,10 +314,10 @@ Channel
     a stand-in switch across C2 and C4 in a scratch copy, an operating point
     solved with the switches on, carried as nodesets into a second solve with
     them off, converged in all five lost cases and in sample 10027 with no
-    guesses (gain 59.88 to 59.93 dB). Until the settle pin is in the channel the cases stay open, and the
-    mismatch summary counts an operating point from the transient fallback as
-    lost.
-14. **CI stopped at pip on a stock python.** With Debian's python3 first on
+    guesses (gain 59.88 to 59.93 dB). The benches now take that route with the
+    channel's own settle pin (note 18), and the mismatch summary counts an
+    operating point from the transient fallback as lost.
+17. **CI stopped at pip on a stock python.** With Debian's python3 first on
     PATH, .ci/run stopped at ``pip install`` ("externally-managed-
     environment"). Fix: ``make venv`` puts numpy, pytest and matplotlib in a
     virtual environment under build/ (apt's python3-venv where venv or
@@ -325,6 +325,35 @@ Channel
     so that signoff's python3 post scripts and command benches use it too.
     The install part of .ci/run then ran with an empty HOME under both the
     stock python 3.13 and this machine's 3.11.
+18. **The settle solve in the product benches: plots renamed, saves and a
+    lower-cased path.** The route of note 16, built into every bench that
+    solves an operating point (benches/settle_op.inc through the fixture and
+    loop.inc; the trim and model benches solve the settled state once and
+    carry it), failed three ways before it ran. The loop benches stopped ("no
+    such vector as 'tdb'"): the settle solve's own op plot shifted the bench's
+    plot names, so its first .ac was ac2 and ac1.vfb was gone. A deck's .save
+    lines restrict an op's vectors too (a two-resistor deck with .save v(n1)
+    printed "vector n2 is not available" after op), so the settle solve could
+    not read the nodes of thd, function or power. The model bench found no
+    settled state: wrnodev writes its file name in lower case
+    (/work/hc2/...). Fix: the include saves every node for its own op and
+    destroys its plot before the release, and reset brings back the deck's
+    .save lines; wrnodev takes a name relative to the run's folder. The lost
+    cases of note 16 then converged by Newton after the settle solve, with
+    ngspice's transient fallback turned off (gain 59.87 to 59.92 dB; sf, 3.0
+    V, 70 C, bcs 59.87 dB and 94.6 Hz), and so did all 71 runs of ``signoff
+    sim signoff/channel.toml ac --corner tt --samples 70 --seed 7`` (sample
+    70068 59.92 dB, 88.8 Hz) and all 28 at ff_hot with 27 samples, seed 1
+    (sample 10027 59.84 dB, 90.1 Hz), first stage as its schematic. The cost
+    is the settle solve itself: with rst high the stacks still hang on
+    femtosiemens inside each element, and the solve needs dynamic gmin
+    stepping, about 2,500 Newton iterations at tt (the first stage with the
+    bias cell alone 1,382, stage 2 alone 1,603, the buffer 315, the bias cell
+    166). An ac run takes 7 CPU seconds against 2, while the trim bench at
+    ff_hot takes 106 CPU seconds for its 9 points against 408, since its
+    fallback chain of guesses is gone, and holds all 9 where the old one lost
+    ff, 70 C, 3.3 V at code 1 to the transient fallback (``signoff sim
+    signoff/channel.toml trim --corner ff_hot --samples 0 -j 2``).
 
 Buffer
 ------

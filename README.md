@@ -161,8 +161,7 @@ snapshot.
 ## 5. Open items
 
 Every open item is listed in signoff/pending, which CI prints. None is a row of the
-specification: one mismatch sample at ff_hot finds no operating point in `make mismatch`, and
-the power-up record of `make settle` stops early at ff.
+specification: the power-up record of `make settle` stops early at ff.
 
 ## 6. Repository
 
