@@ -485,6 +485,12 @@ gmin stepping, the settled solve's, and no transient fallback:
      - fs_3v0_cold_wcs
      - 0.81 to 1.40
 
+The overload steps of the same target (tt) start from the settled state too:
+the output is back within 10 mV of rest 125.0 ms after the 10 mV step and
+208.0 ms after the 1 V step (123 and 209 ms in section 2, on the drawn first
+stage). The whole target took 2,752 CPU seconds (23.4 minutes with two
+jobs).
+
 The settled solve costs CPU: it needs dynamic gmin stepping, about 2,500
 Newton iterations at tt, since with rst high the pseudo-resistor elements'
 inner nodes still hang on femtosiemens. An ac run takes 7.0 CPU seconds
