@@ -313,7 +313,7 @@ powered up from 0 V in a transient (supply, vcm, trim pins and the track clock r
 comes up normally in both, with no latch in any block. At sf_3v0_hot_bcs the first
 stage is back at vcm and stage 2 in control 1 ms after the ramp, and stage 2's
 output then returns to vcm with its high-pass time constant. The loss is the
-solver's (Design failures, Channel, note 16).
+solver's (Design failures, Channel, note 18).
 
 4. Operating point in settle mode
 ---------------------------------

@@ -708,7 +708,7 @@ point is an error, never a number. With the first stage as its schematic, the
 four lost crossings then gave 59.87 to 59.92 dB, sample 70068 59.92 dB and
 88.8 Hz, and sample 10027 59.84 dB and 90.1 Hz, and every run of 70 samples at
 tt (seed 7) and 27 at ff_hot (seed 1) converged ("Corner crossings", section
-4; Design failures, Channel, note 18).
+4; Design failures, Channel, note 20).
 
 7. Power-up and overload recovery
 ---------------------------------

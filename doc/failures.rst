@@ -406,7 +406,7 @@ Channel
     tstop=400m``), against 2.1 s without it (note 12); on the way it swings to
     -105 mV at 12.8 ms.
 
-16. **Operating points lost at skewed crossings and in one mismatch sample,
+18. **Operating points lost at skewed crossings and in one mismatch sample,
     and one accepted at a power-up snapshot.** The ac bench found no operating
     point at sf, 3.0 V, 70 C, wcs, at fs, 3.0 V, 70 C, wcs and at fs, 3.6 V,
     70 C, bcs, nor in sample 70068 at tt (seed 7); at sf, 3.0 V, 70 C, bcs it
@@ -427,9 +427,9 @@ Channel
     solved with the switches on, carried as nodesets into a second solve with
     them off, converged in all five lost cases and in sample 10027 with no
     guesses (gain 59.88 to 59.93 dB). The benches now take that route with the
-    channel's own settle pin (note 18), and the mismatch summary counts an
+    channel's own settle pin (note 20), and the mismatch summary counts an
     operating point from the transient fallback as lost.
-17. **CI stopped at pip on a stock python.** With Debian's python3 first on
+19. **CI stopped at pip on a stock python.** With Debian's python3 first on
     PATH, .ci/run stopped at ``pip install`` ("externally-managed-
     environment"). Fix: ``make venv`` puts numpy, pytest and matplotlib in a
     virtual environment under build/ (apt's python3-venv where venv or
@@ -437,8 +437,8 @@ Channel
     so that signoff's python3 post scripts and command benches use it too.
     The install part of .ci/run then ran with an empty HOME under both the
     stock python 3.13 and this machine's 3.11.
-18. **The settle solve in the product benches: plots renamed, saves and a
-    lower-cased path.** The route of note 16, built into every bench that
+20. **The settle solve in the product benches: plots renamed, saves and a
+    lower-cased path.** The route of note 18, built into every bench that
     solves an operating point (benches/settle_op.inc through the fixture and
     loop.inc; the trim and model benches solve the settled state once and
     carry it), failed three ways before it ran. The loop benches stopped ("no
@@ -451,7 +451,7 @@ Channel
     (/work/hc2/...). Fix: the include saves every node for its own op and
     destroys its plot before the release, and reset brings back the deck's
     .save lines; wrnodev takes a name relative to the run's folder. The lost
-    cases of note 16 then converged by Newton after the settle solve, with
+    cases of note 18 then converged by Newton after the settle solve, with
     ngspice's transient fallback turned off (gain 59.87 to 59.92 dB; sf, 3.0
     V, 70 C, bcs 59.87 dB and 94.6 Hz), and so did all 71 runs of ``signoff
     sim signoff/channel.toml ac --corner tt --samples 70 --seed 7`` (sample
