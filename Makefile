@@ -124,9 +124,10 @@ crossings: netlist layout venv
 	    --out build/crossings/overload || status=1; \
 	exit $$status
 
-# The datasheet's records and plots: supply rejection, noise density, and the
-# ac bench at every trim code. TRIM_CODES are the codes that the trim bench
-# chose at 27 C and 3.3 V in the last CI run; the plots mark them.
+# The datasheet's records and plots: supply rejection, noise density, the
+# output's mean under a 50 kHz tone, and the ac bench at every trim code.
+# TRIM_CODES are the codes that the trim bench chose at 27 C and 3.3 V in the
+# last CI run; the plots mark them.
 DATASHEET  := build/datasheet
 TRIM_CODES := tt=11 ss_cold=25 ff_hot=2
 ALL_CODES  := $(shell seq -s, 0 31)
@@ -135,6 +136,8 @@ datasheet: netlist layout venv
 	rm -rf $(DATASHEET)
 	signoff sim benches/datasheet.toml psrr noise_density --corner tt,ss_cold,ff_hot --samples 0 \
 	    -j $(JOBS) --out $(DATASHEET)/records
+	signoff sim benches/datasheet.toml tone_drift --corner tt --samples 0 --at amp=0.3m,0.5m \
+	    -j $(JOBS) --out $(DATASHEET)/tone
 	signoff sim signoff/channel.toml ac --corner tt,ss_cold,ff_hot --samples 0 --at code=$(ALL_CODES) \
 	    -j $(JOBS) --out $(DATASHEET)/codes
 	$(PYTHON) doc/plot_corners.py $(DATASHEET)/codes/spec/ac doc/response_corners.png $(TRIM_CODES)

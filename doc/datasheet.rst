@@ -869,6 +869,17 @@ constant of 43 ms. A diode clamp each way across the first stage's C2 recharges
 C1 after a large step, which its pseudo-resistor elements alone took about
 0.45 s to do. The buffer stays in control while stage 2 is at either rail.
 
+A large tone near the upper corner moves the output's mean. With a 50 kHz tone
+at the bath the output settles, within about 4 ms, 40.6 mV above its
+operating point for 0.3 mV peak and 116 mV above it for 0.5 mV, the full-scale
+input (tone_drift bench at tt, ``make datasheet``). The first stage's
+pseudo-resistor stack rectifies the tone, since at 50 kHz its inner nodes
+follow their wells' and gates' capacitance rather than dividing the swing
+evenly, and the shift grows as the square of the amplitude (Design failures,
+First stage, note 15). At 1 kHz the same stack carries 250 times less mean
+current, and no row of the specification bounds the shift; a full-scale
+50 kHz signal uses a quarter of the swing's headroom on that side.
+
 8. Supply rejection
 -------------------
 

@@ -157,3 +157,83 @@ landing.
        trim pins and the sampler's clock all ramp from 0 V, so no operating
        point is solved.
      - Rows startup_time and startup_current, with no fallback note.
+
+Review of the specification built
+---------------------------------
+
+The signed-off channel, its first stage drawn, was reviewed before it goes
+into an array: its configurations, the first stage's netlist and layout
+script, the psrr, overload and fixture benches, the model and the datasheet
+were read, the whole CI was run on a clean clone with an empty HOME, and
+outside it another mismatch draw, further corner crossings and input steps
+were run. Each fault below was repaired in the next landing, or stands open in
+signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No operating point in about one mismatch sample in a hundred (sample
+       10027 at ff_hot, sample 70068 at tt) and at skewed crossings of the
+       specification's ranges (sf and fs, 3.0 or 3.6 V, 70 C), where the
+       starting guesses, made at the three sign-off corners, led ngspice to
+       give up or to hand back a power-up snapshot as its operating point.
+     - serious
+     - Power-up transients of the failing cases from 0 V showed no latch in
+       any block, so the solver lost the state. Every bench now solves its
+       operating point in settle mode (rst high, each feedback capacitor
+       shorted), carries each node as a nodeset, releases rst and converges
+       by Newton from there; the guesses are gone and ngspice's transient
+       fallback is off, so a lost state is an error, never a number.
+     - ``make crossings`` (19 crossings, sf and fs at both supplies and
+       temperatures with either passive end) and ``make mismatch`` (seeds 1
+       and 7 at tt and ff_hot, and the lower corner's worst crossing), every
+       run converging; recorded in "Corner crossings".
+   * - Two seconds to come up: after a 10 us supply ramp stage 2's input
+       node sat 1.1 to 1.5 V above vcm and its stack discharged it at 0.4 pA.
+     - serious
+     - Settle mode: a pin rst and, in each stage, an NMOS switch with a
+       half-size charge dummy across the feedback capacitor. The output is
+       back within 10 mV of rest 113 ms after the ramp at tt, not within
+       the 5 ms aimed at: the ramp strands stage 2's stack nodes and element
+       gates, which its 0.55 nA replica brings back only after the release
+       (four attempts recorded).
+     - Rows settle_release (met), powerup (open in signoff/pending with its
+       best figure) and overload_settle (open, out of reach: the electrode's
+       own relaxation after the 10 pC that C1 draws leaves 48 to 60 mV at
+       5 ms); ``make settle``.
+   * - Supply and reference rejection 25 to 27 dB: 1 mV on vdd was 50 uV at
+       the input, through the input pair's gate-to-well capacitance.
+     - serious
+     - The pair's n-well on its own source (the tail), the tail mirror's
+       gates filtered to 40 Hz by a replica-biased pseudo-resistor and
+       2.16 pF to vdd so the bias cell's flicker stays out. The second path
+       was the pair's gate poly and metal over its n-well, which the
+       extraction counts as wiring to the well's net: the well itself moved
+       to the tail. vcm is the pair's reference input, so its rejection is
+       about 0 dB by nature, and the array must keep vcm quiet.
+     - Row psrr (at least 50 dB at 1 kHz and 50 kHz) at every corner on the
+       extracted first stage; rows noise and noise_low; the planted layout
+       fault with the well tied back to vdd.
+   * - A stock python refuses pip, so .ci/run stopped on a fresh machine, and
+       make sim stopped on a fresh clone with no layout, and ran 50 mismatch
+       samples.
+     - moderate
+     - numpy, pytest and matplotlib in a virtual environment under build/,
+       first on PATH for every target; make sim builds the layout and runs
+       each bench once at tt.
+     - .ci/run with Debian's python3 first on PATH and with this machine's,
+       each with an empty HOME; make sim on a fresh clone.
+   * - The lower corner's worst case lies outside the sign-off corners: fl
+       goes as 1/(R C T), highest cold with the passives at bcs, where the
+       mean + 3 sigma reached 197 to 205 Hz against 200 Hz.
+     - moderate
+     - fl centred lower: the replica's current source MPX from 2 x 0.4/20 to
+       2 x 0.38/20. 30 samples at ss_cold_bcs give mean 122.5 Hz and
+       mean + 3 sigma 171.7 Hz (202.8 Hz before).
+     - ``make mismatch`` at ss_cold_bcs (seed 7), recorded in the datasheet,
+       section 6.

@@ -141,6 +141,27 @@ First stage
     84.2 Hz at tt, 79.6 Hz at ss_cold and 89.1 Hz at ff_hot, inside the
     70 to 140 Hz band. The runs used the drawn first stage with MPX changed
     in a scratch copy of its layout script.
+15. **The output's mean moves under a 50 kHz tone.** With a 0.3 mV peak,
+    50 kHz tone at the bath the output's mean settles 40.6 mV above its
+    operating point within about 4 ms, and with 0.5 mV, the full-scale
+    input, 116 mV above it, a quarter of the swing's headroom on that side
+    (``signoff sim benches/datasheet.toml tone_drift --corner tt --at
+    amp=0.3m,0.5m``, extracted first stage). The first stage's output o1
+    moves by -4.2 and -11.6 mV, ten times less than the output and of the
+    other sign, while stage 2's summing node moves by 0.06 and 0.21 mV: the
+    first stage's stack rectifies the tone, stage 2's does not, and the shift
+    goes as the square of the amplitude. The stack alone between a 30 mV
+    peak source and a node held at vcm (benches/stack_tone.sp, run by hand)
+    carries a mean current of 97 fA at 50 kHz and 0.4 fA at 1 kHz into its
+    18 GOhm, which is the 1.7 mV that the schematic's o1 moves. At 1 kHz the
+    elements divide the swing evenly (50, 30 and 10 mV peak to peak at r1,
+    r3 and r5); at 50 kHz the inner nodes follow their wells' and gates'
+    capacitance instead (41, 39 and 28 mV), so the element next to inn takes
+    three times its share and its symmetric conduction is no longer linear.
+    The extraction's wiring capacitance on those nodes makes it 2.6 times
+    worse than the schematic. No fix in this landing: no row bounds it, and
+    a capacitor across each element that divides the swing evenly at high
+    frequency is the candidate.
 
 Channel
 -------
