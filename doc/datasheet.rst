@@ -1246,8 +1246,9 @@ The matching is arranged as the table below gives.
    * - Loads and mirror outputs M3 to M6
      - D M5 M3 M4 M6 D, cascode and mirror pairs side by side
    * - Tail (12 units) and the ib diode
-     - six units, the diode, six units; the filter's MFD and MFR beside
-       them in an n-well on ib, its CF beside the input pair, and a Metal1
+     - six units, the diode, six units; the filter's MFD, MFR and its
+       settle switch MTS beside them in an n-well on ib, its CF beside the
+       input pair, and a Metal1
        plate on vdd under the tail's channel, so that tg's track runs over
        vdd
    * - Pseudo-resistor elements

@@ -488,6 +488,22 @@ Channel
     ff, 70 C, 3.3 V at code 1 to the transient fallback (``signoff sim
     signoff/channel.toml trim --corner ff_hot --samples 0 -j 2``).
 
+21. **Settle solve lost in a quarter to half of the mismatch samples.** With
+    the tail filter in the drawn first stage, ``make mismatch`` lost 29 and 26
+    of 100 samples at tt and 50 and 48 at ff_hot (seeds 1 and 7), and ``make
+    crossings`` lost the ac and loop benches at most sf and fs crossings: the
+    settle solve found no operating point by gmin or source stepping, and
+    with the transient fallback off the run stopped. Cause: tg's only DC path
+    is MFR, 2 GOhm whose drain junction sits in ib's well, so Newton had
+    nothing to hold it while the rest of the channel moved. In a copy of a
+    lost sample's deck, tg tied to ib made the settle solve converge at once.
+    Fix: MTS, a 0.6/0.4 PMOS from tg to ib with its gate on rstb, in MFR's
+    well, closed in settle mode; it also brings the tail current up with the
+    supply in microseconds, where the filter alone left tg 162 mV off at
+    100 us. ``signoff sim signoff/channel.toml ac --corner tt --samples 100
+    --seed 1`` then converged in all 100 samples. The release step at tt went
+    from 6.6 to 9.9 mV (settle_release bench).
+
 Buffer
 ------
 

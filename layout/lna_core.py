@@ -37,6 +37,7 @@ MRS = ("0.6u", "0.45u")   # settle switch across C2,
 MRD = ("0.3u", "0.9u")    # its charge dummy on inn,
 MRP = ("0.6u", "0.4u")    # and the inverter rst -> rstb
 MRN = ("0.3u", "0.45u")
+MTS = ("0.6u", "0.4u")    # tail filter's settle switch, tg to ib
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "lna_core.gds")
 
@@ -302,12 +303,13 @@ def amp_rows(y2, y3, y4, y5):
         xcf = gate_cap(xcf, y3 - 0.6, "tg", "R4", CF, "vdd") + GGAP
     r3 = xcf
     # tail: 12 units of the ib diode with the diode MIB in the middle, gates
-    # on the filtered tg; then the filter's replica MFD and resistor MFR in an
-    # n-well on ib
+    # on the filtered tg; then the filter's replica MFD, resistor MFR and its
+    # settle switch MTS in an n-well on ib
     T = P("4u", "4u", 4, "vdd", "tail", "tg")
     r4, _ = group(2.0, y4, "R4", "vdd", [T] * 6 + [P("4u", "4u", 4, "vdd", "ib", "ib")] + [T] * 6)
     r4, _ = group(r4 + GGAP, y4, "R4", "ib", [P(MFD[0], MFD[1], MFD[2], "ib", "vf", "vf"),
-                                              P(MFR[0], MFR[1], 1, "ib", "tg", "vf")])
+                                              P(MFR[0], MFR[1], 1, "ib", "tg", "vf"),
+                                              P(MTS[0], MTS[1], 1, "ib", "tg", "rstb")])
     # pmos mirror M7/M8 and cascodes M7C/M8C side by side, bias pmos, MPX; then
     # MNY, the nref diode, in its own ring beside MPX (nref a short hop)
     r5, _ = group(2.0, y5, "R5", "vdd", [
@@ -360,7 +362,7 @@ ROWS = ["D", "C", "B", "A", "R2", "R3", "R4", "R5"]
 HEIGHT = {"D": hf(MN), "C": hf(MS), "B": max(hf(MR), hf(MF), hf(MD1)),
           "A": max(hf(MA), hf(MB)), "R2": 10.0, "R3": 10.0,
           "R4": 1.0, "R5": max(20.0, hf(MPX), hf(MNY))}
-NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 15, "R3": 6, "R4": 5, "R5": 13}
+NTRACKS = {"D": 3, "C": 3, "B": 4, "A": 6, "R2": 15, "R3": 6, "R4": 6, "R5": 13}
 
 
 def floor_plan():

@@ -332,6 +332,13 @@ C {lab_pin.sym} 320 1370 0 1 {name=l411 lab=ib}
 C {lab_pin.sym} 320 1400 0 1 {name=l412 lab=ib}
 T {0.4/40 at MFD's Vsg: 1/1000 of MFD, ~2 GOhm at tt; well on ib, so tg leaks nothing} 360 1380 0 0 0.2 0.2 {}
 T {tg above ib (power-up) turns it hard on; no DC current, so tg = ib} 360 1405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1550 0 0 {name=MTS l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1580 0 1 {name=l415 lab=tg}
+C {lab_pin.sym} 280 1550 0 0 {name=l416 lab=rstb}
+C {lab_pin.sym} 320 1520 0 1 {name=l417 lab=ib}
+C {lab_pin.sym} 320 1550 0 1 {name=l418 lab=ib}
+T {0.6/0.4 across MFR in settle: tg = ib within us of a supply ramp, and a DC path for the settled operating point} 360 1530 0 0 0.2 0.2 {}
+T {PMOS, gate on rstb: an NMOS at ib ~2.4 V is off; well on ib, so off it leaks nothing into tg; its charge lands on CF's 2.16 pF} 360 1555 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CF[1:0] model=cap_cmim w=80u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 0 1 {name=l413 lab=tg}
 C {lab_pin.sym} 600 1430 0 1 {name=l414 lab=vdd}

@@ -17,6 +17,13 @@ the monitoring of electrogenic cells", Biosensors and Bioelectronics, 2004)
 let the first op-amp's dominant pole set the upper corner, which landed at
 72 kHz against 50 kHz with a wide spread.
 
+A pin rst puts the channel in settle mode, for power-up and for blanking in an
+array: while it is high a switch across each stage's feedback capacitor holds
+the high-pass states at rest, and on release the channel is in band. The first
+stage's input pair has its n-well on its own source, with the tail current
+filtered far below the band, so that neither vdd nor the well's bias reaches
+the summing node: the channel rejects its supply by 60 dB.
+
 The datasheet ("Recording channel for a CMOS microelectrode array", in doc/)
 describes the channel in full: blocks and pins, operating conditions, the
 electrode model, every result at every corner with its run, mismatch and corner
@@ -160,8 +167,13 @@ snapshot.
 
 ## 5. Open items
 
-Every open item is listed in signoff/pending, which CI prints. None is a row of the
-specification: the power-up record of `make settle` stops early at ff.
+Every open item is listed in signoff/pending, which CI prints, so `signoff run` on
+signoff/channel.toml ends in SIGNOFF OPEN. No binding row of the specification is open. Two of
+the project's settle-mode rows are unmet (datasheet, section 7): powerup, since stage 2's
+pseudo-resistor bias takes about 113 ms to recover from a supply ramp, not 5 ms; and
+overload_settle, out of reach with this electrode, whose own relaxation after a 1 V step leaves
+48 to 60 mV at the output 5 ms later. The drawn stage 2, bias cell and buffer and the 4 x 4 tile
+with its logic are not built yet, and are listed under keys with no colon.
 
 ## 6. Repository
 
@@ -173,6 +185,6 @@ specification: the power-up record of `make settle` stops early at ff.
 | model/ | the Verilog-A model of the channel and the script of its records |
 | layout/ | the KLayout script of the drawn first stage |
 | trim/ | the production trim procedure (`python3 -m trim`) and the trim bench, its simulated tester |
-| signoff/ | the sign-off configurations (channel, and the drawn first stage), the copies of the locked limits, and the open items |
+| signoff/ | the sign-off configurations (channel, and the drawn first stage), the copies of the locked limits (those of the blocks still to be drawn and of the tile too), and the open items |
 | tests/ | tests of the project's own measurements and of the trim procedure (cases/ holds inputs written here, faults/ the planted faults) |
 | doc/ | datasheet, design review, design failures, corner crossings, model records, plots |
