@@ -23,8 +23,10 @@ Vcm vcms 0 dc {vdd/2} PWL(0 0 {tramp} {vdd/2})
 Rcm vcms vcm 1k
 Vhi hi 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 
-* settle pin, high until thold after the ramp
-Vrst rsts 0 dc 0 PWL(0 0 {tramp} {vdd} {tramp + thold} {vdd} {tramp + thold + 5n} 0)
+* settle pin, high until thold after the ramp; its dc value is high for the
+* settled operating point (settled = 0) and low for rest
+.include settle_op.inc
+Vrst rsts 0 dc {settled == 1 ? 0 : vdd} PWL(0 0 {tramp} {vdd} {tramp + thold} {vdd} {tramp + thold + 5n} 0)
 Rrst rsts rst 1k
 
 xel in vcm electrode
@@ -41,9 +43,11 @@ xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel
 * sampler held in track
 xsmp vdd 0 out vcm hi 0 0 hi cs sampler
 
-* No starting guesses: a .nodeset also seeds the transient's first point under
-* uic, and the guesses' mid-supply stage inputs then charged the electrode
-* through C1 in the first microsecond. Rest is found by gmin stepping.
+* Rest is the operating point with rst low, solved from the settled one
+* (settle_op.inc). A .nodeset also seeds a transient's first point under uic,
+* and mid-supply stage inputs then charge the electrode through C1 in the
+* first microsecond: settled goes back to 0 and the netlist is evaluated
+* again without the nodesets before the ramp.
 
 * picoampere stack nodes, as in the overload bench
 .options method=gear abstol=1e-14 chgtol=1e-16 vntol=1e-8
@@ -56,6 +60,8 @@ let out_rest_v = v(out)
 let o1_rest_v = v(xdut.o1)
 set out_rest = $&out_rest_v
 set o1_rest = $&o1_rest_v
+alterparam settled = 0
+reset
 tran 100n $&tstop 0 5u uic
 let out_rest_v = $out_rest
 let dev = abs(v(out) - out_rest_v)
