@@ -129,7 +129,7 @@ crossings: netlist layout venv
 # TRIM_CODES are the codes that the trim bench chose at 27 C and 3.3 V in the
 # last CI run; the plots mark them.
 DATASHEET  := build/datasheet
-TRIM_CODES := tt=11 ss_cold=25 ff_hot=2
+TRIM_CODES := tt=12 ss_cold=26 ff_hot=2
 ALL_CODES  := $(shell seq -s, 0 31)
 
 datasheet: netlist layout venv

@@ -504,3 +504,48 @@ the old one lost ff, 70 C, 3.3 V at code 1 to the transient fallback. The dac
 bench stays a power-up from 0 V (uic) with no operating point: started from the
 settled operating point at code 0 instead it gave the same figures at tt but
 took 107 CPU seconds against 92.
+
+4.2 On the drawn first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs of section 4.1 simulated the first stage as its schematic, before its
+layout carried the settle switch and the tail filter. On the drawn first stage
+with both, the settled solve was lost in a quarter to half of the mismatch
+samples and at most sf and fs crossings, because the filter's node tg had no
+DC path but the 2 GOhm of MFR (Design failures, Channel, note 21). With MTS,
+which closes tg onto ib in settle mode, ``make crossings JOBS=2`` on the
+drawn first stage gave the table below: every ac and loop run of the 19
+crossings converged, with no transient fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 25 20
+
+   * - Figure (row)
+     - Worst
+     - Where
+     - Range
+   * - gain at 1 kHz, dB (gain, 59.5 to 60.5)
+     - 59.97
+     - ff_hot_3v0
+     - 59.97 to 60.01
+   * - lower corner, Hz (lower_corner, at most 200)
+     - 131.1
+     - ss_cold_bcs
+     - 55.4 to 131.1
+   * - phase margin, deg (lna_stability, at least 60)
+     - 73.9
+     - ff_hot_3v0
+     - 73.9 to 87.3
+   * - phase margin, deg (stage2_stability, at least 60)
+     - 96.7
+     - sf_3v6_cold_bcs
+     - 96.7 to 99.9
+   * - phase margin, deg (buffer_stability, at least 60)
+     - 68.9
+     - ff_hot_3v0
+     - 68.9 to 75.4
+
+The lower corner is below the stretch band's 70 Hz at the five crossings that
+are hot with the passives at wcs, down to 55.4 Hz at ff_hot_wcs; the stretch
+band is judged at the three sign-off corners only.

@@ -268,21 +268,23 @@ made outside CI on the same circuits and benches.
      - Command
      - Gives
    * - CI
-     - ``bash .ci/run`` on a clean clone of commit 1c83eff, with an empty
-       HOME, so ``signoff run`` on signoff/channel.toml and signoff/lna.toml
-       (3,268 s of user time, 11.2 minutes on 8 cores)
+     - ``bash .ci/run`` on a clean clone of commit 0385f73, with an empty
+       HOME and Debian's python3 first on PATH, so ``signoff run`` on
+       signoff/channel.toml and signoff/lna.toml
      - every row at every corner, the faults and the verdicts: SIGNOFF PASS
-       for both configurations. The same run of commit 72c363d gave the same
-       figures and verdicts.
+       for lna, SIGNOFF OPEN for channel, whose open items are the rows
+       powerup and overload_settle and the listed fault miss (section 7).
+       The run of commit 32df102, which differs only in a planted fault and
+       the powerup bench's operating point, gave the same figures.
    * - R3
-     - ``signoff sim signoff/channel.toml function startup power --corner
-       tt,ss_cold,ff_hot --samples 0 -j 2``
+     - ``signoff sim signoff/channel.toml power --corner ss_cold,ff_hot
+       --samples 0 -j 2``
      - supply power at ss_cold and ff_hot, which no row bounds
    * - R4
-     - ``make datasheet JOBS=3``, its ac bench at every trim code
+     - ``make datasheet JOBS=4``, its ac bench at every trim code
      - sections 5.3 and 5.4
    * - R5
-     - ``make datasheet JOBS=3``, its noise_density bench
+     - ``make datasheet JOBS=4``, its noise_density bench
      - section 5.5
 
 5.2 Specification
@@ -310,114 +312,114 @@ nothing and are printed for information.
      - Status
    * - Midband gain at 1 kHz, dB (1)
      - 59.5 to 60.5 dB
-     - 59.92
-     - 59.93
-     - 59.89
+     - 60.01
+     - 60.01
+     - 59.98
      - CI
      - met
    * - Upper corner after trim, kHz (2)
      - 45 to 55 kHz
-     - 46.80 to 52.32 (code 11)
-     - 46.05 to 52.51 (code 25)
-     - 47.30 to 52.28 (code 2)
+     - 47.24 to 52.85 (code 12)
+     - 46.12 to 52.64 (code 26)
+     - 46.91 to 51.82 (code 2)
      - CI
      - met
    * - Upper corner at code 11, kHz (stretch)
      - 45 to 55 kHz
-     - 46.80 to 52.32
-     - 38.24 to 42.86
-     - 58.35 to 65.03
+     - 46.43 to 51.89
+     - 37.96 to 42.53
+     - 57.85 to 64.45
      - CI
      - missed at ss_cold and ff_hot
    * - Lower corner, Hz (3)
      - at most 200 Hz
-     - 101.4
-     - 94.2
-     - 109.8
+     - 85.8
+     - 81.2
+     - 90.8
      - CI
      - met
    * - Lower corner band, Hz (stretch)
      - 70 to 140 Hz
-     - 101.4
-     - 94.2
-     - 109.8
+     - 85.8
+     - 81.2
+     - 90.8
      - CI
      - met
    * - Input-referred noise, 100 Hz to 50 kHz, electrode included, uVrms (4)
      - at most 12 uVrms
+     - 5.13
+     - 4.89
      - 5.49
-     - 5.18
-     - 5.98
      - CI
      - met
    * - Noise, uVrms (stretch)
      - at most 8 uVrms
+     - 5.13
+     - 4.89
      - 5.49
-     - 5.18
-     - 5.98
      - CI
      - met
    * - THD, 0.5 mV peak at 1 kHz, sampler in track, % (5)
      - at most 1 %
-     - 0.043
-     - 0.049
-     - 0.040
+     - 0.047
+     - 0.052
+     - 0.044
      - CI
      - met
    * - Gain spread under mismatch, one sigma of 50 samples, dB (6)
      - at most 0.1 dB (3 sigma at most 0.3 dB)
-     - 0.021
+     - 0.018
      -
      -
      - CI
      - met
    * - Supply power, sampler clocked, uW (7)
      - at most 150 uW at tt
-     - 131.4
-     - 97.5
-     - 185.3
-     - CI (tt), R3
+     - 133.1
+     -
+     -
+     - CI
      - met at tt, the only corner that the row bounds
    * - Sampled gain, whole channel, dB
      - 59.5 to 60.5 dB
-     - 59.82
-     - 59.80
-     - 59.81
+     - 59.97
+     - 59.96
+     - 59.95
      - CI
      - met
    * - First stage's closed-loop pole, in the channel, kHz
      - at least 150 kHz
-     - 612
-     - 492
-     - 761
+     - 593
+     - 484
+     - 712
      - CI
      - met
    * - First stage phase margin, in the channel, deg
      - at least 60 deg
-     - 84.8
-     - 87.3
+     - 84.6
+     - 87.1
      - 73.5
      - CI
      - met
    * - Stage 2 phase margin, deg
      - at least 60 deg
-     - 97.5
-     - 98.7
-     - 97.1
+     - 97.7
+     - 98.8
+     - 97.4
      - CI
      - met
    * - Buffer phase margin, 2 pF load, deg
      - at least 60 deg
-     - 73.0
+     - 73.1
      - 75.3
-     - 68.9
+     - 69.0
      - CI
      - met
    * - Bias settled after a 10 us and a 1 ms supply ramp, us
      - at most 100 us
-     - 0, 0
-     - 0.55, 0
-     - 0, 0
+     - 0.00
+     - 0.00 to 0.55
+     - 0.00
      - CI
      - met
    * - Core current after start-up, uA
@@ -429,23 +431,23 @@ nothing and are printed for information.
      - met
    * - Model's upper corner against the transistors, % (section 10)
      - at most 5 %
-     - 0.90
-     - 0.46
-     - 2.01
+     - 1.14
+     - 0.52
+     - 2.33
      - CI
      - met
    * - Model's upper corner at code 0, kHz (section 10)
      - at most 50 kHz
-     - 38.12
-     - 31.66
-     - 45.84
+     - 37.70
+     - 31.49
+     - 45.53
      - CI
      - met
    * - Model's upper corner at code 31, kHz (section 10)
      - at least 50 kHz
-     - 65.69
-     - 53.56
-     - 80.96
+     - 65.29
+     - 53.30
+     - 80.23
      - CI
      - met
    * - Trim DAC, code 0 over code 11
@@ -464,37 +466,66 @@ nothing and are printed for information.
      - met
    * - Trim DAC, steps against the nominal LSB
      - 0.5 to 1.5 LSB
-     - 0.998 to 1.000
-     - 0.997 to 1.008
-     - 0.998 to 1.000
+     - 0.987 to 1.008
+     - 0.885 to 1.120
+     - 0.965 to 1.033
      - CI
      - met, monotonic
+   * - Supply rejection, the lower of 1 kHz and 50 kHz, dB (section 8)
+     - at least 50 dB
+     - 60.49
+     - 59.91
+     - 60.12
+     - CI
+     - met
+   * - Output step at the release of rst, mV (section 7)
+     - at most 50 mV
+     - 9.9
+     - 2.7
+     - 21.0
+     - CI
+     - met
+   * - Output within 10 mV of rest after power-up in settle mode, ms (section 7)
+     - at most 5 ms
+     - over 6
+     - over 6
+     - over 6
+     - CI
+     - open: the run ends at 6 ms unsettled
+   * - Output within 10 mV of rest after a 1 V step, rst pulsed, ms (section 7)
+     - at most 5 ms
+     - over 5.2
+     - over 5.2
+     - over 5.2
+     - CI
+     - open, out of reach: the run ends at 5.2 ms unsettled
 
 The CI run judged every row above at the corners that the row names, the gain
 spread on 50 mismatch samples at tt, and the first stage's phase margin once
 more on the drawn first stage alone (signoff/lna.toml, the same loop_lna bench
-on the extraction, 73.5 deg worst at ff_hot), and it ended SIGNOFF PASS for
-both configurations. Supply power is bounded at tt only. At ss_cold and ff_hot
-the channel draws 97.5 and 185.3 uW (51.5 uA at 3.6 V, R3), which no row
-bounds. With the sampler clocked the buffer settles each 0.5 V step on 2 pF to
-within 0.44, 0.54 and 0.34 mV of its input at the end of the track phase at
-tt, ss_cold and ff_hot (settle_err_mv of the function bench, CI).
+on the extraction, 73.5 deg worst at ff_hot). It ended SIGNOFF PASS for lna
+and SIGNOFF OPEN for channel, whose only open rows are the project's powerup
+and overload_settle. Supply power is bounded at tt only. At ss_cold and ff_hot
+the channel draws 98.7 and 187.7 uW (R3), which no row bounds. With the
+sampler clocked the buffer settles each 0.5 V step on 2 pF to within 0.38,
+0.48 and 0.30 mV of its input at the end of the track phase at tt, ss_cold and
+ff_hot (settle_err_mv of the function bench, CI).
 
 5.3 Frequency response
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The plot shows the gain from the source behind the electrode to the output at
 each corner, at the code that the trim bench chose for that process corner at
-27 C and 3.3 V in the CI run (tt 11, ss_cold 25, ff_hot 2). The curves are
+27 C and 3.3 V in the CI run (tt 12, ss_cold 26, ff_hot 2). The curves are
 runs of R4 at the corner's own supply and temperature. The grey band is the
 upper corner's 45 to 55 kHz.
 
 .. image:: response_corners.png
    :alt: Frequency response at tt, ss_cold and ff_hot after trim
 
-At these codes R4 gives a gain of 59.92, 59.93 and 59.89 dB at 1 kHz, a lower
-corner of 101.4, 90.6 and 110.5 Hz and an upper corner of 49.93, 50.05 and
-48.89 kHz at tt, ss_cold and ff_hot. Above the upper corner the gain falls at
+At these codes R4 gives a gain of 60.01, 60.01 and 59.98 dB at 1 kHz, a lower
+corner of 85.6, 76.9 and 92.2 Hz and an upper corner of 50.43, 50.21 and
+48.40 kHz at tt, ss_cold and ff_hot. Above the upper corner the gain falls at
 about 20 dB a decade up to the first stage's pole and faster beyond it.
 
 5.4 Upper corner and trim code
@@ -508,12 +539,11 @@ made at 27 C and 3.3 V, so a circle need not sit on 50 kHz.
 .. image:: trim_codes.png
    :alt: Upper corner against trim code at tt, ss_cold and ff_hot
 
-Over the 32 codes the corner spans 37.75 to 64.64 kHz at tt, 31.28 to
-52.96 kHz at ss_cold and 45.71 to 78.69 kHz at ff_hot, 0.76 to 1.30 times its
-value at code 11 (R4). It rises with every code. A step is 3.5 to 3.6 % of the
-corner at code 0 and 0.9 % at code 31, because gm2 goes as the square root of
+Over the 32 codes the corner spans 37.43 to 64.06 kHz at tt, 31.08 to
+52.61 kHz at ss_cold and 45.29 to 77.78 kHz at ff_hot (R4). It rises with every
+code. A step is 3.5 % of the corner at code 0 and 0.9 % at code 31, because gm2 goes as the square root of
 the DAC current of 14 + code units, so the trim's quantisation is largest at
-the fast corner's low codes. The first stage's pole stays at 433 kHz or more at
+the fast corner's low codes. The first stage's pole stays at 426 kHz or more at
 every code and corner.
 
 After trim the corner moves by -3.9 to -4.7 % from 27 C to 70 C and by +2.8 to
@@ -532,9 +562,9 @@ thermal noise is part of it. The grey band is the specification's 100 Hz to
 .. image:: noise_density.png
    :alt: Input-referred noise density at tt, ss_cold and ff_hot
 
-The density is 56.1, 53.0 and 61.6 nV/sqrt(Hz) at 1 kHz and 24.9, 24.2 and
-26.5 nV/sqrt(Hz) at 10 kHz at tt, ss_cold and ff_hot (R5). The same runs give
-the noise bench's band figures, 5.49, 5.18 and 5.98 uVrms, which equal CI's.
+The density is 50.3, 48.4 and 53.6 nV/sqrt(Hz) at 1 kHz and 23.4, 23.0 and
+24.3 nV/sqrt(Hz) at 10 kHz at tt, ss_cold and ff_hot (R5). The same runs give
+the noise bench's band figures, 5.13, 4.89 and 5.49 uVrms, which equal CI's.
 Above the upper corner the input-referred density stays flat, because the first
 stage's noise and the signal pass through the same stage 2 pole. ngspice has no
 periodic noise analysis, so every noise figure is from .noise with the sampler
@@ -547,19 +577,17 @@ held in track, and the sampler's own kT/C noise is not in it.
 ~~~~~~~~~~~~
 
 The lower corner's spread under mismatch was recorded outside CI by ``make
-mismatch JOBS=3``, which runs 100 samples of the ac bench at tt and at ff_hot
-with seed 1, first stage extracted. The run was made on the commit that made
-the starting guesses the operating points of the three sign-off corners. The
-table gives the result. At ff_hot one sample of the 100 (sample 10027) found no
-operating point, so the ff_hot figures are over the other 99, and the target
-fails.
+mismatch JOBS=4``, which runs 100 samples of the ac bench at tt and at ff_hot
+with seeds 1 and 7, and at ss_cold_bcs, the lower corner's worst crossing,
+with seed 7, first stage extracted, each operating point solved in settle mode.
+All 500 samples converged. The table gives the result.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 11 10 12 11 11 13 10
+   :widths: 14 8 9 9 10 9 9 12 10
 
    * - Corner
-     - Samples
+     - Seed
      - Mean
      - Sigma
      - Sigma/mean
@@ -568,28 +596,54 @@ fails.
      - Mean + 3 sigma
      - Gain sigma
    * - tt
-     - 100 of 100
-     - 98.7 Hz
-     - 11.0 Hz
-     - 11.2 %
-     - 70.5 Hz
-     - 129.6 Hz
-     - 131.7 Hz
-     - 0.025 dB
+     - 1
+     - 84.1 Hz
+     - 9.5 Hz
+     - 11.3 %
+     - 61.4 Hz
+     - 106.0 Hz
+     - 112.7 Hz
+     - 0.020 dB
+   * - tt
+     - 7
+     - 83.5 Hz
+     - 9.7 Hz
+     - 11.6 %
+     - 53.8 Hz
+     - 105.9 Hz
+     - 112.4 Hz
+     - 0.021 dB
    * - ff_hot
-     - 99 of 100
-     - 107.5 Hz
-     - 10.7 Hz
-     - 9.9 %
-     - 79.2 Hz
-     - 137.7 Hz
-     - 139.5 Hz
-     - 0.025 dB
+     - 1
+     - 89.4 Hz
+     - 9.0 Hz
+     - 10.1 %
+     - 66.9 Hz
+     - 111.2 Hz
+     - 116.5 Hz
+     - 0.021 dB
+   * - ff_hot
+     - 7
+     - 88.8 Hz
+     - 9.2 Hz
+     - 10.4 %
+     - 59.4 Hz
+     - 109.2 Hz
+     - 116.4 Hz
+     - 0.021 dB
+   * - ss_cold_bcs
+     - 7
+     - 127.0 Hz
+     - 14.9 Hz
+     - 11.7 %
+     - 79.7 Hz
+     - 163.3 Hz
+     - 171.7 Hz
+     - 0.024 dB
 
-In the same tt draw the untrimmed upper corner ranged from 45.7 to 53.0 kHz.
-The trim takes mismatch out with the process corner, since it is made on each
-part. The CI run's 50 samples at tt gave a gain sigma of 0.021 dB (binding
-row 6).
+The CI run's 50 samples at tt gave a gain sigma of 0.018 dB (binding row 6).
+The trim takes the upper corner's spread out with the process corner, since it
+is made on each part.
 
 6.2 Corner crossings
 ~~~~~~~~~~~~~~~~~~~~
@@ -639,7 +693,8 @@ extremes, since the corner follows 1/(R C) of the passives.
 
 The lower corner is highest cold with the passives at bcs, which no sign-off
 corner pairs; ss_cold_bcs is the worst of all nineteen crossings (153.5 Hz
-nominal, section 6.4). 30 mismatch samples there and at tt, seed 7, on the
+nominal before the change below, 131.1 Hz after it; "Corner crossings",
+section 4.2). 30 mismatch samples there and at tt, seed 7, on the
 drawn first stage::
 
     signoff sim benches/crossings.toml ac --corner ss_cold_bcs --samples 30 --seed 7 -j 2
@@ -684,9 +739,8 @@ The schematic's MPX is now 2 x 0.38/20 (Design failures, First stage, note 14),
 which puts the lower corner about 17 % lower everywhere: 84.2 Hz at tt, 79.6 Hz
 at ss_cold and 89.1 Hz at ff_hot, inside the stretch band. The runs at 0.38 um
 used a scratch copy of the layout script with that one size; the drawn layout
-still carries 2 x 0.4/20 until it follows. ``make mismatch`` now runs seeds 1
-and 7 at tt and ff_hot, and ss_cold_bcs with seed 7, 100 samples each; that
-target was not run on this commit.
+now carries it, and ``make mismatch`` (section 6.1) gives a mean + 3 sigma of
+171.7 Hz at ss_cold_bcs over 100 samples.
 
 6.4 Skewed silicon and operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -708,7 +762,11 @@ point is an error, never a number. With the first stage as its schematic, the
 four lost crossings then gave 59.87 to 59.92 dB, sample 70068 59.92 dB and
 88.8 Hz, and sample 10027 59.84 dB and 90.1 Hz, and every run of 70 samples at
 tt (seed 7) and 27 at ff_hot (seed 1) converged ("Corner crossings", section
-4; Design failures, Channel, note 20).
+4; Design failures, Channel, note 20). On the drawn first stage the settled
+solve first needed a DC path for the tail filter's node tg, which MTS gives in
+settle mode (Channel, note 21); then every ac and loop run of the nineteen
+crossings and all 500 samples of section 6.1 converged ("Corner crossings",
+section 4.2).
 
 7. Power-up and overload recovery
 ---------------------------------
@@ -726,7 +784,7 @@ settle mode converges without starting guesses.
 The table gives the output's step as rst falls, from the settle_release bench
 (the operating point solved with rst high, rst released through 1 kohm with
 5 ns edges, the step between the output just before and 20 to 40 us after the
-release), first stage as its schematic.
+release), first stage drawn and extracted (CI run, section 5.1).
 
 .. list-table::
    :header-rows: 1
@@ -737,9 +795,9 @@ release), first stage as its schematic.
      - ss_cold
      - ff_hot
    * - Step at release, mV (limit 50)
-     - 4.4
-     - 5.1
-     - 6.3
+     - 9.9
+     - 2.7
+     - 21.0
    * - Output in settle mode against rest, mV
      - -1.0
      - -0.3
@@ -750,18 +808,24 @@ sits at vcm plus the stages' offsets, and with rst low the leakage of each
 stack's nodes into its pseudo-resistors adds the few millivolts of the second
 line, which decay after a release with stage 2's high-pass time constant.
 
-A planted fault checks that the settle switch is off in normal use:
-tests/faults/settle_switch_on_rstb.patch wires stage 2's switch gate to the
-core's complement of rst. The switch then shorts C4 whenever the channel
-records; on a patched copy at tt the ac bench gave -55.2 dB at 1 kHz (its
-upper-corner measure then finds nothing, so its rows read as unmeasured) and
-the noise bench 43,477 uVrms against the row's 12. CI applies the patch and
-requires the row noise to fail.
+Two planted faults aim at stage 2's settle switch. The first,
+tests/faults/settle_switch_ten_wide.patch, draws MRS 6 um wide in place of
+0.6 um: its charge is then ten times what the dummy takes back, the output
+steps by 159, 141 and 189 mV at release at tt, ss_cold and ff_hot (on a
+patched copy), and CI requires the row settle_release to fail. The second,
+tests/faults/settle_switch_on_rstb.patch, wires the switch's gate to the
+core's complement of rst, so that it shorts C4 whenever the channel records:
+the noise bench gives 55,000 and 30,000 uVrms at ss_cold and ff_hot against
+the row's 12, but at tt the benches' settled operating point, which leans on
+that switch, is not found, and the row errors there instead of failing. CI
+does not count an error as a catch, so that fault is a listed miss in
+signoff/pending.
 
 The settle mode does not bring the channel up within 5 ms. After a 10 us
-supply ramp with rst high until 100 us after it, the output is still 51, 40
-and 21 mV from rest 6 ms after the start of the ramp at tt, ss_cold and
-ff_hot (powerup bench). The ramp leaves the inner nodes of stage 2's
+supply ramp with rst high until 100 us after it, the output is still 13.0,
+14.8 and 54.9 mV from rest 6 ms after the start of the ramp at tt, ss_cold and
+ff_hot (powerup bench, CI; 51, 40 and 21 mV on the schematic first stage
+before MTS). The ramp leaves the inner nodes of stage 2's
 pseudo-resistor stack between 0.2 and 3.4 V, which no switch across C4
 reaches, and they discharge through the elements into stage 2's input after
 the release (Design failures, Channel, notes 14 and 16). Holding every
@@ -890,8 +954,8 @@ The bath is held at vdd/2 by a source of its own, as a reference electrode
 holds it in the array; the trim pins and the sampler's gates are quiet. The
 row reads the lower of the two supply figures. The vcm rejection, with the
 ripple on the channel's vcm pin alone, is printed beside it and gates nothing.
-The table gives the result of ``signoff sim signoff/channel.toml psrr --corner
-tt,ss_cold,ff_hot --samples 0 -j 2`` on the drawn first stage.
+The table gives the result of the CI run (section 5.1) on the drawn first
+stage.
 
 .. list-table::
    :header-rows: 1
@@ -902,21 +966,21 @@ tt,ss_cold,ff_hot --samples 0 -j 2`` on the drawn first stage.
      - ss_cold
      - ff_hot
    * - PSRR at 1 kHz, dB
-     - 65.0
-     - 66.1
-     - 64.0
+     - 63.9
+     - 65.1
+     - 62.9
    * - PSRR at 50 kHz, dB
-     - 60.7
-     - 60.0
      - 60.5
+     - 59.9
+     - 60.1
    * - vdd to out at 1 kHz, dB
-     - -5.0
-     - -6.2
-     - -4.1
+     - -3.9
+     - -5.1
+     - -2.9
    * - vcm rejection at 1 kHz and 50 kHz, dB
-     - -0.19
-     - -0.18
-     - -0.22
+     - -0.20 and -0.19
+     - -0.18 and -0.17
+     - -0.22 and -0.21
 
 1 mV of ripple on vdd is about 1 uV at the input, a fifth of the channel's
 noise. The first stage sets the figure. Its input pair sits in an n-well on
@@ -951,9 +1015,11 @@ supply ramp, 53 mV after 1 ms and 14 mV after 5 ms (a transient of the
 startup bench's deck at tt with the filter), so the first stage starts at a
 few percent of its tail current and comes up over several milliseconds. Its
 output's rest does not move with the tail current (0.1 uV of offset change
-from 100 % to 20 % of the current at tt), but under mismatch it would: a
-settle mode that holds the filter's two ends together while it is high
-removes this wait.
+from 100 % to 20 % of the current at tt), but under mismatch it would. So the
+settle mode closes MTS, a 0.6/0.4 PMOS from tg to ib gated by the complement
+of rst, which holds the filter's two ends together while rst is high; it also
+gives tg a DC path for the settled operating point (Design failures,
+Channel, note 21).
 
 9. Trim procedure
 -----------------
@@ -1071,8 +1137,10 @@ The compiled model then runs in the same surroundings, and its upper corner is
 compared with the transistor channel's own .ac at codes 4, 11 and 25, which no
 fit reads; its gain from vdd to out is compared with the transistor channel's
 (the psrr bench's second run) at 1 kHz and 50 kHz. The table gives the fitted parameters and the comparison at each
-corner (``make records``, which runs the model bench at the three corners on
-the design of section 5; CI's model bench printed the same figures).
+corner. The parameter rows come from ``make records`` on the channel before
+its settle switches, supply rejection fix and lower-corner centring (not run
+again since); the rows from vn_white and idd down, the upper corners, the
+errors and the supply rows come from the CI run of section 5.1.
 
 .. list-table::
    :header-rows: 1
@@ -1127,29 +1195,37 @@ the design of section 5; CI's model bench printed the same figures).
      - 11.32
      - 9.32
    * - vn_white, nV/sqrt(Hz); sqrt(vn_flicker), nV at 1 Hz
-     - 15.3; 1638
-     - 15.5; 1536
-     - 15.6; 1814
+     - 14.7; 1433
+     - 14.9; 1374
+     - 14.7; 1534
    * - idd, uA
-     - 39.5
-     - 32.2
-     - 51.2
+     - 40.0
+     - 32.7
+     - 51.9
    * - Upper corner at codes 4, 11, 25, transistors, kHz
-     - 42.70, 49.92, 60.88
-     - 35.36, 41.24, 50.05
-     - 51.76, 60.56, 74.03
+     - 42.37, 49.51, 60.33
+     - 35.15, 40.99, 49.69
+     - 51.26, 59.95, 73.17
    * - The same, model, kHz
-     - 42.83, 49.91, 61.42
-     - 35.44, 41.05, 50.20
-     - 51.78, 60.77, 75.52
+     - 42.41, 49.47, 61.01
+     - 35.24, 40.84, 49.95
+     - 51.42, 60.31, 74.87
    * - fh_error_pct, worst of the three codes (row model_agreement, at most 5 %)
-     - 0.90
-     - 0.46
-     - 2.01
+     - 1.14
+     - 0.52
+     - 2.33
    * - Noise, 100 Hz to 50 kHz, model and transistors, uVrms
-     - 5.38, 5.49
-     - 5.08, 5.18
-     - 5.85, 5.98
+     - 4.98, 5.13
+     - 4.77, 4.89
+     - 5.30, 5.49
+   * - vdd to out at 1 kHz and 50 kHz, transistors, dB
+     - -3.9, -3.5
+     - -5.1, -3.8
+     - -2.9, -2.4
+   * - The same, model, dB
+     - -4.0, -7.0
+     - -5.1, -9.0
+     - -3.0, -5.3
 
 Over all 32 codes the model's upper corner ("Channel model records") lies
 within -0.2 to +1.7 % of the transistors' (section 5.4) at tt, -0.6 to +1.2 %
@@ -1179,10 +1255,15 @@ around 10 Hz, below the first stage's corner, which the model's first-order
 high-pass leaves out. The model has no power-up or overload behaviour beyond
 its settle mode.
 
-The supply term and the settle pin were added after the table above; the
-model bench on the schematic first stage (``signoff sim signoff/channel.toml
-model --corner tt,ff_hot``) gave the figures below, with fh_error_pct 0.85
-and 1.47 % (the row model_agreement).
+The supply term and the settle pin came with the settle mode. Before the
+supply rejection fix, the model bench on the schematic first stage (``signoff
+sim signoff/channel.toml model --corner tt,ff_hot``) gave the figures below,
+with fh_error_pct 0.85 and 1.47 % (the row model_agreement). On the final
+channel (CI run) ksup is 0.00071, 0.00055 and 0.00063 at tt, ss_cold and
+ff_hot, and the model matches the transistors' vdd to out within 0.04 dB at
+1 kHz but not at 50 kHz, where it lies 2.9 to 5.3 dB low (supply_error_db),
+since the remaining path (section 8) is not a flat coupling at the input; no
+row reads it.
 
 .. list-table::
    :header-rows: 1
@@ -1218,9 +1299,10 @@ the patch to a copy and requires that failure.
 
 The first stage's amplifier cell, lna_core, is drawn by a KLayout script that
 places the kit's PCells one at a time and wires them in Metal2 straps, Metal3
-tracks and Metal4 trunks. It is 519 by 166 um, 86,130 um2, with 2,449 fF of
-extracted wiring capacitance, 1.7 fF of it between fb and inn across C2
-(``signoff run signoff/lna.toml -j 2``). It passes DRC and LVS in that run, and
+tracks and Metal4 trunks. It is 520 by 167 um, 86,747 um2, with 2,482 fF of
+extracted wiring capacitance (lna_core.area_um2 and wiring_fF of the CI run),
+1.7 fF of it between fb and inn across C2 (``signoff run signoff/lna.toml -j
+2`` before MTS was added). It passes DRC and LVS in that run, and
 every channel figure in this datasheet simulates its extraction. Its out and fb
 are separate ports, so that the loop bench can break the loop on the
 extraction. The lna level joins them.

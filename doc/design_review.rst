@@ -188,11 +188,15 @@ signoff/pending with its best figure.
        operating point in settle mode (rst high, each feedback capacitor
        shorted), carries each node as a nodeset, releases rst and converges
        by Newton from there; the guesses are gone and ngspice's transient
-       fallback is off, so a lost state is an error, never a number.
+       fallback is off, so a lost state is an error, never a number. The
+       first stage's tail filter got a settle switch (MTS) too, since its
+       node had no DC path but 2 GOhm and lost the settled solve in a
+       quarter to half of the mismatch samples.
      - ``make crossings`` (19 crossings, sf and fs at both supplies and
        temperatures with either passive end) and ``make mismatch`` (seeds 1
-       and 7 at tt and ff_hot, and the lower corner's worst crossing), every
-       run converging; recorded in "Corner crossings".
+       and 7 at tt and ff_hot, and the lower corner's worst crossing): every
+       run converged, 500 mismatch samples among them; recorded in "Corner
+       crossings", section 4.2, and the datasheet, section 6.
    * - Two seconds to come up: after a 10 us supply ramp stage 2's input
        node sat 1.1 to 1.5 V above vcm and its stack discharged it at 0.4 pA.
      - serious
@@ -233,7 +237,8 @@ signoff/pending with its best figure.
        mean + 3 sigma reached 197 to 205 Hz against 200 Hz.
      - moderate
      - fl centred lower: the replica's current source MPX from 2 x 0.4/20 to
-       2 x 0.38/20. 30 samples at ss_cold_bcs give mean 122.5 Hz and
-       mean + 3 sigma 171.7 Hz (202.8 Hz before).
+       2 x 0.38/20. 100 samples at ss_cold_bcs on the drawn first stage
+       give mean 127.0 Hz and mean + 3 sigma 171.7 Hz (202.8 Hz over 30
+       samples before).
      - ``make mismatch`` at ss_cold_bcs (seed 7), recorded in the datasheet,
        section 6.

@@ -37,86 +37,108 @@ logic bench, digital flow or logic fault.
 The table gives the worst figure of each row of the specification over the three corners
 (tt: 3.3 V, 27 C; ss_cold: ss, 3.0 V, 0 C, rppd and cmim wcs; ff_hot: ff, 3.6 V, 70 C, bcs),
 and the project's rows beside them. Every figure is from one run of `bash .ci/run` on a clean
-clone of commit 1c83eff with an empty HOME, so `signoff run` on signoff/channel.toml and
-signoff/lna.toml; both ended **SIGNOFF PASS**. In every channel row the first stage is its
-drawn layout, extracted by Magic (capacitance only), and stage 2, the bias cell and the buffer
-are their schematics, so signoff words each channel row "on the schematic". The model's rows
-compare the Verilog-A model (from block runs) with the transistors. The upper corner is after
-trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C at each process corner; every other
-row is at trim code 11. Each CI run prints its own tables in build/signoff/NAME/spec/table.md,
-and the figures at every corner are in the datasheet, section 5. The same run on a clean clone
-of commit 72c363d, which adds only tidying and documents, ended SIGNOFF PASS for both with every
-figure the same (spec/values.csv compared), in 3,006 s of user time and 9.9 minutes.
+clone of commit 0385f73 with an empty HOME and Debian's python3 first on PATH, so `signoff run`
+on signoff/channel.toml and signoff/lna.toml: lna ended **SIGNOFF PASS**, and channel **SIGNOFF
+OPEN**, with the open items of section 5 and no binding row among them. In every channel row
+the first stage is its drawn layout, extracted by Magic (capacitance only), and stage 2, the
+bias cell and the buffer are their schematics, so signoff words each channel row "on the
+schematic". The model's rows compare the Verilog-A model (from block runs) with the
+transistors. The upper corner is after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C
+at each process corner; every other row is at trim code 11. Each CI run prints its own tables in
+build/signoff/NAME/spec/table.md, and the figures at every corner are in the datasheet,
+section 5. The commits after 0385f73 change documents, the datasheet's records and one
+configuration comment: the overload row's list of attempts, which signoff reads as file names,
+went into that comment and signoff/pending.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| midband gain at 1 kHz | 59.5 to 60.5 dB | 59.89 dB (59.89 to 59.93) | ff_hot | transistors | met |
-| upper corner after trim | 45 to 55 kHz | 46.05 kHz (46.05 to 52.51) | ss_cold process, 70 C, 3.0 V | transistors | met |
-| upper corner at code 11 (stretch) | 45 to 55 kHz | 65.0 kHz (38.2 to 65.0) | ff_hot process, 0 C, 3.6 V | transistors | missed, stretch |
-| lower corner | at most 200 Hz | 110 Hz (94 to 110) | ff_hot | transistors | met |
-| lower corner band (stretch) | 70 to 140 Hz | 94 Hz | ss_cold | transistors | met |
-| input-referred noise, 100 Hz to 50 kHz, electrode included | at most 12 uVrms | 5.98 uVrms (5.18 to 5.98) | ff_hot | transistors, .noise | met |
-| noise (stretch) | at most 8 uVrms | 5.98 uVrms | ff_hot | transistors, .noise | met |
-| THD, 0.5 mV peak at 1 kHz, output with the sampler in track | at most 1 % | 0.049 % (0.040 to 0.049) | ss_cold | transistors | met |
-| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.021 dB | tt | transistors | met |
-| supply power | at most 150 uW | 131.4 uW | tt | transistors | met |
-| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.82 dB | tt | transistors | met |
-| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.80 dB (59.80 to 59.82) | ss_cold | transistors | met |
-| first stage's closed-loop pole, in the channel | at least 150 kHz | 492 kHz | ss_cold | transistors | met |
+| midband gain at 1 kHz | 59.5 to 60.5 dB | 59.98 dB (59.98 to 60.01) | ff_hot | transistors | met |
+| upper corner after trim | 45 to 55 kHz | 46.12 kHz (46.12 to 52.85) | ss_cold process, 70 C, 3.0 V | transistors | met |
+| upper corner at code 11 (stretch) | 45 to 55 kHz | 64.45 kHz (37.96 to 64.45) | ff_hot process, 0 C, 3.6 V | transistors | missed, stretch |
+| lower corner | at most 200 Hz | 90.8 Hz (81.2 to 90.8) | ff_hot | transistors | met |
+| lower corner band (stretch) | 70 to 140 Hz | 81.2 Hz | ss_cold | transistors | met |
+| input-referred noise, 100 Hz to 50 kHz, electrode included | at most 12 uVrms | 5.49 uVrms (4.89 to 5.49) | ff_hot | transistors, .noise | met |
+| noise (stretch) | at most 8 uVrms | 5.49 uVrms | ff_hot | transistors, .noise | met |
+| THD, 0.5 mV peak at 1 kHz, output with the sampler in track | at most 1 % | 0.052 % (0.044 to 0.052) | ss_cold | transistors | met |
+| gain spread under mismatch, one sigma of 50 samples | at most 0.1 dB | 0.018 dB | tt | transistors | met |
+| supply power | at most 150 uW | 133.1 uW | tt | transistors | met |
+| sampled gain, whole channel, typical | 59.5 to 60.5 dB | 59.97 dB | tt | transistors | met |
+| sampled gain, whole channel, every corner | 59.5 to 60.5 dB | 59.95 dB (59.95 to 59.97) | ff_hot | transistors | met |
+| first stage's closed-loop pole, in the channel | at least 150 kHz | 484 kHz | ss_cold | transistors | met |
 | first stage phase margin, in the channel | at least 60 deg | 73.5 deg | ff_hot | transistors | met |
-| first stage phase margin, signoff/lna.toml | at least 60 deg | 73.5 deg | ff_hot | transistors | met |
-| stage 2 phase margin | at least 60 deg | 97.1 deg | ff_hot | transistors | met |
-| buffer phase margin, 2 pF load | at least 60 deg | 68.9 deg | ff_hot | transistors | met |
+| first stage phase margin, signoff/lna.toml | at least 60 deg | 73.4 deg | ff_hot | transistors | met |
+| stage 2 phase margin | at least 60 deg | 97.4 deg | ff_hot | transistors | met |
+| buffer phase margin, 2 pF load | at least 60 deg | 69.0 deg | ff_hot | transistors | met |
 | bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.55 us | ss_cold, 10 us ramp | transistors | met |
 | core current after start-up | at least 0.1 uA | 0.84 uA | ss_cold | transistors | met |
-| model's upper corner against the transistors | at most 5 % | 2.01 % (0.46 to 2.01) | ff_hot | model and transistors | met |
-| model's corner at code 0 (project row) | at most 50 kHz | 45.8 kHz | ff_hot | model | met |
-| model's corner at code 31 (project row) | at least 50 kHz | 53.6 kHz | ss_cold | model | met |
+| model's upper corner against the transistors | at most 5 % | 2.33 % (0.52 to 2.33) | ff_hot | model and transistors | met |
+| model's corner at code 0 (project row) | at most 50 kHz | 45.5 kHz | ff_hot | model | met |
+| model's corner at code 31 (project row) | at least 50 kHz | 53.3 kHz | ss_cold | model | met |
+| supply rejection, 1 kHz and 50 kHz (project row) | at least 50 dB | 59.91 dB (59.91 to 60.49) | ss_cold, 50 kHz | transistors | met |
+| output step at the release of rst (project row) | at most 50 mV | 21.0 mV (2.7 to 21.0) | ff_hot | transistors | met |
+| output within 10 mV of rest after power-up in settle mode (project row) | at most 5 ms | more than 6 ms: 13.0 to 54.9 mV off at 6 ms | every corner | transistors | open |
+| output within 10 mV of rest after a 1 V step, rst pulsed (project row) | at most 5 ms | more than 5.2 ms | every corner | transistors | open, out of reach |
 
 The project's rows on the trim DAC (dac bench, ib_s2 at every code) were met at every corner in
 the same run: code 0 gives 0.560 and code 31 gives 1.799 times the code-11 current (rows 0.53 to
-0.57 and 1.78 to 1.82), every step lies between 0.997 and 1.008 of the nominal LSB (rows 0.5 to
-1.5), and the codes are monotonic. The trim search chose code 11 at tt, 25 at ss_cold and 2 at
-ff_hot. Three planted faults, each a patch that CI applies to a copy, were caught in the same
-run: the trim bits wired in reverse order (dac rows), stage 2's Miller capacitor drawn at twice
-its area (the model's corner at code 31), and the input pair's n-well tied to the tail (LVS of
-the drawn first stage).
+0.57 and 1.78 to 1.82), every step lies between 0.885 and 1.12 of the nominal LSB (rows 0.5 to
+1.5; the widest at ss_cold), and the codes are monotonic. The trim search chose code 12 at tt, 26 at ss_cold
+and 2 at ff_hot. The drawn first stage is 520 by 167 um (86,747 um2, lna_core.area_um2 in the
+same run). Four planted faults, each a patch that
+CI applies to a copy, were caught in the same run: the trim bits wired in reverse order (dac
+rows), stage 2's Miller capacitor drawn at twice its area (the model's corner at code 31),
+stage 2's settle switch drawn 6 um wide (settle_release) and the input pair's n-well tied back
+to vdd (LVS of the drawn first stage). A fifth, stage 2's settle switch gated by the complement
+of rst, is a listed miss: the benches' settled operating point relies on that switch and is
+lost at tt under the patch, so the noise row errors there rather than failing.
 
-Two weaknesses that no row of the specification bounds are recorded in the datasheet (sections
-7 and 8) and in Design failures (Channel, note 12; First stage, note 10): the channel's output needs 2.1 s after power-up to come to rest (stage 2's
-input node discharges through its pseudo-resistors), and its supply rejection is 25 to 27 dB
-in the band (the first stage's input pair couples vdd through its n-well).
+The settle mode does not yet bring the channel up within 5 ms: the output comes within 10 mV of
+rest 113 ms after a supply ramp at tt (2.1 s without the mode), since the ramp leaves stage 2's
+pseudo-resistor bias and stack nodes far off their working levels (datasheet, section 7; Design
+failures, Channel, notes 14 to 17). After a 1 V electrode step the electrode's own relaxation
+leaves 48 to 60 mV at the output 5 ms later, whatever the channel does (Channel, note 15). A
+50 kHz tone of full-scale amplitude moves the output's mean by 116 mV, which the first stage's
+stack rectifies (First stage, note 15). vcm is the input pair's reference input, so the array
+must keep it quiet: its rejection is about 0 dB by nature (datasheet, section 8).
 
 ## 2. CPU time
 
-The table gives each bench's elapsed seconds a run in the same clean-clone CI run, from its run
-folder's file times. The runs shared 8 cores, eight at a time, and were CPU-bound, so these are
-close to CPU seconds, except for trim (below). The whole `bash .ci/run` took 3,268 s of user
-time (54.5 CPU minutes, the tools and tests included) and 11.2 minutes on 8 cores. ngspice runs
-single-threaded.
+The table gives each bench's elapsed seconds a run in a clean-clone CI run of commit 32df102
+(the same circuits and benches as this commit's, whose only changes after it are a planted
+fault and the power-up bench's operating point), from its run folder's file times. The runs
+shared 8 cores, eight at a time, so these are close to CPU seconds, except for trim (below). The
+whole `bash .ci/run` took 4,429 s of user time (73.8 CPU minutes, the tools and tests included)
+and 14.8 minutes on 8 cores. ngspice runs single-threaded. Every bench that solves an
+operating point solves it twice, in settle mode and then released, which costs 5 to 7 seconds
+a run over the starting guesses that it replaced.
 
 | Bench | Runs in CI | Seconds a run | CI total, CPU minutes |
 |---|---|---|---|
-| ac | 3 corners + 50 mismatch samples | 2.1 (1.5 to 18) | 3.1 |
-| trim | 27 points; one 5-run search at 27 C and 3.3 V a process corner, and 2 to 6 runs at each point | see below | about 19 |
-| noise | 3 | 3.2 | 0.2 |
-| thd | 3 | 11 (3 ms, sampler in track) | 0.6 |
-| function | 3 | 361 (350 to 380; 4 ms in track, 1.05 ms clocked) | 18.2 |
-| power | 1 | 81 (250 us clocked) | 1.3 |
-| startup | 6 | 22 to 77 | 4.9 |
-| dac | 3 | 82 (77 to 91) | 4.2 |
-| loop_lna, loop_stage2, loop_buffer | 3 each | 2.7, 2.5, 2.4 | 0.3 |
-| model (block runs, fit, model, channel at 3 codes) | 3 | 22 (18 to 34) | 1.2 |
-| faults: trim_bits_reversed (dac bench) and miller_doubled (model bench) | 3 each | as their benches | about 5.4 (100 s on 8 cores) |
-| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 14, LVS 6, extraction 6, loop_lna about 3, fault 8 | about 0.7 |
+| ac | 3 corners + 50 mismatch samples | 11 (8.3 to 27) | 10.2 |
+| trim | 27 points; the settled state and one search at 27 C and 3.3 V a process corner, and 2 to 6 runs at each point | see below | about 5 |
+| noise | 3 | 10.7 | 0.5 |
+| thd | 3 | 22 (3 ms, sampler in track) | 1.1 |
+| function | 3 | 427 (394 to 447; 4 ms in track, 1.05 ms clocked) | 21.1 |
+| power | 1 | 101 (250 us clocked) | 1.7 |
+| startup | 6 | 25 to 107 | 6.5 |
+| dac | 3 | 89 (87 to 91) | 4.5 |
+| loop_lna, loop_stage2, loop_buffer | 3 each | 11.8, 12.9, 12.1 | 1.8 |
+| psrr | 3 | 17.6 (12.8 to 19.6) | 0.8 |
+| powerup | 3 | 42 (6 ms from a supply ramp) | 2.1 |
+| settle_release | 3 | 15.6 | 0.8 |
+| overload_settle | 3 | 41 (5.2 ms) | 2.1 |
+| model (block runs, fit, model, channel at 3 codes and on its supply) | 3 | 51 | 2.6 |
+| faults: trim_bits_reversed (dac), miller_doubled (model), settle_switch_on_rstb (noise) | 3 each | as their benches | about 9.7 |
+| fault settle_switch_ten_wide (settle_release), added after that run | 3 | as its bench | about 0.8 |
+| signoff/lna.toml: DRC, LVS, extraction, loop_lna at 3 corners, fault | 3 loop_lna | DRC 14, LVS 6, extraction 6, loop_lna about 8, fault 10 | about 1 |
 
-The trim bench's points of one process corner share its runs at 27 C and 3.3 V, and wait for the
-point that makes each of them, so their folder times (18.3 minutes in all) count that wait and are
-no measure of CPU time. Its figure is the user time of the trim bench alone on an earlier design
-with the same search, 27 points with 8 jobs (19.2 CPU minutes). The benches come to about 59 CPU
-minutes by these figures, which overstate CPU time where runs waited on the machine; the whole CI
-took 54.5 CPU minutes of user time, within the plan's 60. A machine half as fast needs about
-22 minutes on 8 cores.
+The trim bench's points of one process corner share its runs at 27 C and 3.3 V and wait for the
+point that makes them, so their folder times (13.5 minutes in all) count that wait and are no
+measure of CPU time. Its figure is the user time of the trim bench alone at ff_hot, 9 points
+with 2 jobs, 105.8 s (`signoff sim signoff/channel.toml trim --corner ff_hot --samples 0 -j 2`,
+first stage as its schematic), times three corners. The whole CI took 73.8 CPU minutes of user
+time. A machine half as fast with 2 cores needs about 148 CPU minutes, 74 minutes of wall time,
+within CI's 120; on 8 cores about 30 minutes.
 
 ## 3. Tools
 
