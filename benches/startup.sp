@@ -35,7 +35,10 @@ xdut vdd 0 in vcm out rst t4 t3 t2 t1 t0 channel
 * sampler held in track
 xsmp vdd 0 out vcm hi 0 0 hi cs sampler
 
-.options method=gear reltol=1e-4
+* abstol and chgtol as in the overload bench: the stacks' picoampere nodes at
+* ngspice's defaults stopped the 1 ms ramp at sf, 3.0 V, 0 C, passives wcs
+* ("Timestep too small", node vcm).
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
 .save @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 .csparam ramp = {tramp}
 

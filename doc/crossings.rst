@@ -549,3 +549,12 @@ crossings converged, with no transient fallback.
 The lower corner is below the stretch band's 70 Hz at the five crossings that
 are hot with the passives at wcs, down to 55.4 Hz at ff_hot_wcs; the stretch
 band is judged at the three sign-off corners only.
+
+The startup bench ran through at 37 of the 38 crossing runs. At
+sf_3v0_cold_wcs with the 1 ms ramp it stopped 261 us into the ramp ("Timestep
+too small", node vcm) at ngspice's default abstol and chgtol. With abstol
+1e-14 and chgtol 1e-16, as the overload bench sets them, that run settles in
+0 us with a core current of 0.83 uA (``signoff sim benches/crossings.toml
+startup --corner sf_3v0_cold_wcs --at tramp=1e-3``), and the three sign-off
+corners give the CI run's figures (0.56 us and 0.84 uA worst, at ss_cold), so
+the bench now sets them.

@@ -504,6 +504,15 @@ Channel
     --seed 1`` then converged in all 100 samples. The release step at tt went
     from 6.6 to 9.9 mV (settle_release bench).
 
+22. **Startup bench stopped at a skewed crossing.** ``make crossings`` on the
+    final channel stopped the startup bench's 1 ms ramp at sf, 3.0 V, 0 C,
+    passives wcs, 261 us in ("Timestep too small", node vcm). The stacks'
+    picoampere nodes sit under ngspice's default abstol (1 pA) and chgtol
+    (10 fC), as they did in the overload bench (note 7). Fix: abstol 1e-14 and
+    chgtol 1e-16 in the startup bench; the run then settles in 0 us with
+    0.83 uA, and the sign-off corners give the same figures as before
+    (``signoff sim signoff/channel.toml startup --corner tt,ss_cold,ff_hot``).
+
 Buffer
 ------
 

@@ -46,9 +46,10 @@ schematic". The model's rows compare the Verilog-A model (from block runs) with 
 transistors. The upper corner is after trim at 27 C and 3.3 V, over 3.0/3.3/3.6 V and 0/27/70 C
 at each process corner; every other row is at trim code 11. Each CI run prints its own tables in
 build/signoff/NAME/spec/table.md, and the figures at every corner are in the datasheet,
-section 5. The commits after 0385f73 change documents, the datasheet's records and one
-configuration comment: the overload row's list of attempts, which signoff reads as file names,
-went into that comment and signoff/pending.
+section 5. The commits after 0385f73 change documents and the datasheet's records, move the
+overload row's list of attempts, which signoff reads as file names, into a comment and
+signoff/pending, and give the startup bench the overload bench's abstol and chgtol, after which
+its runs at the three corners gave the same figures (datasheet, "Corner crossings", section 4.2).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
