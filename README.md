@@ -49,7 +49,7 @@ build/signoff/NAME/spec/table.md, and the figures at every corner are in the dat
 section 5. The commits after 0385f73 change documents and the datasheet's records, move the
 overload row's list of attempts, which signoff reads as file names, into a comment and
 signoff/pending, and give the startup bench the overload bench's abstol and chgtol, after which
-its runs at the three corners gave the same figures (datasheet, "Corner crossings", section 4.2).
+its runs at the three corners gave the same figures ("Corner crossings", section 4.2).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
