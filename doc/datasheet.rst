@@ -1071,7 +1071,7 @@ The steps are as follows.
 
 A part takes 5 or 6 sweeps, 0.55 to 0.66 s after the 0.5 s wait, so about
 1.2 s on the tester. On the transistors the trim bench, which is the procedure run on
-a simulated tester (trim/bench.py), chose code 11 at tt, 25 at ss_cold and 2
+a simulated tester (trim/bench.py), chose code 12 at tt, 26 at ss_cold and 2
 at ff_hot, measuring codes 31, 0, 15, 11 and 12 at tt (CI run of section 5).
 
 The procedure's tests (tests/test_trim.py, tests/test_trim_procedure.py) feed
