@@ -558,3 +558,8 @@ too small", node vcm) at ngspice's default abstol and chgtol. With abstol
 startup --corner sf_3v0_cold_wcs --at tramp=1e-3``), and the three sign-off
 corners give the CI run's figures (0.56 us and 0.84 uA worst, at ss_cold), so
 the bench now sets them.
+
+The overload steps of the same run (tt, rst low throughout) start from the
+settled state: the output is back within 10 mV of rest 127.4 ms after the
+10 mV step and 210.9 ms after the 1 V step, the last part stage 2's high-pass
+decay as in section 2.
