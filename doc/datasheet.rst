@@ -418,7 +418,7 @@ nothing and are printed for information.
    * - Bias settled after a 10 us and a 1 ms supply ramp, us
      - at most 100 us
      - 0.00
-     - 0.00 to 0.55
+     - 0.00 to 0.56
      - 0.00
      - CI
      - met
@@ -901,7 +901,7 @@ settle mode (rst low) the output took 2.1 s at tt and ss, and at ff with the
 passives at bcs that deck stopped 26 us into its ramp ("Timestep too small",
 node vcm); in settle mode it runs through. The trim procedure waits 0.5 s.
 
-The bias core itself settles within 0.55 us of the end of a 10 us or 1 ms
+The bias core itself settles within 0.56 us of the end of a 10 us or 1 ms
 supply ramp at every corner, with a core current of at least 0.84 uA (startup
 bench, CI).
 

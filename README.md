@@ -48,8 +48,10 @@ at each process corner; every other row is at trim code 11. Each CI run prints i
 build/signoff/NAME/spec/table.md, and the figures at every corner are in the datasheet,
 section 5. The commits after 0385f73 change documents and the datasheet's records, move the
 overload row's list of attempts, which signoff reads as file names, into a comment and
-signoff/pending, and give the startup bench the overload bench's abstol and chgtol, after which
-its runs at the three corners gave the same figures ("Corner crossings", section 4.2).
+signoff/pending, and give the startup bench the overload bench's abstol and chgtol. The same CI
+run on a clean clone of 8444202, which holds all of these, ended the same way with the same
+figures, but for the bias settling at ss_cold after the 10 us ramp (0.56 us against 0.55), in
+4,503 s of user time and 14.3 minutes on 8 cores.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -70,7 +72,7 @@ its runs at the three corners gave the same figures ("Corner crossings", section
 | first stage phase margin, signoff/lna.toml | at least 60 deg | 73.4 deg | ff_hot | transistors | met |
 | stage 2 phase margin | at least 60 deg | 97.4 deg | ff_hot | transistors | met |
 | buffer phase margin, 2 pF load | at least 60 deg | 69.0 deg | ff_hot | transistors | met |
-| bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.55 us | ss_cold, 10 us ramp | transistors | met |
+| bias settling after a 10 us or 1 ms supply ramp | at most 100 us | 0.56 us | ss_cold, 10 us ramp | transistors | met |
 | core current after start-up | at least 0.1 uA | 0.84 uA | ss_cold | transistors | met |
 | model's upper corner against the transistors | at most 5 % | 2.33 % (0.52 to 2.33) | ff_hot | model and transistors | met |
 | model's corner at code 0 (project row) | at most 50 kHz | 45.5 kHz | ff_hot | model | met |
