@@ -275,7 +275,9 @@ made outside CI on the same circuits and benches.
        for lna, SIGNOFF OPEN for channel, whose open items are the rows
        powerup and overload_settle and the listed fault miss (section 7).
        The run of commit 32df102, which differs only in a planted fault and
-       the powerup bench's operating point, gave the same figures.
+       the powerup bench's operating point, gave the same figures, and so did
+       the run of 8444202, which adds the startup bench's tolerances, but for
+       the bias settling at ss_cold after the 10 us ramp (0.56 us).
    * - R3
      - ``signoff sim signoff/channel.toml power --corner ss_cold,ff_hot
        --samples 0 -j 2``
@@ -418,7 +420,7 @@ nothing and are printed for information.
    * - Bias settled after a 10 us and a 1 ms supply ramp, us
      - at most 100 us
      - 0.00
-     - 0.00 to 0.56
+     - 0.00 to 0.55
      - 0.00
      - CI
      - met
@@ -901,7 +903,7 @@ settle mode (rst low) the output took 2.1 s at tt and ss, and at ff with the
 passives at bcs that deck stopped 26 us into its ramp ("Timestep too small",
 node vcm); in settle mode it runs through. The trim procedure waits 0.5 s.
 
-The bias core itself settles within 0.56 us of the end of a 10 us or 1 ms
+The bias core itself settles within 0.55 us of the end of a 10 us or 1 ms
 supply ramp at every corner, with a core current of at least 0.84 uA (startup
 bench, CI).
 
