@@ -132,7 +132,7 @@ wrdata {data} vdb(out)
 
 # the transistor channel with the unit source on vdd, as the psrr bench has it
 CHANNEL_SUPPLY = """.include {root}/benches/fixture.inc
-.include {root}/benches/clock_track.inc
+{state}.include {root}/benches/clock_track.inc
 Vdd vdd 0 dc {{vdd}} ac 1
 Vsig bath vcm dc 0 ac 0
 .control
