@@ -10,6 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 SIM_RUN  := build/sim
+COSIM_VVP := build/cosim/tile_ctrl.vvp
+IVERILOG  := iverilog -g2012 -Wall -Wno-timescale
 JOBS     ?= 2
 
 # Python: a virtual environment under build/ holds the packages the project
@@ -21,14 +23,14 @@ PY_PACKAGES := numpy pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON      := python3
 
-.PHONY: all netlist layout venv sim plots check test signoff mismatch crossings settle_op settle trim records datasheet clean
+.PHONY: all netlist logic_smoke logic_synth layout venv sim plots check test signoff mismatch crossings settle_op settle trim records datasheet clean
 
 all: netlist
 
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-netlist: $(NETLISTS) benches/settle_op.inc
+netlist: $(NETLISTS) benches/settle_op.inc $(COSIM_VVP)
 
 # xschem runs inside xschem/ so that the sub-schematics' symbols there are found.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
@@ -36,6 +38,33 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The tile logic for ngspice's d_cosim: rtl/tile_ctrl.sv in its wrapper
+# (spice/tile_ctrl_cosim.sv, which comes first for its timescale), compiled by
+# Icarus. spice/tile_ctrl.spice loads it as $ROOT/build/cosim/tile_ctrl.vvp.
+$(COSIM_VVP): spice/tile_ctrl_cosim.sv rtl/tile_ctrl.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# A quick Icarus check of the logic, run by hand (not the locked logic bench).
+logic_smoke: tests/cases/tile_ctrl/tile_ctrl_smoke_tb.sv rtl/tile_ctrl.sv
+	@mkdir -p build/cosim
+	$(IVERILOG) -o build/cosim/smoke.vvp $^
+	vvp -n build/cosim/smoke.vvp
+
+# Yosys on the kit's typical 1.2 V cells: fails on any latch, and writes the
+# cell counts (generic and mapped) in build/cosim/. Not the flow. read_slang
+# turns an always_comb that misses an assignment into a logic loop, not a
+# latch cell: check -assert fails on the loop.
+STDCELL_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+logic_synth: rtl/tile_ctrl.sv
+	@mkdir -p build/cosim
+	yosys -q -l build/cosim/yosys.log -p "read_slang $<; synth -top tile_ctrl; check -assert; \
+	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/cosim/generic.txt stat; \
+	    dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean; \
+	    tee -o build/cosim/mapped.txt stat -liberty $(STDCELL_LIB)"
+	@grep -E '^ +[0-9]+ .*cells$$' build/cosim/generic.txt build/cosim/mapped.txt
 
 venv: $(VENV)/installed
 
