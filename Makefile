@@ -21,7 +21,7 @@ PY_PACKAGES := numpy pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON      := python3
 
-.PHONY: all netlist layout venv sim plots check test signoff mismatch crossings settle_op settle trim records datasheet clean
+.PHONY: all netlist layout venv sim plots tile_blocks check test signoff mismatch crossings settle_op settle trim records datasheet clean
 
 all: netlist
 
@@ -69,6 +69,13 @@ sim: netlist layout venv
 
 plots: venv
 	$(PYTHON) doc/plot_response.py $(SIM_RUN)/spec/ac/tt/response.txt doc/response.png
+
+# The tile's bias, power-on reset and level shifters at typical, and their plots
+tile_blocks: netlist venv
+	signoff sim signoff/tile.toml tbias_startup tbias_out ls por_ls por_trip --corner tt \
+	    -j $(JOBS) --out build/sim_tile_tt
+	$(PYTHON) doc/plot_tile_bias.py build/sim_tile_tt/spec/por_ls/tt/por_ls.txt \
+	    build/sim_tile_tt/spec/tbias_startup/tt_tramp_1e-05/tbias_startup.txt doc
 
 # ----------------------------------------------------------------------------
 # What CI runs

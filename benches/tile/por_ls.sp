@@ -62,7 +62,7 @@ ChC yhc 0 20f
 .options method=gear reltol=1e-4
 .csparam hvdd = {vdd/2}
 .csparam vddv = {vdd}
-.save v(vdda) v(vddb) v(safea) v(safeb) v(yla) v(yha) v(ylb) v(yhb) v(safec) vddc#branch
+.save v(vdda) v(vddb) v(vddda) v(vdddb) v(safea) v(safeb) v(yla) v(yha) v(ylb) v(yhb) v(safec) vddc#branch
 
 .control
 op
@@ -71,7 +71,7 @@ let ipor_ua = -vddc#branch * 1e6
 print op_safe_v ipor_ua
 * from the operating point, where A's and B's supplies are still at 0 V and
 * so every node of A and B is at 0 V: the supplies come up from nothing
-tran 50n 1.5m
+tran 0.2u 1.5m
 meas tran trela when v(safea)=$&hvdd fall=last
 meas tran trelb when v(safeb)=$&hvdd fall=last
 let delay_a_us = (trela - 30u) * 1e6
@@ -94,6 +94,7 @@ let follow_errors = (yla_end lt vddv - 0.3) + (yha_end gt 0.3) + (ylb_end lt vdd
 meas tran yla_peak max v(yla) to=trela
 meas tran ylb_peak max v(ylb) to=trelb
 let yl_peak_mv = max(yla_peak, ylb_peak) * 1e3
+wrdata por_ls.txt v(vdda) v(vddda) v(safea) v(yla) v(yha) v(vddb) v(vdddb) v(safeb) v(ylb) v(yhb)
 print por_delay_us delay_a_us delay_b_us safe_violations follow_errors yl_peak_mv
 .endc
 .end

@@ -40,7 +40,7 @@ xlc2 c2 tbias_load
 xlc3 c3 tbias_load
 
 .options method=gear reltol=1e-4
-.save @n.xdut.xmn1.nsg13_hv_nmos[ids] @n.xlc3.xm.nsg13_hv_nmos[ids] vdd#branch
+.save v(vdd) @n.xdut.xmn1.nsg13_hv_nmos[ids] @n.xlc3.xm.nsg13_hv_nmos[ids] vdd#branch
 .csparam ramp = {tramp}
 
 .control
@@ -58,6 +58,7 @@ let iout_ua = iout[length(iout) - 1] * 1e6
 * the block's own supply current at the end: the supply's less the 20 outputs
 let isup = -vdd#branch
 let ibias_ua = isup[length(isup) - 1] * 1e6 - 20 * iout_ua
+wrdata tbias_startup.txt v(vdd) icore iout
 print settle_us iref_ua iout_ua ibias_ua
 .endc
 .end
