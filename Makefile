@@ -5,7 +5,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS    := lna_core stage2 bias buffer
+CELLS    := lna_core stage2 bias buffer tbias por ls lsh
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -23,7 +23,7 @@ PY_PACKAGES := numpy pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON      := python3
 
-.PHONY: all netlist logic_smoke logic_synth layout venv sim plots check test signoff mismatch crossings settle_op settle trim records datasheet clean
+.PHONY: all netlist logic_smoke logic_synth layout venv sim plots tile_blocks check test signoff mismatch crossings settle_op settle trim records datasheet clean
 
 all: netlist
 
@@ -98,6 +98,13 @@ sim: netlist layout venv
 
 plots: venv
 	$(PYTHON) doc/plot_response.py $(SIM_RUN)/spec/ac/tt/response.txt doc/response.png
+
+# The tile's bias, power-on reset and level shifters at typical, and their plots
+tile_blocks: netlist venv
+	signoff sim signoff/tile.toml tbias_startup tbias_out ls por_ls por_trip --corner tt \
+	    -j $(JOBS) --out build/sim_tile_tt
+	$(PYTHON) doc/plot_tile_bias.py build/sim_tile_tt/spec/por_ls/tt/por_ls.txt \
+	    build/sim_tile_tt/spec/tbias_startup/tt_tramp_1e-05/tbias_startup.txt doc
 
 # ----------------------------------------------------------------------------
 # What CI runs
