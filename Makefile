@@ -5,7 +5,9 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS    := lna_core stage2 bias buffer tbias por ls lsh
+CHANNEL_CELLS := lna_core stage2 bias buffer
+TILE_CELLS    := tbias por ls lsh
+CELLS    := $(CHANNEL_CELLS) $(TILE_CELLS)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -224,7 +226,7 @@ trim: venv
 # extraction, whose nets below the cell are flat (x1/n is x1_n), so its node
 # names come from signoff extract.
 SETTLE_NETLISTS := spice/lna.spice spice/channel.spice build/extracted/lna_core.spice \
-                   $(filter-out build/netlist/lna_core.spice,$(NETLISTS))
+                   $(patsubst %,build/netlist/%.spice,$(filter-out lna_core,$(CHANNEL_CELLS)))
 
 settle_op: benches/settle_op.inc
 
