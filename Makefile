@@ -5,7 +5,10 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS    := lna_core stage2 bias buffer
+# The channel's leaves, then the tile's.
+CHANNEL_CELLS := lna_core stage2 bias buffer
+TILE_CELLS    := stim colbuf
+CELLS    := $(CHANNEL_CELLS) $(TILE_CELLS)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -188,7 +191,7 @@ trim: venv
 # extraction, whose nets below the cell are flat (x1/n is x1_n), so its node
 # names come from signoff extract.
 SETTLE_NETLISTS := spice/lna.spice spice/channel.spice build/extracted/lna_core.spice \
-                   $(filter-out build/netlist/lna_core.spice,$(NETLISTS))
+                   $(patsubst %,build/netlist/%.spice,$(filter-out lna_core,$(CHANNEL_CELLS)))
 
 settle_op: benches/settle_op.inc
 
