@@ -5,8 +5,9 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# The channel's leaves, then the tile's.
 CHANNEL_CELLS := lna_core stage2 bias buffer
-TILE_CELLS    := tbias por ls lsh
+TILE_CELLS    := stim colbuf tbias por ls lsh
 CELLS    := $(CHANNEL_CELLS) $(TILE_CELLS)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
