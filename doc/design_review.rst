@@ -242,3 +242,81 @@ signoff/pending with its best figure.
        samples before).
      - ``make mismatch`` at ss_cold_bcs (seed 7), recorded in the datasheet,
        section 6.
+
+Review of the tile's plan
+-------------------------
+
+The plan of the 4 x 4 tile (the architecture, "The channel in its array",
+part B and its budgets) was reviewed before any of it was built, against the
+specification, the tile's locked limits, the channel's documents and benches,
+and the source paper's sections 2.4 and 2.5. Each fault below was fixed in
+the plan; the last column says what covers it now, and what does not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19. Tile gain measured on the roll-off: tones of 10-20 kHz lose
+       0.64 dB at 20 kHz to the upper corner (1.05 dB at ss_cold's
+       untrimmed 38 kHz), so the worst channel is 0.85-1.25 dB off against
+       0.5, and 200 us cannot separate 16 tones to -60 dB.
+     - serious
+     - Steps of distinct amplitude (0.40 to 0.85 mV, 0.03 mV apart), one
+       slot apart, after rst is released; gain from each channel's samples
+       against its own step, with a line through the samples before it and
+       one through the plateau 20 us after it, so that the high-pass decay
+       is fitted out.
+     - Rows tile_function_tt and tile_function (benches/tile/tile.sp and
+       tile_post.py). Not yet covered: the whole tile finds no operating
+       point (Design failures, Tile, note 2); both rows stand open in
+       signoff/pending with no figure.
+   * - 20. Tile CPU time: at 0.32 CPU-s per us a channel, 200 us of tile
+       is over an hour a corner.
+     - serious
+     - The logic as a digital source through d_cosim; the tile's run
+       budgeted from measured runs. Measured: sixteen channels with their
+       readout switches, column lines and clocked samplers ran 10 us in
+       170 time points, 1.5 CPU-s per us after a 100 s operating point, once
+       each unit had its own vcm node (Design failures, Tile, note 1); the
+       logic alone costs 1-2 CPU-s for 200 us (ctrl_cosim).
+     - The README's CPU table. The whole tile's run is not measured yet,
+       since it does not start (note 2).
+   * - 21. One vcm takes all the switched charge: the column reset's 30 nA
+       into vcm behind 1 kOhm passes to every output at -50 dB.
+     - serious
+     - A second reference vcmr for the column resets and the column ADCs;
+       the bath on its own reference electrode; the input pair's well on
+       its source (the channel's supply and reference rejection).
+     - vcmr and the bath's reference electrode are in spice/tile.spice and
+       the tile's bench; the row tile_crosstalk (at most -60 dB, project)
+       has no figure yet (note 2).
+   * - 22. Power-up leaves the level shifters at random: 99 % that some
+       electrode sits on an enabled stimulation buffer, and rx switches may
+       short a column.
+     - serious
+     - A power-on reset in the vdd domain (por) forces every shifter's
+       output to its safe level in either supply order; ls forces low, lsh
+       forces high; the logic holds rst for 110 us (88 slots) after its
+       reset.
+     - por_ls (one ls and one lsh behind por, vdd first and vddd first):
+       0 violations at tt, ss_cold and ff_hot, rows ls_safe and por_delay
+       (141 us at tt, 125 us at ff_hot); ctrl_cosim: the logic's outputs
+       are safe at the operating point and during reset. The project row
+       por_safe on the whole tile is not built (pending tile-por-safe).
+   * - 23. Stimulation switch outside the loop, and opened on a charged
+       electrode: 2.6 kOhm of switch leaves 0.2 V against 8 mV at 8.3 us,
+       and opening tx at the last DAC value leaves 0.32 V after 2 ms.
+     - serious
+     - The stimulation buffer senses the electrode side of its tx switch
+       (and its own output while tx is open, so that closing tx does not
+       kick the electrode); the logic holds tx 100 us after stim_go falls,
+       the line back at the bath's level.
+     - Rows stim_function_tt, stim_function and stim_stability (stim,
+       loop_stim): settled in 2.92, 3.88 and 2.58 us at tt, ss_cold and
+       ff_hot, against 8.3; phase margin 70.9 to 71.6 deg. ctrl_cosim:
+       tx_on_us 100.16. The project row stim_recovery is not built
+       (pending tile-stim-recovery).

@@ -746,3 +746,79 @@ Model
    square); the transient then runs at ngspice's default tolerances and the
    model bench's figures are unchanged (``signoff sim signoff/channel.toml
    model --corner tt``: fh_error_pct 0.90 before and after).
+
+Tile
+----
+
+1. **Sixteen channels on one vcm node stalled the solver.** A hand run of
+   four channels with their readout switches and clocked column samplers
+   (10 us, tt) took 6,498 Newton iterations for 337 time points; with each
+   channel on its own vcm node it took 395 for 169, as one channel does
+   (about 2.3 a point). ngspice's Sparse solver took 395 on the shared node
+   too, so the cause is KLU's pivoting on a node that many high-impedance
+   gates share, with 1 fS of gmin; a 20 pF capacitor on the shared node did
+   not help. The sixteen-channel version of that run would have taken hours
+   for 200 us. Fix: each unit taps vcm and the stimulation line through its
+   own 1 kohm of rppd (spice/unit.spice), the order of the drawn line's own
+   resistance; it adds 0.9 uVrms in the band, as the fixture's own 1 kohm of
+   vcm source does. Sixteen channels then ran 10 us in 170 time points and
+   400 iterations.
+2. **No operating point for the tile.** With the logic's outputs at their
+   reset levels, dynamic and true gmin stepping, source stepping and the
+   transient fallback all failed (KLU reported singular matrices at PSP
+   devices' internal nodes), also with the stimulation units taken out, with
+   the column buffers and tile bias taken out, and with ideal level shifters
+   (hand runs of the tile's deck at tt). Cause not isolated; the sixteen
+   channels alone converged. Fix: the tile bench powers the tile up as it is
+   used, from zero with uic, vdd and vddd ramped together in 10 us: the
+   power-on reset holds every level shifter safe and the logic holds the
+   channels in settle mode, so no operating point is solved at all.
+3. **Power-on reset 270 us at tt.** The first cut's 0.49 pF timer held the
+   tile for 269 us at tt and 313 us at ss_cold, against the plan's at least
+   100 us; every power-up, and every tile bench, waited for it. Fix: 0.26 pF
+   (13 x 13 um): 141 us at tt, 165 us at ss_cold and 125 us at ff_hot, its fastest corner
+   (`signoff sim signoff/tile.toml por_ls`).
+4. **A level shifter's output left its safe level as vdd came up after
+   vddd.** por_ls at tt gave safe_violations = 1: in the vddd-first order the
+   ls output followed vdd to 0.69 V while vdd rose through 0.5-0.75 V, before
+   safe caught up. Cause: the power-on reset's 4/0.5 output PMOS had 1 pF of
+   shifters' safe inputs to charge while the shifter's NOR pull-up had 20 fF.
+   Fix: the power-on reset's output PMOS 16/0.4, the NOR's PMOS 1/2 each:
+   0 violations, 72 mV peak at tt; the shifter's delay rose from 1.2 to
+   2.7 ns at ss_cold, against 20.
+5. **Tile bias started late.** The core started only at vdd 2.87 V of a
+   10 us ramp at tt (settled 9.9 us after it). Cause: three 0.3/100 start-up
+   pull-ups in series charged their own gate capacitance slowly at low vdd.
+   Fix: two, as in the channel's bias cell: start at about 2.4 V, settled
+   6.9 us after the ramp at tt (`tbias_startup`).
+6. **Stimulation unit drew 1.3 uA disabled,** against 10 nA, 14 us after en
+   fell (first stim run at tt). Cause: the class-AB bias nodes were left
+   floating, and their gates decayed slowly from the enabled levels. Fix:
+   park them at the rails while disabled: 0.12 nA at tt, 0.33 nA at ff_hot.
+7. **Column buffer at 49.6 uW while sampling** against 29 uW at rest (first
+   colbuf run at tt). Cause: 20-30 uA of shoot-through in the output pair
+   during each slew, when the compensation capacitor's current exceeded the
+   fold sink and left the NMOS gate undriven. Fix: fold sinks at 1.5 times
+   the tail, compensation scaled with the tails: 29.4 uW at tt.
+8. **Column buffer phase margin 57.8 deg at ff_hot** with 0.49 pF of
+   compensation and 2.2 uA in the output. Fix: 0.6 pF and 2.7 uA: 66.9 deg
+   at ff_hot, 3.5 MHz unity gain at ss_cold (`loop_colbuf`).
+9. **Stimulation loop stuck at 62 deg** however its output current was
+   raised (hand runs with a 10 pF stand-in load). Cause: the output pole is
+   the electrode's 6 kohm against the channel's 10 pF input, about 2.6 MHz,
+   and at 0.65 uA the output stage's gain into 6 kohm is below one, so the
+   Miller capacitor cannot split the poles. Fix: the compensation raised from
+   0.34 to 0.6 pF, unity gain at 0.6 MHz: 70.9 deg at tt (`loop_stim`).
+10. **The logic was clocked twice a period** (slot 625 ns, not 1.25 us) with
+    the clock as an analog pulse through a two-threshold bridge: between its
+    thresholds the bridge passes an unknown, and Icarus takes 0-x-1 as two
+    rising edges. Fix: one threshold on every input bridge, and the clock a
+    digital source (`ctrl_cosim`: slot_us 1.25).
+11. **The logic's safe outputs were at 0 V at the operating point:** d_cosim
+    drives every output 0 until the first time step. Fix: the co-simulation
+    wrapper sends each output XOR its reset value, and the bridges invert it
+    back (`ctrl_cosim`: op_unsafe 0, reset_unsafe 0).
+12. **A reset check counted an unknown output where every bit was known:**
+    Icarus 13's $isunknown returns 1 on a 97-bit concatenation of known
+    values. The smoke test uses the reduction XOR compared with x instead;
+    the locked reset test (next issue) must do the same.

@@ -102,11 +102,11 @@ C {lab_pin.sym} 920 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 880 0 0 1 {name=l58 lab=pb}
 C {lab_pin.sym} 920 30 0 1 {name=l59 lab=t}
 C {lab_pin.sym} 920 0 0 1 {name=l60 lab=vdd}
-T {0.3/40 against MPb 2/10: 1/27, about 1.7 nA: Ct to the trip in about 300 us} 940 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=Ct model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {0.3/40 against MPb 2/10: 1/27, about 1.7 nA: Ct to the trip in about 150 us} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=Ct model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 120 0 1 {name=l61 lab=t}
 C {lab_pin.sym} 900 180 0 1 {name=l62 lab=vss}
-T {0.49 pF (324 um2): with 1.7 nA and a trip near 1.5 V, about 400 us} 940 130 0 0 0.2 0.2 {}
+T {0.26 pF (169 um2): with 1.7 nA and a trip near 1.5 V, about 150 us at tt; at least 100 us at ff_hot, the fastest corner} 940 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MNr1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l63 lab=t}
 C {lab_pin.sym} 880 300 0 1 {name=l64 lab=nd}

@@ -175,6 +175,9 @@ make trim PART=tests/cases/trim/typical   # one part's trim from its recorded sw
 make mismatch    # outside CI: 100 mismatch samples of the ac bench at tt and ff_hot, seeds 1 and 7, and at ss_cold_bcs
 make crossings   # outside CI: each block's shortest bench at 19 corner crossings (sf, fs), overload steps
 make venv        # numpy, pytest and matplotlib in build/venv (every target that runs python needs it)
+make logic_smoke # the tile logic's Icarus smoke test (hand-run, not the locked logic bench)
+make logic_synth # the tile logic through Yosys (read_slang): cell count, no latch
+make tile_blocks # outside CI: the tile bias, power-on reset and level shifter benches at tt, and their plots
 make settle_op   # after a change to any cell (make netlist does it too): the settle solve's node list (benches/settle_op.inc)
 ```
 
@@ -197,15 +200,19 @@ signoff/channel.toml ends in SIGNOFF OPEN. No binding row of the specification i
 the project's settle-mode rows are unmet (datasheet, section 7): powerup, since stage 2's
 pseudo-resistor bias takes about 113 ms to recover from a supply ramp, not 5 ms; and
 overload_settle, out of reach with this electrode, whose own relaxation after a 1 V step leaves
-48 to 60 mV at the output 5 ms later. The drawn stage 2, bias cell and buffer and the 4 x 4 tile
-with its logic are not built yet, and are listed under keys with no colon.
+48 to 60 mV at the output 5 ms later. The drawn stage 2, bias cell and buffer are not built
+yet, and are listed under keys with no colon. The 4 x 4 tile (section 7) has every block built
+and its blocks' rows met, but the whole tile does not run yet: its function, crosstalk and power
+rows, the logic's locked bench, reset test and flow, and the project rows por_safe and
+stim_recovery are open in signoff/pending.
 
 ## 6. Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells and their sub-schematics and symbols |
-| spice/ | the channel, above the leaves |
+| spice/ | the channel, the tile's unit and the tile, above the leaves |
+| rtl/ | the tile logic (SystemVerilog) |
 | benches/ | ngspice decks, one per figure, their shared parts (electrode, sampler, fixture, trim pins, loop injection), the model bench, and the configurations of the records outside CI (crossings, settle, datasheet) |
 | model/ | the Verilog-A model of the channel and the script of its records |
 | layout/ | the KLayout script of the drawn first stage |
@@ -213,3 +220,73 @@ with its logic are not built yet, and are listed under keys with no colon.
 | signoff/ | the sign-off configurations (channel, and the drawn first stage), the copies of the locked limits (those of the blocks still to be drawn and of the tile too), and the open items |
 | tests/ | tests of the project's own measurements and of the trim procedure (cases/ holds inputs written here, faults/ the planted faults) |
 | doc/ | datasheet, design review, design failures, corner crossings, model records, plots |
+
+## 7. The 4 x 4 tile (first cut, not working as a whole yet)
+
+The tile puts sixteen channels under one bath with a stimulation unit at each electrode, reads
+them through a row multiplexer onto four column lines and column buffers, and holds them safe
+at power-up: the plan is in the architecture, "The channel in its array", part B. Every block
+is built from transistors and works at typical on its own; the whole tile does not yet run
+(below), so tile_function_tt, its proof, is open.
+
+```
+ e0..e15 (one bath, held at vdd/2 by its reference electrode)          stim (off-tile DAC, 1 kohm)
+   |                                                                      |
+ [unit k = row k/4, column k%4] x16  (spice/unit.spice)                  |
+   channel --o-- rx[r] TG --+-- column line c (0.24 pF) --[colbuf c]-- col c --> column ADC (2 pF)
+   stim: class-AB buffer, tx TG to e, senses e   |  col_rst TG to vcmr in each slot's first period
+   vcm and stim tapped through 1 kohm of rppd    |
+ [tbias: beta multiplier on rppd, 20 x 1 uA]  [por: safe for 141 us at tt]  [ls/lsh x 133]
+ [tile_ctrl: rtl/tile_ctrl.sv at 1.2 V, through d_cosim in Icarus: serial port, row scan at
+  6.4 MHz (a slot of 1.25 us, each channel every 5 us), stimulation and blanking, reset hold]
+```
+
+| File | What it is |
+|---|---|
+| xschem/stim.sch, stim_core.sch | stimulation unit: class-AB unity-gain buffer, complementary input pairs, tx switch inside the loop, a feedback selector (electrode side while tx is closed, own output while open), zero current when disabled |
+| xschem/colbuf.sch, colbuf_core.sch | column buffer: class-AB unity-gain into the column ADC's switch and 2 pF |
+| xschem/tbias.sch | tile bias: beta multiplier (K = 4) on 205 kohm of rppd, start-up, 20 PMOS outputs of 1 uA |
+| xschem/por.sch | power-on reset: vdd and vddd detectors, 1.7 nA into 0.26 pF, safe high for 141 us at tt after both supplies are up |
+| xschem/ls.sch, lsh.sch | 1.2 V to 3.3 V level shifters, forced low (ls) or high (lsh) by safe |
+| rtl/tile_ctrl.sv, spice/tile_ctrl.spice | the tile logic and its d_cosim wrapper (doc/tile_ctrl.rst) |
+| spice/unit.spice, spice/tile.spice | one unit; the tile (written by spice/tile_gen.py) |
+| signoff/tile.toml | the tile's configuration, with the locked signoff/tile.limits.toml |
+
+Results of the blocks, each on its schematic, from `signoff sim signoff/tile.toml BENCH --corner C`
+(tt, ss_cold, ff_hot; the block datasheets doc/tile/stim_colbuf.rst and doc/tile_blocks.rst give
+every figure):
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| stim_function_tt, stim_function: 1 V step settled to 8 mV at the electrode | at most 8.3 us | 2.92 | 3.88 | 2.58 | met |
+| stim_stability: loop into the electrode and the channel's input | at least 60 deg | 70.9 | 71.6 | 71.5 | met |
+| stim_peak (project): drive into 1 kohm at vcm +- 1 V | at least 0.3 mA | 1.00 | 0.84 | 1.00 | met |
+| stim_iq, stim_iq_off (project): quiescent enabled, disabled | 3 uA, 10 nA | 2.68, 0.12 nA | 2.55, 0.11 nA | 2.85, 0.33 nA | met |
+| colbuf_stability: loop into the ADC's switch and 2 pF | at least 60 deg | 71.6 | 72.5 | 66.9 | met |
+| colbuf_gbw (project) | at least 3 MHz | 3.61 | 3.50 | 3.52 | met |
+| colbuf_settle (project): sampled error at the slot's end | at most 3.9 mV | 0.93 | 0.66 | 1.27 | met |
+| colbuf_power (project) | at most 40 uW | 29.4 | 26.1 | 32.6 | met |
+| tbias_startup_time (10 us ramp; 1 ms ramp settles within it) | at most 100 us | 6.9 | 9.6 | 3.8 | met |
+| tbias_startup_current | at least 0.1 uA | 0.514 | 0.421 | 0.662 | met |
+| ls_delay (project) | at most 20 ns | 2.15 | 2.70 | 1.97 | met |
+| por_delay (project), after both supplies | 100 to 1000 us | 141.5 | 165.2 | 125.2 | met |
+| ls_safe (project): a shifter off its safe level before release, both supply orders | 0 | 0 | 0 | 0 | met |
+| tile_function_tt, tile_function, tile_crosstalk, tile_power | 0.5 dB, -60 dB, 2.6 mW | no figure | no figure | no figure | open |
+
+The stimulation and column-buffer figures are from their first cut's runs, the power-on
+reset's from its 0.26 pF timer. The logic, through d_cosim with 20 fF on each output (`ctrl_cosim` at
+tt): safe outputs at the operating point and during reset, no two rows on at once, slot
+1.25 us, rst held 110.2 us after reset, tx 20.0 us after en and held 100.16 us, a trim word
+written and read back; 760 generic cells and 217 flip-flops in Yosys, no latch
+(`make logic_synth`), 0 failures in the Icarus smoke test (`make logic_smoke`).
+
+Why the whole tile does not run yet (Design failures, Tile, notes 1 and 2): sixteen channels on
+one vcm node made ngspice's KLU solver need about 19 Newton iterations a time point; each unit
+now taps vcm through its own 1 kohm, and sixteen channels with their readout switches, column
+lines and clocked samplers then ran 10 us in 1.5 CPU-s a microsecond after a 100 s operating
+point. With the stimulation units, column buffers, tile bias, power-on reset, level shifters
+and logic added, no operating point is found, and a power-up from zero stops in the ramp with
+"timestep too small" at vcm; taking the stimulation units, the column buffers and tile bias, or
+the real level shifters out one at a time did not cure it. The tile's bench
+(benches/tile/tile.sp, written by benches/tile/tile_gen.py; post benches/tile/tile_post.py)
+runs in CI and fails at each corner; its rows stand in signoff/pending.
