@@ -14,7 +14,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 SIM_RUN  := build/sim
 COSIM_VVP := build/cosim/tile_ctrl.vvp
-IVERILOG  := iverilog -g2012 -Wall -Wno-timescale
+# The Icarus beside ngspice: ngspice's co-simulation runtime (ivlng) was built
+# against it, and an object from another Icarus version does not load (this
+# machine's /usr/bin has Icarus 12, /usr/local Icarus 13 with ngspice).
+NGSPICE_BIN := $(dir $(shell command -v ngspice))
+IVERILOG  := $(or $(wildcard $(NGSPICE_BIN)iverilog),iverilog) -g2012 -Wall -Wno-timescale
 JOBS     ?= 2
 
 # Python: a virtual environment under build/ holds the packages the project

@@ -272,8 +272,9 @@ the plan; the last column says what covers it now, and what does not yet.
        is fitted out.
      - Rows tile_function_tt and tile_function (benches/tile/tile.sp and
        tile_post.py). Not yet covered: the whole tile finds no operating
-       point (Design failures, Tile, note 2); both rows stand open in
-       signoff/pending with no figure.
+       point, because of the power-on reset's DC state (Design failures,
+       Tile, note 2); both rows stand open in signoff/pending with no
+       figure.
    * - 20. Tile CPU time: at 0.32 CPU-s per us a channel, 200 us of tile
        is over an hour a corner.
      - serious

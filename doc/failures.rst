@@ -768,11 +768,17 @@ Tile
    transient fallback all failed (KLU reported singular matrices at PSP
    devices' internal nodes), also with the stimulation units taken out, with
    the column buffers and tile bias taken out, and with ideal level shifters
-   (hand runs of the tile's deck at tt). Cause not isolated; the sixteen
-   channels alone converged. Fix: the tile bench powers the tile up as it is
-   used, from zero with uic, vdd and vddd ramped together in 10 us: the
-   power-on reset holds every level shifter safe and the logic holds the
-   channels in settle mode, so no operating point is solved at all.
+   (hand runs of the tile's deck at tt). Sixteen whole units (channel,
+   stimulation unit, readout switch, taps) with their control lines from
+   sources converged in 101 s, and the tile with the power-on reset taken
+   out (its safe line tied low) converged in 104 s: the power-on reset is
+   what stops the solve. Nodesets at the reset's own released state (its
+   operating point alone, at tt) did not cure it. A power-up from zero
+   (uic, vdd and vddd ramped in 10 us) stopped at 7.9 us with "timestep too
+   small" at vcm, with KLU and with Sparse. Not fixed yet: the power-on
+   reset's DC state needs a node that the solver can find (its timer and
+   feedback make a latch whose released state hangs on nA devices), and the
+   ramp's failure is not isolated; the tile's rows stay open.
 3. **Power-on reset 270 us at tt.** The first cut's 0.49 pF timer held the
    tile for 269 us at tt and 313 us at ss_cold, against the plan's at least
    100 us; every power-up, and every tile bench, waited for it. Fix: 0.26 pF
@@ -822,3 +828,10 @@ Tile
     Icarus 13's $isunknown returns 1 on a 97-bit concatenation of known
     values. The smoke test uses the reduction XOR compared with x instead;
     the locked reset test (next issue) must do the same.
+13. **The tile's bench stopped in CI at once:** "VVP input file 12.0 can not
+    be run with run time version 13.0". With the distribution's /usr/bin
+    first on PATH (as CI runs it), make netlist compiled the logic with that
+    Icarus 12, while ngspice's co-simulation runtime belongs to the Icarus 13
+    installed beside it. Fix: the Makefile takes the iverilog beside
+    ngspice, and .ci/run stops where there is none (a clean-clone CI run of
+    96f8317 showed the error; the next showed the tile's own).

@@ -286,7 +286,8 @@ now taps vcm through its own 1 kohm, and sixteen channels with their readout swi
 lines and clocked samplers then ran 10 us in 1.5 CPU-s a microsecond after a 100 s operating
 point. With the stimulation units, column buffers, tile bias, power-on reset, level shifters
 and logic added, no operating point is found, and a power-up from zero stops in the ramp with
-"timestep too small" at vcm; taking the stimulation units, the column buffers and tile bias, or
-the real level shifters out one at a time did not cure it. The tile's bench
+"timestep too small" at vcm. Taking the stimulation units, the column buffers and tile bias, or
+the real level shifters out one at a time did not cure it; taking the power-on reset out did
+(the tile then converged in 104 s), so its DC state is what the solver cannot find. The tile's bench
 (benches/tile/tile.sp, written by benches/tile/tile_gen.py; post benches/tile/tile_post.py)
 runs in CI and fails at each corner; its rows stand in signoff/pending.
