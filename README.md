@@ -291,3 +291,14 @@ the real level shifters out one at a time did not cure it; taking the power-on r
 (the tile then converged in 104 s), so its DC state is what the solver cannot find. The tile's bench
 (benches/tile/tile.sp, written by benches/tile/tile_gen.py; post benches/tile/tile_post.py)
 runs in CI and fails at each corner; its rows stand in signoff/pending.
+
+CPU time of the tile's configuration (signoff/tile.toml), from the run folders' file times of a
+whole `signoff run signoff/tile.toml` on this machine before commit 96f8317 (the runs shared 8
+cores): stim 56 to 79 s a corner, loop_stim 46 to 97 s, por_ls 13 s, ls 5 s, tbias_startup 2 to
+7 s a ramp, colbuf 3 s, loop_colbuf 1 s: about 10 CPU minutes for the blocks at three corners.
+The tile's bench, which finds no operating point, spends about 5 CPU minutes a corner before it
+stops; the clean-clone CI run of 96f8317 took 14.2 minutes on 8 cores in all, with the tile's
+bench stopping at once there (Design failures, Tile, note 13). The whole tile's run, when it
+starts, is budgeted from a run of sixteen channels with their readout switches, column lines and
+clocked samplers: about 100 s of operating point and 1.5 CPU-s a microsecond, so the bench's
+180 us would take about 7 CPU minutes a corner.
