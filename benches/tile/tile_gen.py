@@ -15,10 +15,9 @@ UNITS, COLS = 16, 4
 CLK_NS = 156.25                 # 6.4 MHz
 SLOT_US = 1.25                  # 8 clock periods
 # The logic's first slot after rst_n's release at 0.5 us starts at 0.703125 us
-# (from a run of the logic alone: the synchroniser and the slot counter); a
-# release 72 clock periods later (11.75 us) starts it 9 slots later, on the
-# same grid. The tile's slots start every 1.25 us, col_rst high in their
-# first period.
+# (from a run of the logic alone: the synchroniser and the slot counter);
+# the tile's slots then start every 1.25 us, col_rst high in their first
+# period.
 RST_N_US = 0.5
 SLOT0_US = 0.703125
 # The power-up hold ends 88 slots after the synchronised release (122 us); the
@@ -168,15 +167,7 @@ def main():
     saves = " ".join(f"v(adc{c})" for c in range(COLS))
     w(f".save {saves} v(sample) v(row1) v(row0) i(vdd) i(vddd)")
     w(".control")
-    # the cost so far at a few times (the README's CPU table)
-    marks = ()
-    for t in marks:
-        w(f"stop when time > {t}u")
     w(f"tran 10n {STOP_US:g}u 0 1u")
-    for t in marks:
-        w(f'echo "tile: rusage at {t} us"')
-        w("rusage time tranpoints traniter")
-        w("resume")
     w(f'echo "tile: rusage at {STOP_US:g} us"')
     w("rusage time tranpoints traniter")
     w(f"wrdata tile.txt {saves} v(sample) v(row1) v(row0) i(vdd) i(vddd)")
