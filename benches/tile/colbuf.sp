@@ -11,10 +11,13 @@
 * +-0.5 V and +-1 V, and each slot a step of up to 1 V from vcmr.
 * settle_err_mv: the worst |sample - level| over slots 1 to 8.
 * power_uw: vdd times colbuf's supply and ib currents, mean over slots 1 to 8.
+* ib: the tile bias's ib_col0, its other outputs loaded as in the tile
+* (column.inc).
 
 .include ../models.inc
 .param vdd=3.3
 .include ../../build/netlist/colbuf.spice
+.include ../../build/netlist/tbias.spice
 .include ../sampler.inc
 
 Vdd vdd 0 {vdd}

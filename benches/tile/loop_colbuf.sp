@@ -1,14 +1,18 @@
 * loop_colbuf: loop gain of the column buffer (Tian)
 * Feeds the rows colbuf_stability (pm_deg) and colbuf_gbw (ugf_mhz).
-* colbuf_core with its loop broken between out and fb; input: the column line
+* colbuf_core with its loop broken between out and fb, voltage and current
+* injected in turn, 100 points a decade. ib: the tile bias's ib_col0, its
+* other outputs loaded as in the tile (column.inc). Input: the column line
 * (column.inc) with the driving unit's readout switch closed onto a vdd/2
-* source behind 1 kohm (the channel's buffer at rest), the reset open; load:
-* the column ADC's sampler (benches/sampler.inc, reset to vcmr) held in track,
-* its switch closed onto 2 pF.
+* source behind 1 kohm (the channel's buffer at rest), the three other
+* units' switches and the column reset open; load: the column ADC's sampler
+* (benches/sampler.inc, reset to vcmr) held in track, its switch closed onto
+* 2 pF.
 
 .include ../models.inc
 .param vdd=3.3
 .include ../../build/netlist/colbuf.spice
+.include ../../build/netlist/tbias.spice
 .include ../sampler.inc
 
 Vdd vdd 0 {vdd}
@@ -39,11 +43,11 @@ Vprobe brk lfb dc 0
 
 .control
 op
-ac dec 20 1 1g
+ac dec 100 1 1g
 let vfb = v(brk)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 20 1 1g
+ac dec 100 1 1g
 * Tv from the voltage run, Ti from the current run, T = (Tv Ti - 1) / (2 + Tv + Ti)
 let tv = -(ac1.vfb + 1) / ac1.vfb
 let ti = (1 - i(vprobe)) / i(vprobe)
