@@ -321,3 +321,8 @@ the plan; the last column says what covers it now, and what does not yet.
        ff_hot, against 8.3; phase margin 70.9 to 71.6 deg. ctrl_cosim:
        tx_on_us 100.16. The project row stim_recovery is not built
        (pending tile-stim-recovery).
+   * - 24. Column buffer fed by the tile bias: 58.8 deg at ff_hot (1.30 uA).
+     - moderate
+     - Input pairs in moderate inversion; compensation mostly into the NMOS
+       cascode, 0.42 and 0.05 pF.
+     - colbuf_stability, loop_colbuf on the tile bias: 68.9 deg.

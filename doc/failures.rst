@@ -835,3 +835,29 @@ Tile
     installed beside it. Fix: the Makefile takes the iverilog beside
     ngspice, and .ci/run stops where there is none (a clean-clone CI run of
     96f8317 showed the error; the next showed the tile's own).
+14. **Column buffer phase margin 58.8 deg at ff_hot from the tile bias.**
+    Fed from the tile bias (1.301 uA at ff_hot, 0.823 uA at ss_cold) instead
+    of an ideal 1 uA, loop_colbuf gave 71.5, 73.7 and 58.8 deg and 3.61, 2.94
+    and 4.25 MHz at tt, ss_cold and ff_hot; colbuf gave 5.72 mV at ss_cold
+    (the 1 V step down to 0.5 V slewed at 1.2 V/us and finished on the PMOS
+    pair alone after the window) and 40.4 uW at ff_hot. Cause: the crossover
+    follows ib, the phase lag near it does not. In hand runs at ff_hot with
+    20 fF in place of the sampler, ib from 0.7 to 1.8 uA moved the crossover
+    from 2.5 to 5.6 MHz while the phase at 4 MHz stayed at -109 to -111 deg.
+    The lag came from the two equal Miller paths together: either capacitor
+    alone gave 77 or 79 deg at a crossover two or four times higher, and
+    50 fF added at any internal node moved the margin by at most 2.3 deg.
+    Attempts: (1) the Miller capacitors split 0.3 and 1.1 pF, pairs as they
+    were: 73.8 deg at ff_hot, but the PMOS pair's 0.82 uA slewed 1.1 pF too
+    slowly (28.9 mV at ss_cold) and the output pair shot through in slews
+    (50.8 uW at ff_hot); (2) pairs of 1/1 and 2/1 in moderate inversion,
+    0.45 pF each: 67.9 deg, but 5.96 mV at ss_cold; (3) the fix below
+    without its PMOS-side capacitor: 72.1 deg at ff_hot, but 2 uW more in
+    slews at tt and 39.95 uW at ff_hot. Fix: input pairs of 3/3 and 6/3 in
+    moderate inversion (gm/I 16 /V against 29, 1.8 times the slew for the
+    same unity-gain frequency), tails of 0.75 ib, 0.42 pF into the NMOS
+    cascode's source and 0.05 pF into the PMOS one's: 77.8, 80.0 and
+    68.9 deg, 3.83, 3.13 and 4.54 MHz, 0.95, 0.62 and 1.31 mV, 27.8, 21.2
+    and 38.2 uW (`signoff sim signoff/tile.toml loop_colbuf colbuf`, three
+    corners). Its price is input offset: colbuf under mismatch (16 samples
+    at tt) gives 1.3 to 8.8 mV, against 0.7 to 4.5 mV before.

@@ -18,12 +18,12 @@ C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=vss}
 T {4/4, 4 units: ib diode, 1 uA} 40 -40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MTN l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MTN l=4u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=tn}
 C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
-T {4 units: n tail 1 uA} 340 -40 0 0 0.18 0.18 {}
+T {3 units: n tail 0.75 uA} 340 -40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 0 {name=M9 l=4u w=6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l9 lab=m9}
 C {lab_pin.sym} 680 -100 0 0 {name=l10 lab=ib}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 80 200 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 120 230 0 1 {name=l31 lab=vbp}
 C {lab_pin.sym} 120 200 0 1 {name=l32 lab=vdd}
 T {1/4: p mirror diode, 0.25 uA} 40 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MTP l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MTP l=4u w=3u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 380 200 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 420 230 0 1 {name=l35 lab=tp}
 C {lab_pin.sym} 420 200 0 1 {name=l36 lab=vdd}
-T {4 units: p tail 1 uA} 340 260 0 0 0.18 0.18 {}
+T {3 units: p tail 0.75 uA, slews CC2} 340 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 200 0 0 {name=MB6 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 680 200 0 0 {name=l38 lab=vbp}
@@ -91,31 +91,31 @@ C {lab_pin.sym} 1580 200 0 0 {name=l50 lab=vbnc}
 C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l52 lab=vss}
 T {0.5/16: M9, M10 at Vds 0.3 V} 1540 260 0 0 0.18 0.18 {}
-T {complementary input pairs: vdd/2 +- 1 V at vdd 3.0 V} 0 380 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 500 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {complementary input pairs: vdd/2 +- 1 V at vdd 3.0 V; moderate inversion (gm/I 16 /V, weak 29 /V) for 1.8 times the slew per GBW} 0 380 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 500 0 0 {name=M1 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l53 lab=n5}
 C {lab_pin.sym} 80 500 0 0 {name=l54 lab=fb}
 C {lab_pin.sym} 120 530 0 1 {name=l55 lab=tn}
 C {lab_pin.sym} 120 500 0 1 {name=l56 lab=vss}
-T {20/1: weak inversion, 20 uS} 40 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3/3: moderate inversion, 6.0 uS at 0.38 uA} 40 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=M2 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l57 lab=n6}
 C {lab_pin.sym} 380 500 0 0 {name=l58 lab=in}
 C {lab_pin.sym} 420 530 0 1 {name=l59 lab=tn}
 C {lab_pin.sym} 420 500 0 1 {name=l60 lab=vss}
-T {20/1: weak inversion, 20 uS} 340 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=M3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {3/3: moderate inversion, 6.0 uS at 0.38 uA} 340 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=M3 l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l61 lab=tp}
 C {lab_pin.sym} 680 500 0 0 {name=l62 lab=fb}
 C {lab_pin.sym} 720 530 0 1 {name=l63 lab=m9}
 C {lab_pin.sym} 720 500 0 1 {name=l64 lab=tp}
-T {40/1: 18 uS, body to source} 640 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 500 0 0 {name=M4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6/3: 5.2 uS at 0.40 uA, body to source} 640 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 500 0 0 {name=M4 l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l65 lab=tp}
 C {lab_pin.sym} 980 500 0 0 {name=l66 lab=in}
 C {lab_pin.sym} 1020 530 0 1 {name=l67 lab=m10}
 C {lab_pin.sym} 1020 500 0 1 {name=l68 lab=tp}
-T {40/1: 18 uS, body to source} 940 560 0 0 0.18 0.18 {}
+T {6/3: 5.2 uS at 0.40 uA, body to source} 940 560 0 0 0.18 0.18 {}
 T {summing cascode} 0 680 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=M5 l=2u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 770 0 1 {name=l69 lab=vdd}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 720 1070 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 680 1100 0 0 {name=l110 lab=pb1}
 C {lab_pin.sym} 720 1130 0 1 {name=l111 lab=pb1}
 C {lab_pin.sym} 720 1100 0 1 {name=l112 lab=vdd}
-T {2.5/0.5: MPO replica, Iq 2.7 uA} 640 1160 0 0 0.18 0.18 {}
+T {2.5/0.5: MPO replica, Iq 1.3 uA at tt} 640 1160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1100 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 1 {name=l113 lab=pb1}
 C {lab_pin.sym} 980 1100 0 0 {name=l114 lab=vabp}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1620 1070 0 1 {name=l121 lab=nb3}
 C {lab_pin.sym} 1580 1100 0 0 {name=l122 lab=nb3}
 C {lab_pin.sym} 1620 1130 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1620 1100 0 1 {name=l124 lab=vss}
-T {1.25/0.5: MNO replica, Iq 2.7 uA} 1540 1160 0 0 0.18 0.18 {}
+T {1.25/0.5: MNO replica, Iq 1.3 uA at tt} 1540 1160 0 0 0.18 0.18 {}
 T {output and cascoded Miller compensation} 0 1280 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1400 0 0 {name=MPO l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 1 {name=l125 lab=vdd}
@@ -215,14 +215,14 @@ C {lab_pin.sym} 380 1400 0 0 {name=l130 lab=ng}
 C {lab_pin.sym} 420 1430 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 420 1400 0 1 {name=l132 lab=vss}
 T {10/0.5: as MPO} 340 1460 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1400 0 0 {name=CC1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1400 0 0 {name=CC1 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1370 0 1 {name=l133 lab=n6}
 C {lab_pin.sym} 700 1430 0 1 {name=l134 lab=out}
-T {0.6 pF: GBW 3.6 MHz at ss_cold} 640 1460 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CC2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {0.05 pF: steadies the PMOS side in slews (none: +2 uW)} 640 1460 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CC2 model=cap_cmim w=16.73u l=16.73u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 1 {name=l135 lab=m10}
 C {lab_pin.sym} 1000 1430 0 1 {name=l136 lab=out}
-T {0.6 pF: PM over 60 deg at ff_hot} 940 1460 0 0 0.18 0.18 {}
+T {0.42 pF: GBW 3.1 MHz ss_cold, PM 69 deg ff_hot} 940 1460 0 0 0.18 0.18 {}
 T {wire loads} 0 1580 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1700 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 1 {name=l137 lab=pg}

@@ -69,31 +69,45 @@ colbuf (xschem/colbuf.sch, core xschem/colbuf_core.sch)
 -------------------------------------------------------
 
 The channel's buffer's topology (complementary pairs, summing cascode,
-floating class-AB control, cascoded Miller compensation) with tails of
-1 uA, fold sinks of 1.5 uA, 2.7 uA of output quiescent current and 2 x 0.6 pF.
+floating class-AB control, cascoded Miller compensation). The input pairs
+(3/3 NMOS, 6/3 PMOS) run in moderate inversion on tails of 0.75 ib, so that
+a given unity-gain frequency costs less compensation and the slew, tail
+current over capacitor, is 1.8 times that of weak-inversion pairs. The
+compensation sits mostly on the NMOS cascode's source (0.42 pF), which sets
+the crossover; 0.05 pF on the PMOS side steadies slews. Fold sinks of 1.5 ib;
+the output's quiescent current is 1.3 uA at tt.
 
 ======  ======  =======================================================
 pin     type    description
 ======  ======  =======================================================
 vdd     supply  3.0 to 3.6 V
 vss     supply  0 V
-ib      input   1 uA from a PMOS mirror output of the tile bias
+ib      input   one PMOS mirror output of the tile bias, into an NMOS
+                diode: 1.007, 0.823 and 1.301 uA at tt, ss_cold, ff_hot
 in      input   column line, vdd/2 +- 1 V
 out     output  to the column ADC's sampling switch and 2 pF
 ======  ======  =======================================================
 
-Default conditions (benches/tile/colbuf.sp, loop_colbuf.sp, column.inc): the
-column line of 0.25 pF with four sg13_hv readout gates and its reset gate to
-vcmr (1 kohm); the column ADC as benches/sampler.inc reset to vcmr, clocked in
-800 kHz slots (reset in the first 156 ns, track for the other seven periods).
+Default conditions (benches/tile/colbuf.sp, loop_colbuf.sp, column.inc): ib
+from the tile bias's own netlist, its other outputs loaded as in the tile;
+the column line of 240 fF with four readout gates of 1/0.45 and 2/0.4 and
+its reset gate to vcmr (1 kohm); the column ADC as benches/sampler.inc reset
+to vcmr, clocked in 800 kHz slots (reset in the first 156 ns, track for the
+other seven periods). Figures from ``signoff sim signoff/tile.toml
+loop_colbuf colbuf --corner C``.
 
-=====================  ======  ======  ======  =========  ==================
-figure                 tt      ss_cold ff_hot  limit      row
-=====================  ======  ======  ======  =========  ==================
-pm_deg                 71.6    72.5    66.9    >= 60      colbuf_stability
-ugf_mhz                3.61    3.50    3.52    >= 3       colbuf_gbw
-settle_err_mv          0.93    0.66    1.27    <= 3.9     colbuf_settle
-power_uw               29.4    26.1    32.6    <= 40      colbuf_power
-=====================  ======  ======  ======  =========  ==================
+=====================  =======  =======  =======  =========  ==================
+figure                 tt       ss_cold  ff_hot   limit      row
+=====================  =======  =======  =======  =========  ==================
+pm_deg                 77.8     80.0     68.9     >= 60      colbuf_stability
+ugf_mhz                3.83     3.13     4.54     >= 3       colbuf_gbw
+settle_err_mv          0.95     0.62     1.31     <= 3.9     colbuf_settle
+power_uw               27.8     21.2     38.2     <= 40      colbuf_power
+=====================  =======  =======  =======  =========  ==================
 
 settle_err_mv's limit is half an LSB of the column ADC's 8 bits over 2 V.
+Under mismatch the sampled error is mostly the buffer's input offset (hand
+runs of its operating point, 12 mismatch samples at tt: sigma 2.8 mV):
+``signoff sim signoff/tile.toml colbuf --corner tt --samples 16`` gives
+1.3 to 8.8 mV (sigma 2.5 mV), and ``loop_colbuf --corner ff_hot --samples
+20`` gives 63.7 to 75.5 deg (sigma 3.7 deg). No row judges either.

@@ -262,10 +262,10 @@ every figure):
 | stim_stability: loop into the electrode and the channel's input | at least 60 deg | 70.9 | 71.6 | 71.5 | met |
 | stim_peak (project): drive into 1 kohm at vcm +- 1 V | at least 0.3 mA | 1.00 | 0.84 | 1.00 | met |
 | stim_iq, stim_iq_off (project): quiescent enabled, disabled | 3 uA, 10 nA | 2.68, 0.12 nA | 2.55, 0.11 nA | 2.85, 0.33 nA | met |
-| colbuf_stability: loop into the ADC's switch and 2 pF | at least 60 deg | 71.6 | 72.5 | 66.9 | met |
-| colbuf_gbw (project) | at least 3 MHz | 3.61 | 3.50 | 3.52 | met |
-| colbuf_settle (project): sampled error at the slot's end | at most 3.9 mV | 0.93 | 0.66 | 1.27 | met |
-| colbuf_power (project) | at most 40 uW | 29.4 | 26.1 | 32.6 | met |
+| colbuf_stability: loop into the ADC's switch and 2 pF, ib from the tile bias | at least 60 deg | 77.8 | 80.0 | 68.9 | met |
+| colbuf_gbw (project) | at least 3 MHz | 3.83 | 3.13 | 4.54 | met |
+| colbuf_settle (project): sampled error at the slot's end | at most 3.9 mV | 0.95 | 0.62 | 1.31 | met |
+| colbuf_power (project) | at most 40 uW | 27.8 | 21.2 | 38.2 | met |
 | tbias_startup_time (10 us ramp; 1 ms ramp settles within it) | at most 100 us | 6.9 | 9.6 | 3.8 | met |
 | tbias_startup_current | at least 0.1 uA | 0.514 | 0.421 | 0.662 | met |
 | ls_delay (project) | at most 20 ns | 2.15 | 2.70 | 1.97 | met |
@@ -273,8 +273,8 @@ every figure):
 | ls_safe (project): a shifter off its safe level before release, both supply orders | 0 | 0 | 0 | 0 | met |
 | tile_function_tt, tile_function, tile_crosstalk, tile_power | 0.5 dB, -60 dB, 2.6 mW | no figure | no figure | no figure | open |
 
-The stimulation and column-buffer figures are from their first cut's runs, the power-on
-reset's from its 0.26 pF timer. The logic, through d_cosim with 20 fF on each output (`ctrl_cosim` at
+The stimulation figures are from its first cut's runs, the column buffer's from its benches
+with ib from the tile bias, the power-on reset's from its 0.26 pF timer. The logic, through d_cosim with 20 fF on each output (`ctrl_cosim` at
 tt): safe outputs at the operating point and during reset, no two rows on at once, slot
 1.25 us, rst held 110.2 us after reset, tx 20.0 us after en and held 100.16 us, a trim word
 written and read back; 760 generic cells and 217 flip-flops in Yosys, no latch
@@ -296,6 +296,8 @@ CPU time of the tile's configuration (signoff/tile.toml), from the run folders' 
 whole `signoff run signoff/tile.toml` on this machine before commit 96f8317 (the runs shared 8
 cores): stim 56 to 79 s a corner, loop_stim 46 to 97 s, por_ls 13 s, ls 5 s, tbias_startup 2 to
 7 s a ramp, colbuf 3 s, loop_colbuf 1 s: about 10 CPU minutes for the blocks at three corners.
+Since they take the tile bias, colbuf takes 6.9 s and loop_colbuf 1.7 s of user time at tt (one
+hand run of each signoff deck).
 The tile's bench, which finds no operating point, spends about 5 CPU minutes a corner before it
 stops; the clean-clone CI run of 96f8317 took 14.2 minutes on 8 cores in all, with the tile's
 bench stopping at once there (Design failures, Tile, note 13). The whole tile's run, when it
