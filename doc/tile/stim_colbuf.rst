@@ -42,21 +42,23 @@ Safe state en = 0, tx = 0. Complements made inside by sg13_hv inverters.
 Default conditions (benches/tile/stim.sp, loop_stim.sp): the real electrode
 (benches/electrode.inc) with its bath at vdd/2 behind 1 kohm, the channel's
 input in settle mode (rst high, trim code 11), 50 fF of lead, the line from the
-DAC's 1 kohm with 20 ns edges and 1 pF.
+DAC's 1 kohm with 20 ns edges and 1 pF. ib is an ideal 1 uA at every corner.
+From the tile bias (0.82 to 1.30 uA) the unit's currents scale with it, and
+at ff_hot its enabled current fails stim_iq's 3 uA.
 
-=====================  ======  ======  ======  =========  ==================
-figure                 tt      ss_cold ff_hot  limit      row
-=====================  ======  ======  ======  =========  ==================
-settle_us (1 V, 8 mV)  2.92    3.88    2.58    <= 8.3     stim_function(_tt)
-settle_fs_us (2 V)     5.55    6.63    5.12    printed
-pm_deg (tx closed)     70.9    71.6    71.5    >= 60      stim_stability
-ugf_mhz (tx closed)    0.62    0.58    0.56    printed
-pm_open_deg (tx open)  83.1    83.5    82.0    printed
-peak_ma (1 kohm, +-1V) 1.00    0.84    1.00    >= 0.3     stim_peak
-istep_ma (in steps)    0.20    0.19    0.21    printed
-iq_en_ua               2.68    2.55    2.85    <= 3       stim_iq
-iq_dis_na              0.12    0.11    0.33    <= 10      stim_iq_off
-=====================  ======  ======  ======  =========  ==================
+======================  =======  =======  =======  =========  ============================================================
+figure                  tt       ss_cold  ff_hot   limit      row
+======================  =======  =======  =======  =========  ============================================================
+settle_us (1 V, 8 mV)   2.92     3.88     2.58     <= 8.3     stim_function(_tt)
+settle_fs_us (2 V)      5.55     6.63     5.12     printed
+pm_deg (tx closed)      70.9     71.6     71.5     >= 60      stim_stability
+ugf_mhz (tx closed)     0.62     0.58     0.56     printed
+pm_open_deg (tx open)   83.1     83.5     82.0     printed
+peak_ma (1 kohm, +-1V)  1.00     0.84     1.00     >= 0.3     stim_peak
+istep_ma (in steps)     0.20     0.19     0.21     printed
+iq_en_ua                2.68     2.55     2.85     <= 3       stim_iq, at ib = 1 uA; failing at ff_hot from the tile bias
+iq_dis_na               0.12     0.11     0.33     <= 10      stim_iq_off
+======================  =======  =======  =======  =========  ============================================================
 
 peak_ma at tt and ff_hot is the 1 mA that the 1 kohm overload asks for: the
 unit holds e at vcm +- 1 V into it; at ss_cold (3.0 V) it gives 0.84 mA.

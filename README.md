@@ -261,7 +261,7 @@ every figure):
 | stim_function_tt, stim_function: 1 V step settled to 8 mV at the electrode | at most 8.3 us | 2.92 | 3.88 | 2.58 | met |
 | stim_stability: loop into the electrode and the channel's input | at least 60 deg | 70.9 | 71.6 | 71.5 | met |
 | stim_peak (project): drive into 1 kohm at vcm +- 1 V | at least 0.3 mA | 1.00 | 0.84 | 1.00 | met |
-| stim_iq, stim_iq_off (project): quiescent enabled, disabled | 3 uA, 10 nA | 2.68, 0.12 nA | 2.55, 0.11 nA | 2.85, 0.33 nA | met |
+| stim_iq, stim_iq_off (project): quiescent enabled, disabled, at ib = 1 uA | 3 uA, 10 nA | 2.68, 0.12 nA | 2.55, 0.11 nA | 2.85, 0.33 nA | met at ib = 1 uA; stim_iq failing at ff_hot from the tile bias |
 | colbuf_stability: loop into the ADC's switch and 2 pF, ib from the tile bias | at least 60 deg | 77.8 | 80.0 | 68.9 | met |
 | colbuf_gbw (project) | at least 3 MHz | 3.83 | 3.13 | 4.54 | met |
 | colbuf_settle (project): sampled error at the slot's end | at most 3.9 mV | 0.95 | 0.62 | 1.31 | met |
