@@ -861,3 +861,13 @@ Tile
     and 38.2 uW (`signoff sim signoff/tile.toml loop_colbuf colbuf`, three
     corners). Its price is input offset: colbuf under mismatch (16 samples
     at tt) gives 1.3 to 8.8 mV, against 0.7 to 4.5 mV before.
+15. **The tile's bench would have held CI past its two hours.** In a
+    clean-clone CI run of 5c81578 the bench's three corners were still in
+    true gmin stepping after more than 22 CPU minutes each (Newton and
+    dynamic gmin stepping had failed in the first 5), with the bench's
+    time-out at 120 minutes a run; the run was stopped. Cause: ngspice's
+    default operating-point search, on a tile whose operating point no
+    method finds (note 2). Fix: the bench's operating point is Newton from
+    its nodesets, then 10 us of transient operating point (``optran 1 0 0
+    100n 10u 0``); it fails after 66 s at tt (`signoff sim
+    signoff/tile.toml tile --corner tt`), and the tile's rows stay open.

@@ -298,8 +298,10 @@ cores): stim 56 to 79 s a corner, loop_stim 46 to 97 s, por_ls 13 s, ls 5 s, tbi
 7 s a ramp, colbuf 3 s, loop_colbuf 1 s: about 10 CPU minutes for the blocks at three corners.
 Since they take the tile bias, colbuf takes 6.9 s and loop_colbuf 1.7 s of user time at tt (one
 hand run of each signoff deck).
-The tile's bench, which finds no operating point, spends about 5 CPU minutes a corner before it
-stops; the clean-clone CI run of 96f8317 took 14.2 minutes on 8 cores in all, with the tile's
+The tile's bench, which finds no operating point, stops after 66 s at tt (`signoff sim
+signoff/tile.toml tile --corner tt`): Newton from its nodesets, then 10 us of transient operating
+point; with gmin and source stepping it had spent more than 22 CPU minutes a corner in a clean-clone
+CI run without an end (Design failures, Tile, note 15); the clean-clone CI run of 96f8317 took 14.2 minutes on 8 cores in all, with the tile's
 bench stopping at once there (Design failures, Tile, note 13). The whole tile's run, when it
 starts, is budgeted from a run of sixteen channels with their readout switches, column lines and
 clocked samplers: about 100 s of operating point and 1.5 CPU-s a microsecond, so the bench's
