@@ -301,8 +301,12 @@ hand run of each signoff deck).
 The tile's bench, which finds no operating point, stops after 66 s at tt (`signoff sim
 signoff/tile.toml tile --corner tt`): Newton from its nodesets, then 10 us of transient operating
 point; with gmin and source stepping it had spent more than 22 CPU minutes a corner in a clean-clone
-CI run without an end (Design failures, Tile, note 15); the clean-clone CI run of 96f8317 took 14.2 minutes on 8 cores in all, with the tile's
-bench stopping at once there (Design failures, Tile, note 13). The whole tile's run, when it
+CI run without an end (Design failures, Tile, note 15). The clean-clone CI run of 96f8317 took
+14.2 minutes on 8 cores in all, with the tile's bench stopping at once there (Design failures,
+Tile, note 13). A clean-clone CI run of e7376e0 (empty HOME, env -i, Debian's /usr/bin first on
+PATH) exited 0 in 32.6 minutes on 8 cores and 170.8 CPU minutes of user time; by signoff's group
+times, the channel's configuration took 1,103 s of spec and 358 s of faults, lna 95 s and the
+tile 389 s. The whole tile's run, when it
 starts, is budgeted from a run of sixteen channels with their readout switches, column lines and
 clocked samplers: about 100 s of operating point and 1.5 CPU-s a microsecond, so the bench's
 180 us would take about 7 CPU minutes a corner.
