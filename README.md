@@ -295,9 +295,8 @@ runs in CI and fails at each corner; its rows stand in signoff/pending.
 CPU time of the tile's configuration (signoff/tile.toml), from the run folders' file times of a
 whole `signoff run signoff/tile.toml` on this machine before commit 96f8317 (the runs shared 8
 cores): stim 56 to 79 s a corner, loop_stim 46 to 97 s, por_ls 13 s, ls 5 s, tbias_startup 2 to
-7 s a ramp, colbuf 3 s, loop_colbuf 1 s: about 10 CPU minutes for the blocks at three corners.
-Since they take the tile bias, colbuf takes 6.9 s and loop_colbuf 1.7 s of user time at tt (one
-hand run of each signoff deck).
+7 s a ramp; colbuf 6.9 s and loop_colbuf 1.7 s of user time at tt since they take the tile bias
+(one hand run of each signoff deck): about 10 CPU minutes for the blocks at three corners.
 The tile's bench, which finds no operating point, stops after 66 s at tt (`signoff sim
 signoff/tile.toml tile --corner tt`): Newton from its nodesets, then 10 us of transient operating
 point; with gmin and source stepping it had spent more than 22 CPU minutes a corner in a clean-clone
